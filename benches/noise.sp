@@ -1,0 +1,61 @@
+noise phase-noise estimate at 12 MHz from .noise
+* ngspice has no periodic noise analysis, so the estimate takes the low-frequency noise of the two
+* quantities that set f = I1/(2*C2*VX): the tuning current I1 and the virtual ground VX.
+* Each .noise run covers 99.5 to 100.5 kHz, so its integrated terms divided by 1 kHz are densities at 100 kHz.
+
+* supplies and bench references
+vsup vdd 0 {vdd}
+ven en_pin 0 {vdd}
+ren en_pin en 1k
+vtune_src vtune_pin 0 dc 0.8571 ac 1
+rtune vtune_pin vtune 1k
+vref_src vref_pin 0 0.4
+rref vref_pin vref 100
+ibias vdd ibias 5u
+icmp vdd icmp 4u
+
+* switch phase 0
+vsxa sxa 0 {vdd}
+vsgb sgb 0 {vdd}
+vsxb sxb 0 0
+vsga sga 0 0
+vact act 0 0
+vactb actb 0 {vdd}
+
+* tuning current into a held X, sensed as a voltage of 1 V/A
+xbias_i vdd 0 en ibias_i vref vreff_i vl_i vm_i pbias_i bias
+ibias_i vdd ibias_i 5u
+xvtoi_i vdd 0 en vtune vr_i vr_i ibias_i pbias_i x_i out_i iguard_i vtoi
+vx_i x_i 0 0.4
+hsense i1_sense 0 vx_i 1
+vout_i out_i 0 1.0
+vguard_i iguard_i 0 0.5
+
+* virtual ground of the running amplifier, held at mid-ramp by a DC-only servo
+xbias vdd 0 en ibias vref vreff vl vm pbias bias
+xvtoi vdd 0 en vtune vr vr ibias pbias x out iguard vtoi
+xcsa vdd 0 en x out out vreff ibias csa
+xdischarge vdd 0 x out vreff ibias pbias act actb sxa sxb sga sgb tend discharge
+xloopcmp vdd 0 en vl out icmp cmp loopcmp
+xoutbuf vdd 0 en vm out ibias clk outbuf
+cguard iguard 0 0.1p
+rguard iguard 0 100k
+iramp vdd out dc 28.8u
+lservo x xservo 1e9
+bservo xservo 0 v = v(vreff) + v(out) - 1.0
+
+.control
+set num_threads=1
+option sparse
+set filetype=ascii
+op
+write noise_op.txt i(vx_i)
+noise v(i1_sense) vtune_src lin 2 99.5k 100.5k 1
+setplot noise2
+write noise_i1.txt all
+setplot const
+noise v(x) vtune_src lin 2 99.5k 100.5k 1
+setplot noise4
+write noise_x.txt all
+.endc
+.end

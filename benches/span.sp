@@ -1,0 +1,19 @@
+span tuning range ends
+.param vtune_v=0.04 icmp_a=4u enable_s=0.2u
+.include benches/fixture.sp
+
+.control
+set num_threads=1
+save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
+
+* bottom of the range
+* At 0.4 MHz OUT needs about 5 us to ramp down from its parked level, so the run lasts 16 us.
+tran 1n 16u
+wrdata span_low.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
+
+* top of the range
+alter vtune_src dc=1.25
+tran 1n 2u
+wrdata span_top.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
+.endc
+.end

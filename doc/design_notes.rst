@@ -1,0 +1,63 @@
+Design notes
+============
+
+Each note is a failure met while the circuits were built, with its cause and
+the fix now in the sources. Figures come from schematic runs of ``signoff sim``
+at the corner named.
+
+Active-phase timer never ended
+   In the first core run the timer comparator never fired within a 13 ns
+   active phase. The 0.3 pF timing MIM plus about 0.06 pF of comparator gate
+   and switch capacitance needed 14.5 ns to reach VREFF at 10 µA. The MIM is
+   now 0.21 pF, which gives about 12 ns with the comparator delay.
+
+X settled too slowly after a reversal
+   With a 20 µA tail the amplifier left X 2.8 mV above VREFF at the next
+   reversal at 12 MHz (tt), because its loop time constant was near 20 ns. The
+   tail is now 40 µA, which halves the time constant.
+
+X overshoot after the active phase
+   With I2 = 180 µA for 12.5 ns, X rose to 0.49 V after the active phase,
+   because the amplifier also sources about 0.3 pC while X is below VREFF
+   during the reversal. I2 is now 165 µA, about 2.1 pC of the 2.4 pC that OUT
+   needs.
+
+No defined state with EN low
+   The amplifier's only feedback is C1, so X and OUT had no DC path once the
+   biases were off, and the operating point left OUT at an arbitrary level. With
+   EN low the amplifier now ties X to VREFF and OUT to VDD, so every enable
+   starts from the same state and OUT ramps down to its first event.
+
+Frequency depended on the time step
+   With the default tolerance of ngspice the 6 MHz run gave 6.085 to 6.136 MHz
+   for time steps of 0.1 to 0.5 ns, because the integration did not conserve
+   charge well enough for a charge-balance oscillator. With ``reltol=1e-4``
+   (set for every run in ``[spice]``) 0.5 ns and 1 ns steps agree within
+   0.001 %.
+
+Two packets per event at ff
+   The first phase-logic draft re-armed too early at ff and 125 °C: one event
+   gave two reversals 15 ns apart, X fell to -0.02 V and the odd/even period
+   difference read -15 %. The re-arm now waits for ACT to end and for CMP to
+   stay low through a filter of 5.6 to 21.6 ns.
+
+I2 lifted X before the packet was sampled
+   ACT started with the fire, a few nanoseconds before the reversal switches
+   had moved, so I2 lifted X by up to 0.45 V (tt) while the old X-side switch
+   was still closed. The sampled packet then depended on gate delays, which
+   move with the supply. ACT now rises only when the new VSS-side switch has
+   closed: the phase logic selects that switch with the toggle's next state,
+   which is stable while the fire latch is set.
+
+Frequency settles slowly after enable
+   When EN rises, the vtoi amplifier's input pair kicks the 15 pF tap through
+   its gate capacitance, by about 4 mV at the 12 MHz setting (tt). The tap then
+   returns with its 4.5 µs time constant, so the frequency starts about 1.3 %
+   high and settles over some 10 µs. Every bench measures within this
+   settling; the datasheet states it. A smaller input pair would cut the kick
+   but add flicker noise, which already dominates the phase-noise estimate.
+
+Low-frequency span run too short
+   The plan allowed 12 µs for VTUNE = 0.04 V. Because OUT parks at VDD and
+   ramps down at only about 0.2 V/µs there, the first edge comes after about
+   5 µs, and five edges need 16 µs at 0.4 MHz. The span run now lasts 16 µs.

@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and working each case by hand. The table keeps every fault found,
+the fix that the circuits carry, and the run that shows the case. Runs named
+``make review`` are the design-review runs; the others are rows of
+``signoff/hingeramp.toml``. Cases marked "not built yet" stand in
+``signoff/pending`` until their part exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A virtual ground at VDD/2 makes the packet C2·VDD, so f moves about
+       20 % over the supply, and no switch passes a mid-rail level at ss,
+       -40 °C and 1.62 V.
+     - blocks the supply row
+     - X is held at VREF by a PMOS-input amplifier and C2 is reversed between
+       X and VSS. The VDD ladder sets VL and VM.
+     - supply row; ``review_core`` switch resistance at ss (``make review``)
+   * - D2
+     - The ramp peak falls below VM at 12 MHz with half comparator bias, so
+       CLK loses its edges.
+     - blocks cmp_bias
+     - VM = 0.51·VDD, and the loop time s·(td + t_logic + Tact) stays under
+       0.25 V.
+     - ``osc6`` and ``cmpbias`` print the peak margin over VM; cmp_bias rows
+   * - D3
+     - Blanking CMP only during ACT lets a late CMP fire again, giving two or
+       three packets per event.
+     - blocks function
+     - Arm/fire latch: CMP rising fires, and the latch re-arms only after ACT
+       has ended and CMP has stayed low; a guard fires again when CMP stays
+       high.
+     - ``review_phases`` (``make review``) at tt, ss and ff; function rows.
+       The release slowed to 40 ns runs at the 6 MHz guard current, because at
+       12 MHz the guard (0.4 of a period, 35 ns) is meant to fire again.
+   * - D4
+     - With OUT floating, a reversal pulls X to about -0.3 V and OUT out of
+       range.
+     - degrades margin
+     - CL of 2 pF on OUT, from the same MIM units as C1.
+     - ``osc6`` prints the X and OUT minima at every corner
+   * - D5
+     - Source degeneration leaves the vtoi mirror input below VR at ss,
+       -40 °C and 1.62 V, so the top of the law stops near 10 MHz.
+     - blocks span_top
+     - No degeneration, a ×2 mirror with R = 29.5 kΩ, and a 3 × 450 kΩ
+       divider.
+     - ``review_vtoi`` mirror margin at ss (``make review``); span_top rows
+   * - D6
+     - A fixed I2·Tact misses the packet by up to 40 % over corners, and the
+       current-limited amplifier cannot slew the rest in time.
+     - degrades linearity
+     - Tact is timed by a MIM charged from an IBIAS copy up to VREFF, so I2·Tact
+       tracks the MIM corner and VREF.
+     - ``review_core`` X error at each reversal (``make review``); linearity row
+   * - D7
+     - The phase-noise estimate left out the divider tap and the VREF filter,
+       and counted the R branch sixteen times.
+     - stretch row only
+     - ×2 mirror, 15 pF on the tap, 10 kΩ VREF filter. The stretch row stays
+       unmet.
+     - ``noise`` prints each term
+   * - D8
+     - At ss and 125 °C, VTUNE = 0.04 V gives about 0.4 MHz, and an 8 µs run
+       ends with too few edges, which reads as a stall.
+     - blocks span_low
+     - The run lasts 16 µs (OUT starts from its parked level at VDD), and a
+       run with too few edges says so apart from a stall.
+     - span_low rows at -40 and 125 °C
+   * - D9
+     - A test-controller timeout of 64 reference cycles fails every part
+       below 2.4 MHz.
+     - test-mode controller
+     - Timeout of 1024 reference cycles and a measurement token.
+     - not built yet
+   * - D10
+     - The bottom plate of C2 has more parasitic capacitance than the top, and
+       the reversal swaps them, so odd and even periods differ.
+     - degrades margin
+     - C2 is two halves of opposite plate orientation.
+     - ``osc6`` prints the odd/even period difference; the extracted core is
+       not built yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the guard fixed at four Tact, I1 at the top of the range (res low,
+       -40 °C) refills X faster than the guard removes packets, so OUT starting
+       near VSS never climbs.
+     - blocks start-up
+     - The guard is timed from IGUARD = I1/8, at about 0.4 of the period.
+     - own row start_from_low (``startlow`` at ff and -40 °C, OUT forced to
+       VSS)
+   * - 2
+     - An old measurement token that comes round again lets a stopped
+       oscillator pass on a retry.
+     - test-mode controller
+     - A result counts only after the oscillator domain has acknowledged this
+       measurement's open window.
+     - not built yet
+   * - 3
+     - I2 and the feedforward sink left out the charge that CL needs, so the
+       amplifier had to supply 0.96 pC and carry 9.6 µA during the ramp.
+     - degrades linearity
+     - I2·Tact is about 2.1 pC, and vtoi sinks 1.5·I1 = I1·(1 + CL/C1) from
+       OUT. CL is built from the C1 MIM units.
+     - ``review_core`` X error (``make review``); linearity row
+   * - 4
+     - A tester that raises TEST right after stepping VTUNE reads the gain up
+       to 30 % low, because the tap filter lags.
+     - test procedure
+     - The procedure waits at least 60 µs after a VTUNE step; the model takes
+       the tap pole.
+     - not built yet
+   * - 5
+     - The span rows are judged on the schematic core, so a drawn core whose
+       plate parasitics add 5 % to the packet could miss 12 MHz unseen.
+     - blocks span_top after layout
+     - Run both span rows on the extracted core in the whole oscillator.
+     - not built yet; ``span_extracted`` in ``signoff/pending``

@@ -1,0 +1,119 @@
+"""Edge-train measurements"""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """Raised when a record cannot give the figure asked for."""
+
+
+class TooFewEdges(MeasurementError):
+    """The record ended before enough edges for a frequency."""
+
+
+def _as_waveform(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape:
+        raise MeasurementError("time and value must be one-dimensional and of equal length")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("the waveform holds a value that is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must increase from sample to sample")
+    return time, value
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level, interpolated linearly."""
+    time, value = _as_waveform(time, value)
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency(edges, skip=2, min_periods=2):
+    """Frequency from rising edges over an even number of periods after the first skip edges."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasurementError("edges must be a one-dimensional list of times")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times must increase")
+    usable = edges[skip:]
+    periods = usable.size - 1
+    periods -= periods % 2
+    if periods < min_periods:
+        raise TooFewEdges(f"too few edges: {edges.size} found, {skip + min_periods + 1} needed")
+    return periods / (usable[periods] - usable[0])
+
+
+def odd_even_difference(edges, skip=2):
+    """Mean odd period less mean even period, over an even number of periods after skip edges."""
+    edges = np.asarray(edges, dtype=float)
+    periods = np.diff(edges[skip:])
+    count = periods.size - periods.size % 2
+    if count < 2:
+        raise TooFewEdges(f"too few edges for an odd/even comparison: {edges.size} found")
+    periods = periods[:count]
+    return float(np.mean(periods[0::2]) - np.mean(periods[1::2]))
+
+
+def line_deviation(x, y):
+    """Largest absolute deviation of y from its least-squares line against x, with slope and offset."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasurementError("x and y must be one-dimensional and of equal length")
+    if x.size < 3:
+        raise MeasurementError("a line fit needs at least three points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError("a point of the fit is not a finite number")
+    if np.ptp(x) == 0:
+        raise MeasurementError("the points of a line fit need distinct x values")
+    slope, offset = np.polyfit(x, y, 1)
+    deviation = np.max(np.abs(y - (slope * x + offset)))
+    return float(deviation), float(slope), float(offset)
+
+
+def two_point_gain(x1, y1, x2, y2):
+    """Slope between two points, in the order given."""
+    values = np.array([x1, y1, x2, y2], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a point of the gain is not a finite number")
+    if x1 == x2:
+        raise MeasurementError("the two points of a gain need distinct x values")
+    return float((y2 - y1) / (x2 - x1))
+
+
+def shift_percent(values, reference=None):
+    """Largest spread of values as a percentage of the reference (default: the first value)."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError("a shift needs at least two values")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a value of the shift is not a finite number")
+    base = values[0] if reference is None else float(reference)
+    if base <= 0:
+        raise MeasurementError("the reference of a shift must be positive")
+    return float(100.0 * (values.max() - values.min()) / base)
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file; return time and the named vectors in order."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 2 * len(columns):
+        raise MeasurementError(
+            f"{path} has {data.shape[1]} columns, {2 * len(columns)} expected for {', '.join(columns)}")
+    if data.shape[0] < 2:
+        raise MeasurementError(f"{path} holds fewer than two samples")
+    time = data[:, 0]
+    return time, {name: data[:, 2 * i + 1] for i, name in enumerate(columns)}

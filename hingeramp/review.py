@@ -1,0 +1,85 @@
+"""Design-review runs against the plan's budgets"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+CONFIG = "signoff/hingeramp.toml"
+PENDING = Path("signoff/pending")
+
+# bench, corner, figure, least, most, pending key, what the budget guards
+BUDGETS = [
+    ("review_phases", "tt", "toggles_per_event", 1, 1, "review_d3_toggles", "one toggle per comparator event (D3)"),
+    ("review_phases", "tt", "glitch_toggles", None, 0, "review_d3_glitches", "no toggle from a CMP glitch (D3)"),
+    ("review_phases", "ss", "toggles_per_event", 1, 1, "review_d3_toggles", "one toggle per comparator event (D3)"),
+    ("review_phases", "ss", "glitch_toggles", None, 0, "review_d3_glitches", "no toggle from a CMP glitch (D3)"),
+    ("review_phases", "ff", "toggles_per_event", 1, 1, "review_d3_toggles", "one toggle per comparator event (D3)"),
+    ("review_phases", "ff", "glitch_toggles", None, 0, "review_d3_glitches", "no toggle from a CMP glitch (D3)"),
+    ("review_vtoi", "ss", "mirror_margin_v", 0.0, None, "review_d5_mirror", "mirror input at least VR + 0.1 V at VR = 0.35 V (D5)"),
+    ("review_core", "ss", "ron_x_ohm", None, 1000, "review_d1_switch", "reversal switch at X at most 1 kohm (D1)"),
+    ("review_core", "ss", "ron_vss_ohm", None, 1000, "review_d1_switch", "reversal switch at VSS at most 1 kohm (D1)"),
+    ("review_core", "ss", "x_error_mv", None, 2.0, "review_d6_x_error", "X within 2 mV of VREFF at each reversal (D6)"),
+]
+
+FIGURE = re.compile(r"([A-Za-z0-9_]+)=([-+0-9.eE]+)")
+
+
+def run_bench(bench, corner):
+    """Run one bench through signoff and return the figures it printed."""
+    print(f"running {bench} at {corner}", flush=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, timeout=3600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        print(f"  {bench} at {corner} did not run: {error}")
+        return None
+    prefix = f"{bench} {corner}:"
+    for line in done.stdout.splitlines():
+        if line.startswith(prefix):
+            return {name: float(value) for name, value in FIGURE.findall(line[len(prefix):])}
+    print(f"  {bench} at {corner} printed no figures (exit {done.returncode})")
+    print("  " + "\n  ".join((done.stdout + done.stderr).strip().splitlines()[-5:]))
+    return None
+
+
+def pending_keys():
+    if not PENDING.exists():
+        return set()
+    return {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")}
+
+
+def budget_text(least, most):
+    if least is not None and most is not None:
+        return f"{least:g} to {most:g}" if least != most else f"exactly {least:g}"
+    return f"at least {least:g}" if least is not None else f"at most {most:g}"
+
+
+def main():
+    listed = pending_keys()
+    failures = 0
+    results = {}
+    for bench, corner, figure, least, most, key, purpose in BUDGETS:
+        if (bench, corner) not in results:
+            results[bench, corner] = run_bench(bench, corner)
+        figures = results[bench, corner]
+        if figures is None or figure not in figures:
+            print(f"FAIL {bench} {corner} {figure}: no value ({purpose})")
+            failures += 1
+            continue
+        value = figures[figure]
+        met = (least is None or value >= least) and (most is None or value <= most)
+        if met:
+            state = "met"
+        elif key in listed:
+            state = f"missed, listed in signoff/pending as {key}"
+        else:
+            state = "MISSED and not listed in signoff/pending"
+            failures += 1
+        print(f"{bench} {corner} {figure} = {value:g} (budget {budget_text(least, most)}): {state}; {purpose}")
+    print(f"{len(BUDGETS) - failures} passed, {failures} failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+* hingeramp discharge cell
+.subckt discharge VDD VSS X OUT VREFF NBIAS PBIAS ACT ACTB SXA SXB SGA SGB TEND
+
+* packet capacitor, halves of opposite plate orientation
+XC2A A B sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ four 0.5 pF units make C2 = 2 pF
+XC2B A B sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XC2C B A sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ reversed half, so odd and even packets see the same plate parasitics
+XC2D B A sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+
+* reversal switches
+XSXA X SXA A VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 600 ohm at ss and -40 C, 2 fC of channel charge
+XSGB B SGB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the X side
+XSXB X SXB B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSGA A SGA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* active-phase timer
+* Ct charges from an IBIAS copy up to VREFF, so I2 times Tact tracks 2*C2*VREF and the MIM corner.
+XMTI CT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA charging current
+XMTR CT ACTB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds Ct empty while ACT is low
+XCT CT VSS sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1 $ 0.21 pF plus 0.05 pF of gates, 10.5 ns to 0.4 V at 10 uA
+
+* timer comparator
+XMCT CTAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA tail
+XMC1 CD1 CT CTAIL CTAIL sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short PMOS works at a common mode of 0.4 V
+XMC2 CO VREFF CTAIL CTAIL sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches XMC1
+XMC3 CD1 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+XMC4 CO CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMC3
+XMC5 COB CO VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+XMC6 COB CO VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
+XMC7 TEND COB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+XMC8 TEND COB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
+
+* gated lift current
+XMID ID NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA reference for I2
+XMI0 ID ID VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide and short for headroom over OUT
+XMI1 IS ID VDD VDD sky130_fd_pr__pfet_01v8 w=165 l=0.5 ad=47.85 as=47.85 pd=330.58 ps=330.58 $ I2 = 165 uA for 12.5 ns gives 2.1 pC; the OTA adds about 0.3 pC during the dip
+XMIS OUT ACTB IS VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 mV drop at 165 uA
+
+* wire loads
+CW1 A VSS 10f
+CW2 B VSS 10f
+CW3 CT VSS 5f
+CW4 CO VSS 2f
+CW5 IS VSS 10f
+CW6 ID VSS 3f
+.ends discharge

@@ -1,0 +1,40 @@
+* hingeramp oscillator top
+.include core.spice
+
+.subckt hingeramp VDD VSS VTUNE VREF IBIAS ICMP EN CLK
+
+* bias and references
+xbias VDD VSS EN IBIAS VREF VREFF VL VM PBIAS bias
+
+* tuning current, loop break VFB/VR joined
+xvtoi VDD VSS EN VTUNE VR VR IBIAS PBIAS X OUT IGUARD vtoi
+
+* charge-sensing amplifier and discharge cell, loop break FB/OUT joined
+xcore VDD VSS EN X OUT OUT VREFF IBIAS PBIAS ACT ACTB SXA SXB SGA SGB TEND core
+
+* comparators
+xloopcmp VDD VSS EN VL OUT ICMP CMP loopcmp
+xoutbuf VDD VSS EN VM OUT IBIAS CLK outbuf
+
+* phase logic
+xphases VDD VSS EN CMP TEND IGUARD ACT ACTB SXA SXB SGA SGB phases
+
+* wire loads between blocks
+CW1 X VSS 20f
+CW2 OUT VSS 30f
+CW3 CMP VSS 5f
+CW4 ACT VSS 5f
+CW5 ACTB VSS 5f
+CW6 TEND VSS 3f
+CW7 SXA VSS 5f
+CW8 SXB VSS 5f
+CW9 SGA VSS 5f
+CW10 SGB VSS 5f
+CW11 IGUARD VSS 5f
+CW12 VREFF VSS 10f
+CW13 VL VSS 10f
+CW14 VM VSS 10f
+CW15 IBIAS VSS 30f
+CW16 PBIAS VSS 20f
+CW17 CLK VSS 5f
+.ends hingeramp

@@ -1,0 +1,121 @@
+* hingeramp tuning V-to-I
+.subckt vtoi VDD VSS EN VTUNE VFB VR NBIAS PBIAS I1 ISINK IGUARD
+
+* enable inverter
+XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic only
+XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only
+
+* input divider
+* Three equal strips make the tap VTUNE/3 independent of sheet resistance.
+XRD1 VTUNE DIVMID VSS sky130_fd_pr__res_high_po w=0.35 l=451 $ 450 kohm, input sees 1.35 Mohm
+XRD2 DIVMID TAP VSS sky130_fd_pr__res_high_po w=0.35 l=451 $ 450 kohm
+XRD3 TAP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=451 $ 450 kohm
+
+* tap filter
+XCT1 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF each, 15 pF with 300 kohm puts the pole near 35 kHz
+XCT2 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
+XCT3 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
+XCT4 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
+XCT5 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
+XCT6 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
+
+* OTA tail
+XMT OTAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA copy of PBIAS
+
+* OTA input pair, bulk at source
+XMIP OTAM TAP OTAS OTAS sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion keeps VSG low for the tail at ss
+XMIN GATE VFB OTAS OTAS sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XMIP
+
+* OTA load mirror
+XMLD OTAM OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for gain; low VT keeps the input pair saturated near VTUNE = 0
+XMLO GATE OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMLD
+
+* loop compensation
+XCC GATE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF dominant pole
+
+* pass device and R
+XMPASS MIRIN GATE VR VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VGS so the gate fits under the OTA swing at ss
+XR VR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=61.4 $ 29.5 kohm, I1/2 = VR/R; set 1% low to take up the OTA systematic offset
+
+* disable
+XMOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls the pass gate to VSS
+XMPU MIRIN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the PMOS mirror off
+
+* cascode bias
+XMBN VCAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.25 uA copy of NBIAS
+XMBP VCAS VCAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode leaves 0.2 to 0.35 V across the mirror devices
+
+* PMOS mirror, unit w=8 l=0.35 carries I1/8
+* Short channel keeps VSG low enough for the mirror input to clear VR at ss. Units are
+* repeated rather than widened so that every branch sits in the same model bin.
+* Cascodes are l=0.5 for output resistance and sit in their own wells, bulk at source,
+* to drop the body effect.
+* mirror input, I1/2
+XMMIN1 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units carry the R current
+XMMIN2 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMMIN3 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMMIN4 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMCIN1 MIRIN VCAS CSIN CSIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input cascode
+XMCIN2 MIRIN VCAS CSIN CSIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMCIN3 MIRIN VCAS CSIN CSIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMCIN4 MIRIN VCAS CSIN CSIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+
+* output I1
+XMMI11 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units give I1
+XMMI12 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMMI13 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMMI14 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMMI15 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMMI16 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMMI17 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMMI18 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMCI11 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output cascode
+XMCI12 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMCI13 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMCI14 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMCI15 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMCI16 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMCI17 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMCI18 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+
+* output IGUARD
+XMMG1 CSG MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit gives I1/8
+XMCG1 IGUARD VCAS CSG CSG sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ guard cascode
+
+* sink copy
+XMMS1 CSS MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit feeds the sink mirror
+XMCS1 NSINK VCAS CSS CSS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink-copy cascode
+
+* NMOS sink mirror, 1 to 12
+XMND NSINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit takes I1/8
+XMNO1 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 units sink 1.5 x I1
+XMNO2 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNO3 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNO4 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNO5 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNO6 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNO7 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNO8 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNO9 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNO10 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNO11 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNO12 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNK NSINK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the sink off
+
+* wire loads
+Cw_tap TAP VSS 5f
+Cw_divmid DIVMID VSS 5f
+Cw_otas OTAS VSS 2f
+Cw_otam OTAM VSS 2f
+Cw_gate GATE VSS 3f
+Cw_vr VR VSS 3f
+Cw_mirin MIRIN VSS 5f
+Cw_vcas VCAS VSS 5f
+Cw_csin CSIN VSS 4f
+Cw_csi1 CSI1 VSS 6f
+Cw_csg CSG VSS 1f
+Cw_css CSS VSS 1f
+Cw_nsink NSINK VSS 2f
+Cw_enb ENB VSS 2f
+
+.ends vtoi

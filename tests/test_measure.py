@@ -1,0 +1,157 @@
+"""Edge-train measurement tests"""
+
+import numpy as np
+import pytest
+
+from hingeramp import measure
+
+
+def square_wave(period, count, start=0.0, duty=0.5, high=1.8, samples=200, odd_extra=0.0):
+    """A clock with known rising edges, sampled finely, and those edges."""
+    edges = []
+    t = start
+    for index in range(count):
+        edges.append(t)
+        t += period + (odd_extra if index % 2 == 0 else -odd_extra)
+    edges = np.array(edges)
+    time = np.linspace(0.0, edges[-1] + period, samples * (count + 1))
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + duty * period)] = high
+    return time, value, edges
+
+
+def test_crossings_find_rising_edges():
+    time, value, edges = square_wave(1e-7, 12, start=3e-8)
+    found = measure.crossings(time, value, 0.9)
+    assert found.size == edges.size
+    step = time[1] - time[0]
+    assert np.all(np.abs(found - edges) < step)
+
+
+def test_crossings_falling_are_half_a_period_later():
+    time, value, edges = square_wave(1e-7, 12, start=3e-8, duty=0.3)
+    falling = measure.crossings(time, value, 0.9, rising=False)
+    assert np.allclose(falling[:5] - edges[:5], 3e-8, atol=2 * (time[1] - time[0]))
+
+
+def test_frequency_known_answer():
+    edges = 1e-6 + np.arange(20) / 6.0e6
+    assert measure.frequency(edges) == pytest.approx(6.0e6, rel=1e-9)
+
+
+def test_frequency_skips_first_edges():
+    # first two edges are far apart, as at start-up; they must not count
+    edges = np.concatenate(([0.0, 0.5e-6], 0.6e-6 + np.arange(11) / 12e6))
+    assert measure.frequency(edges) == pytest.approx(12e6, rel=1e-9)
+
+
+def test_frequency_uses_even_period_count():
+    # alternate periods of 90 and 110 ns; an odd count would bias the answer
+    periods = np.tile([90e-9, 110e-9], 6)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    edges = edges[:12]
+    assert measure.frequency(edges, skip=0) == pytest.approx(1e7, rel=1e-9)
+
+
+def test_frequency_too_few_edges():
+    with pytest.raises(measure.TooFewEdges, match="too few edges"):
+        measure.frequency([1e-6, 2e-6, 3e-6, 4e-6])
+
+
+def test_frequency_rejects_unordered_edges():
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency([1e-6, 3e-6, 2e-6, 4e-6, 5e-6, 6e-6])
+
+
+def test_odd_even_difference_sign():
+    _, _, edges = square_wave(100e-9, 20, odd_extra=1e-9)
+    assert measure.odd_even_difference(edges, skip=0) == pytest.approx(2e-9, rel=1e-6)
+    assert measure.odd_even_difference(edges, skip=1) == pytest.approx(-2e-9, rel=1e-6)
+
+
+def test_line_deviation_known_bow():
+    vtune = np.linspace(0.1, 1.0, 7)
+    freq = 14.0 * vtune
+    freq[3] += 0.2
+    deviation, slope, _ = measure.line_deviation(vtune, freq)
+    assert 0.1 < deviation <= 0.2
+    assert slope == pytest.approx(14.0, rel=0.02)
+
+
+def test_line_deviation_picks_worst_in_either_order():
+    vtune = np.linspace(0.1, 1.0, 6)
+    low = 14.0 * vtune
+    low[1] -= 0.3
+    low[4] += 0.1
+    high = 14.0 * vtune
+    high[1] -= 0.1
+    high[4] += 0.3
+    first, _, _ = measure.line_deviation(vtune, low)
+    second, _, _ = measure.line_deviation(vtune, high)
+    assert first == pytest.approx(second, rel=1e-9)
+    assert measure.line_deviation(vtune[::-1], low[::-1])[0] == pytest.approx(first, rel=1e-9)
+
+
+def test_line_deviation_of_a_line_is_zero():
+    vtune = np.linspace(0.1, 1.0, 6)
+    assert measure.line_deviation(vtune, 3.0 - 14.0 * vtune)[0] < 1e-12
+
+
+def test_line_deviation_rejects_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.line_deviation([0.1, 0.2], [1.0, 2.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.line_deviation([0.1, 0.2, 0.3], [1.0, float("nan"), 3.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.line_deviation([0.2, 0.2, 0.2], [1.0, 2.0, 3.0])
+
+
+def test_two_point_gain_sign_and_order():
+    assert measure.two_point_gain(0.3, 4.2e6, 0.7, 9.8e6) == pytest.approx(14e6)
+    assert measure.two_point_gain(0.7, 9.8e6, 0.3, 4.2e6) == pytest.approx(14e6)
+    assert measure.two_point_gain(0.3, 9.8e6, 0.7, 4.2e6) == pytest.approx(-14e6)
+
+
+def test_two_point_gain_rejects_equal_points():
+    with pytest.raises(measure.MeasurementError):
+        measure.two_point_gain(0.5, 1.0, 0.5, 2.0)
+
+
+def test_shift_percent_worst_in_both_orders():
+    assert measure.shift_percent([6.0, 6.06, 5.97]) == pytest.approx(1.5)
+    assert measure.shift_percent([6.0, 5.97, 6.06]) == pytest.approx(1.5)
+    assert measure.shift_percent([6.06, 6.0], reference=6.0) == pytest.approx(1.0)
+
+
+def test_shift_percent_rejects_garbage():
+    with pytest.raises(measure.MeasurementError):
+        measure.shift_percent([6.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.shift_percent([6.0, float("inf")])
+
+
+def test_crossings_reject_garbled_waveform():
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings([0.0, 1.0], [0.0], 0.5)
+
+
+def test_read_wrdata_checks_columns(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("0 0.1 0 0.2\n1e-9 0.3 1e-9 0.4\n")
+    time, vectors = measure.read_wrdata(path, ["clk", "out"])
+    assert time[1] == pytest.approx(1e-9)
+    assert vectors["out"][1] == pytest.approx(0.4)
+    with pytest.raises(measure.MeasurementError, match="columns"):
+        measure.read_wrdata(path, ["clk"])
+
+
+def test_read_wrdata_missing_or_garbled(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(tmp_path / "absent.txt", ["clk"])
+    path = tmp_path / "garbled.txt"
+    path.write_text("0 abc\n1 2\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_wrdata(path, ["clk"])

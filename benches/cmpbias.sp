@@ -7,10 +7,10 @@ set num_threads=1
 save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 
 * full bias, then half
-tran 1n 2.2u
+tran 1n 1.6u
 wrdata cmpbias_full.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 alter icmp dc=2u
-tran 1n 2.2u
+tran 1n 1.6u
 wrdata cmpbias_half.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 .endc
 .end

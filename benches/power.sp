@@ -5,7 +5,7 @@ power total supply power at the 12 MHz setting
 .control
 set num_threads=1
 save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) i(vsup)
-tran 1n 2.2u
+tran 1n 1.6u
 wrdata power.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) i(vsup)
 .endc
 .end

@@ -14,7 +14,7 @@ print ron_vss_ohm
 
 * X against VREFF where the X-side switches open
 save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(xdut.vreff) v(xdut.sxa) v(xdut.sxb)
-tran 1n 2.2u
+tran 1n 1.6u
 wrdata review_core.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(xdut.vreff) v(xdut.sxa) v(xdut.sxb)
 .endc
 .end

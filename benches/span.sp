@@ -13,7 +13,7 @@ wrdata span_low.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd
 
 * top of the range
 alter vtune_src dc=1.25
-tran 1n 2u
+tran 1n 1.2u
 wrdata span_top.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 .endc
 .end

@@ -8,7 +8,7 @@ startlow start with OUT near VSS at the top of the tuning range
 .control
 set num_threads=1
 save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
-tran 1n 2u
+tran 1n 1.2u
 wrdata startlow.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 .endc
 .end

@@ -8,13 +8,13 @@ save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 
 * 1.62, 1.8 and 1.98 V
 alter vsup dc=1.62
-tran 1n 3u
+tran 1n 2.2u
 wrdata supply_1.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 alter vsup dc=1.8
-tran 1n 3u
+tran 1n 2.2u
 wrdata supply_2.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 alter vsup dc=1.98
-tran 1n 3u
+tran 1n 2.2u
 wrdata supply_3.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 .endc
 .end

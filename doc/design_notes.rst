@@ -61,3 +61,13 @@ Low-frequency span run too short
    The plan allowed 12 µs for VTUNE = 0.04 V. Because OUT parks at VDD and
    ramps down at only about 0.2 V/µs there, the first edge comes after about
    5 µs, and five edges need 16 µs at 0.4 MHz. The span run now lasts 16 µs.
+
+X not settled at the next reversal at ff
+   At the 12 MHz setting at ff (14.6 MHz there), the active phase leaves X
+   about 180 mV above VREF, and the amplifier, with a loop time constant near
+   20 ns, brings it back only to 23 mV by the next reversal. At tt the residue
+   is 3.9 mV. The budget is 2 mV. The packet grows by the residue, so the top
+   of the range reads low (11.86 MHz for 12 MHz of the law at ff), although
+   linearity is still met. This is not fixed yet and stands in the pending
+   list. A faster amplifier loop, or an I2·Tact that matches the packet more
+   closely at ff, would cut the residue.

@@ -3,6 +3,7 @@
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "signoff/hingeramp.toml"
@@ -16,31 +17,36 @@ BUDGETS = [
     ("review_phases", "ss", "glitch_toggles", None, 0, "review_d3_glitches", "no toggle from a CMP glitch (D3)"),
     ("review_phases", "ff", "toggles_per_event", 1, 1, "review_d3_toggles", "one toggle per comparator event (D3)"),
     ("review_phases", "ff", "glitch_toggles", None, 0, "review_d3_glitches", "no toggle from a CMP glitch (D3)"),
-    ("review_vtoi", "ss", "mirror_margin_v", 0.0, None, "review_d5_mirror", "mirror input at least VR + 0.1 V at VR = 0.35 V (D5)"),
+    ("review_vtoi", "ss", "vds_pass_v", 0.1, None, "review_d5_mirror", "pass device VDS at VR = 0.35 V, so the mirror input clears VR + 0.1 V (D5)"),
     ("review_core", "ss", "ron_x_ohm", None, 1000, "review_d1_switch", "reversal switch at X at most 1 kohm (D1)"),
     ("review_core", "ss", "ron_vss_ohm", None, 1000, "review_d1_switch", "reversal switch at VSS at most 1 kohm (D1)"),
+    ("review_core", "tt", "x_error_mv", None, 2.0, "review_d6_x_error", "X within 2 mV of VREFF at each reversal (D6)"),
     ("review_core", "ss", "x_error_mv", None, 2.0, "review_d6_x_error", "X within 2 mV of VREFF at each reversal (D6)"),
+    ("review_core", "ff", "x_error_mv", None, 2.0, "review_d6_x_error", "X within 2 mV of VREFF at each reversal (D6)"),
 ]
 
 FIGURE = re.compile(r"([A-Za-z0-9_]+)=([-+0-9.eE]+)")
 
 
-def run_bench(bench, corner):
-    """Run one bench through signoff and return the figures it printed."""
-    print(f"running {bench} at {corner}", flush=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+def run_bench(bench, corners):
+    """Run one bench through signoff at its corners and return the figures of each corner."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)]
+    print(f"running {bench} at {', '.join(corners)}", flush=True)
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=3600)
     except (OSError, subprocess.TimeoutExpired) as error:
-        print(f"  {bench} at {corner} did not run: {error}")
-        return None
-    prefix = f"{bench} {corner}:"
-    for line in done.stdout.splitlines():
-        if line.startswith(prefix):
-            return {name: float(value) for name, value in FIGURE.findall(line[len(prefix):])}
-    print(f"  {bench} at {corner} printed no figures (exit {done.returncode})")
-    print("  " + "\n  ".join((done.stdout + done.stderr).strip().splitlines()[-5:]))
-    return None
+        print(f"  {bench} did not run: {error}", flush=True)
+        return {}
+    figures = {}
+    for corner in corners:
+        prefix = f"{bench} {corner}:"
+        for line in done.stdout.splitlines():
+            if line.startswith(prefix):
+                figures[corner] = {name: float(value) for name, value in FIGURE.findall(line[len(prefix):])}
+        if corner not in figures:
+            print(f"  {bench} at {corner} printed no figures (exit {done.returncode})", flush=True)
+            print("  " + "\n  ".join((done.stdout + done.stderr).strip().splitlines()[-5:]), flush=True)
+    return figures
 
 
 def pending_keys():
@@ -57,13 +63,21 @@ def budget_text(least, most):
 
 def main():
     listed = pending_keys()
+    corners = {}
+    for bench, corner, *_ in BUDGETS:
+        corners.setdefault(bench, [])
+        if corner not in corners[bench]:
+            corners[bench].append(corner)
+
+    # benches run side by side, each with its corners in one signoff call
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        runs = {bench: pool.submit(run_bench, bench, bench_corners) for bench, bench_corners in corners.items()}
+        results = {bench: run.result() for bench, run in runs.items()}
+
     failures = 0
-    results = {}
     for bench, corner, figure, least, most, key, purpose in BUDGETS:
-        if (bench, corner) not in results:
-            results[bench, corner] = run_bench(bench, corner)
-        figures = results[bench, corner]
-        if figures is None or figure not in figures:
+        figures = results[bench].get(corner, {})
+        if figure not in figures:
             print(f"FAIL {bench} {corner} {figure}: no value ({purpose})")
             failures += 1
             continue

@@ -1,0 +1,113 @@
+hingeramp datasheet
+===================
+
+hingeramp is a charge-packet relaxation oscillator for SKY130 at 1.8 V. It
+gives a clock of 1 to 12 MHz, tuned linearly by VTUNE, for the reference of an
+audio PLL. The frequency is set by a current and a charge packet:
+
+.. math::
+
+   f = \frac{I_1}{2 C_2 V_{REF}}, \qquad I_1 = \frac{2\,V_{TUNE}}{3\,R}
+
+with C2 = 2 pF, VREF = 0.4 V and R = 29.5 kΩ, which gives about 14 MHz/V
+through zero at nominal resistors and capacitors. The loop comparator's delay
+and noise do not enter the law.
+
+Operation
+---------
+
+The tuning block (vtoi) divides VTUNE by three with a res_high_po divider,
+filters the tap with 15 pF and forces the tap voltage across R with an OTA and
+an nfet_01v8_lvt pass device. A low-voltage-cascode PMOS mirror with a gain of
+two delivers I1 into the virtual ground X. Two further copies sink 1.5·I1 from
+OUT, which carries the ramp current of C1 and of the hold capacitor CL, and
+give the phase logic its guard current I1/8.
+
+The charge-sensing amplifier (csa) is a PMOS-input folded-cascode OTA with C1
+(4 pF) from OUT to X, so OUT ramps down at I1/C1. When OUT falls through VL the
+loop comparator fires, and the phase logic reverses C2 between X and VSS. X-side
+switches open before the VSS-side ones move. The active phase ACT starts once
+the new VSS-side switch has closed. During ACT a gated PMOS current I2 of
+165 µA lifts OUT, and a timer that charges a MIM capacitor from a bias copy up
+to VREF ends ACT, so I2·Tact follows the MIM corner and VREF. The phase logic
+fires one reversal per comparator event and re-arms only after ACT has ended
+and CMP has stayed low for about 10 ns. If CMP is still high after a guard time
+of about 0.4 of a period, timed from I1/8, the logic fires again. The guard
+also lifts OUT after any start.
+
+The output comparator (outbuf) compares OUT with VM and drives CLK, which
+rises where the ramp crosses VM.
+
+With EN low every bias is off, the ladder draws no current, X is tied to VREF,
+OUT is parked at VDD, the switches are parked and CLK is low. After EN rises
+OUT ramps down from VDD to its first event.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - VTUNE
+     - in
+     - 0 to 1.25 V, at least 1 MΩ, tuning bandwidth 25 to 50 kHz
+   * - VREF
+     - in
+     - 0.4 V, filtered on chip by 10 kΩ and 12 pF
+   * - IBIAS
+     - in
+     - 5 µA into an NMOS diode
+   * - ICMP
+     - in
+     - 4 µA, loop comparator bias
+   * - EN
+     - in
+     - 1.8 V logic; low stops the oscillator
+   * - CLK
+     - out
+     - full-swing clock, rising edge at the VM crossing
+
+Apply VTUNE and VREF before you raise EN. The benches start from an operating
+point with both at their DC values.
+
+Characteristics
+---------------
+
+The figures below come from the ``signoff run signoff/hingeramp.toml`` of
+``make check``, on the schematic. No layout is drawn yet.
+
+CHARACTERISTICS_TABLE
+
+.. figure:: osc6_tt.png
+
+   OUT and CLK after EN at the 6 MHz setting, tt, schematic (``make sim``; the
+   plot is written by ``hingeramp.plot``).
+
+Limitations
+-----------
+
+When EN rises, the vtoi OTA's input pair kicks the 15 pF tap by a few
+millivolts, which then decays with the tap's 4.5 µs time constant. The
+frequency therefore starts up to 1.3 % high at the 12 MHz setting (tt) and
+settles over about 10 µs. Each bench measures within this settling, and both
+runs of a comparison settle alike.
+
+At the 12 MHz setting at ff, X is still about 23 mV above VREF at the next
+reversal, because the amplifier has not settled the overshoot of the active
+phase. The frequency at the top of the range is lowered by up to about 1 %
+there (the linearity run at ff reads 11.86 MHz for 12 MHz of the law). The
+linearity row is met with this error.
+
+Test mode
+---------
+
+The test-mode controller is not built yet. When you measure the tuning gain at
+two VTUNE levels, wait at least 60 µs after each VTUNE step before you start a
+count, because the VTUNE tap filter settles with a time constant of up to
+6.4 µs.

@@ -1,0 +1,64 @@
+# hingeramp
+
+hingeramp is a switched-capacitor relaxation oscillator for SKY130 at 1.8 V. It gives a clock of 1 to 12 MHz, tuned linearly by the voltage VTUNE at about 14 MHz/V, for the audio PLL of a codec chip. It uses the charge-packet technique. A tuning current I1 flows into the virtual ground X of a charge-sensing amplifier, whose output OUT ramps down. When OUT reaches VL, the phase logic reverses C2 between X and VSS. Because X is held at VREF, each reversal takes exactly 2·C2·VREF out of X, so the frequency is
+
+    f = I1 / (2·C2·VREF)
+
+and the loop comparator's delay and noise drop out. A gated current I2, timed by a capacitor that tracks C2, lifts OUT back during the active phase. The clock edge is taken where the falling ramp crosses VM, by an output comparator outside the loop.
+
+```
+ VTUNE ─►[vtoi]─ I1 ─► X ──┬──[C1 4 pF]── OUT ──►[loopcmp]── CMP ─►[phases]── switches, ACT
+                           │                │  └──►[outbuf]── CLK ─► inverter chain
+ VREF ─►[bias: RC]─ VREFF ─►(+) csa (−)◄─ X CL 2 pF
+           [discharge: C2 2 pF reversed X↔VSS, I2 into OUT during ACT, Tact timer]
+ IBIAS, ICMP, EN ─►[bias: mirrors, VL/VM ladder, enable]
+```
+
+Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas and estimated wire loads. There is no ideal source, switch or amplifier inside or between the blocks.
+
+## Ports
+
+| Pin | Direction | Range |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VTUNE | in | 0 to 1.25 V, at least 1 MΩ, tuning bandwidth 25 to 50 kHz |
+| VREF | in | 0.4 V reference |
+| IBIAS | in | 5 µA into an NMOS diode |
+| ICMP | in | 4 µA, loop comparator bias |
+| EN | in | 1.8 V logic; low stops the oscillator, holds CLK low and parks the switches |
+| CLK | out | full-swing clock |
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file (bias, vtoi, csa, discharge, loopcmp, phases, outbuf), the core and the top hingeramp |
+| benches/ | ngspice decks, one per figure group, and fixture.sp with the sources and the CLK load |
+| hingeramp/ | Python measurements (frequency from an edge train, line deviation, tuning gain), post scripts, design-review runner, plot |
+| signoff/ | sign-off configuration, the specification's locked rows and the pending list |
+| tests/ | pytest tests of the measurements, and planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design notes, CPU times |
+
+## Running
+
+You need ngspice 45, GNU make, Python 3 with venv, the sky130A kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off and is required. The Makefile sets up a Python environment in `.venv` from requirements.txt.
+
+Run the oscillator at typical, at the 6 MHz setting:
+
+    make sim
+
+It prints the frequency and the start-up time and writes build/osc6_tt.png with OUT and CLK.
+
+Run the tests and the sign-off:
+
+    make check
+
+This runs the pytest tests, the design-review runs (`make review`) and `signoff run` on every configuration in signoff/. CI (`.ci/run`) calls `make check`. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the run ends SIGNOFF OPEN, and CI prints that list.
+
+## Results
+
+Figures below are from the `signoff run signoff/hingeramp.toml` of `make check`, on the schematic (no layout is drawn yet). The corner columns are the specification's tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low); span and supply also run at the temperatures named.
+
+RESULTS_TABLE
+
+The model, the test-mode controller and its flow, and the drawn core are not built yet. Their rows, and every other part not built yet, are listed in signoff/pending.

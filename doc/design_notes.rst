@@ -14,12 +14,13 @@ Active-phase timer never ended
 X settled too slowly after a reversal
    With a 20 µA tail the amplifier left X 2.8 mV above VREFF at the next
    reversal at 12 MHz (tt), because its loop time constant was near 20 ns. The
-   tail is now 40 µA, which halves the time constant.
+   tail went to 40 µA, which halved the time constant (it was doubled again
+   later, see the last note).
 
 X overshoot after the active phase
    With I2 = 180 µA for 12.5 ns, X rose to 0.49 V after the active phase,
    because the amplifier also sources about 0.3 pC while X is below VREFF
-   during the reversal. I2 is now 165 µA, about 2.1 pC of the 2.4 pC that OUT
+   during the reversal. I2 went to 165 µA, about 2.1 pC of the 2.4 pC that OUT
    needs.
 
 No defined state with EN low
@@ -63,11 +64,16 @@ Low-frequency span run too short
    5 µs, and five edges need 16 µs at 0.4 MHz. The span run now lasts 16 µs.
 
 X not settled at the next reversal at ff
-   At the 12 MHz setting at ff (14.6 MHz there), the active phase leaves X
-   about 180 mV above VREF, and the amplifier, with a loop time constant near
-   20 ns, brings it back only to 23 mV by the next reversal. At tt the residue
-   is 3.9 mV. The budget is 2 mV. The packet grows by the residue, so the top
-   of the range reads low (11.86 MHz for 12 MHz of the law at ff), although
-   linearity is still met. This is not fixed yet and stands in the pending
-   list. A faster amplifier loop, or an I2·Tact that matches the packet more
-   closely at ff, would cut the residue.
+   At the 12 MHz setting at ff (14.6 MHz there), the active phase left X
+   about 180 mV above VREF, and the amplifier, with a 40 µA tail and a loop
+   time constant near 20 ns, brought it back only to 23 mV by the next
+   reversal (3.9 mV at tt, against a budget of 2 mV). The packet grew by the
+   residue, so the top of the range read low at ff. The tail is now 80 µA,
+   which doubles the loop bandwidth to 15 MHz, and I2 is 125 µA, because the
+   stronger amplifier supplies more of the lift while X is below VREF. The
+   ``review_core`` run (``signoff sim``, schematic) now gives 0.58 mV at tt,
+   0.68 mV at ss and 4.6 mV at ff. What is left at ff is static. With a DC
+   gain of 35 dB there, X follows OUT by OUT/A during the ramp, and because
+   OUT is always near VL at a reversal this part scales the packet rather
+   than bending the law. It is still over the budget and stands in the
+   pending list.

@@ -26,13 +26,13 @@ XMB3 CN PT VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=
 XMB4 CN CN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ long diode sets the fold nodes near 0.35 V
 
 * input pair, bulk at source
-XMT TAIL PT VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 40 uA tail sets the slew limit and a 10 ns loop time constant
+XMT TAIL PT VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=0.5 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 80 uA tail: slew and a 10 ns loop time constant settle X within a 12 MHz period
 XM1 F1 X TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion keeps the common mode of 0.4 V inside the 1.62 V rail
 XM2 F2 VREFF TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=0.25 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches XM1
 
 * folding sinks
-XM3 F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA, 20 from the pair and 10 for the cascode
-XM4 F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XM3
+XM3 F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 50 uA, 40 from the pair and 10 for the cascode
+XM4 F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XM3
 
 * NMOS cascodes
 XM5 OUT CN F1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output branch on the X side, so OUT falls as X rises

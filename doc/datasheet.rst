@@ -28,7 +28,7 @@ The charge-sensing amplifier (csa) is a PMOS-input folded-cascode OTA with C1
 loop comparator fires, and the phase logic reverses C2 between X and VSS. X-side
 switches open before the VSS-side ones move. The active phase ACT starts once
 the new VSS-side switch has closed. During ACT a gated PMOS current I2 of
-125 µA lifts OUT, and a timer that charges a MIM capacitor from a bias copy up
+165 µA lifts OUT, and a timer that charges a MIM capacitor from a bias copy up
 to VREF ends ACT, so I2·Tact follows the MIM corner and VREF. The phase logic
 fires one reversal per comparator event and re-arms only after ACT has ended
 and CMP has stayed low for about 10 ns. If CMP is still high after a guard time
@@ -98,10 +98,10 @@ frequency therefore starts up to 1.3 % high at the 12 MHz setting (tt) and
 settles over about 10 µs. Each bench measures within this settling, and both
 runs of a comparison settle alike.
 
-At the 12 MHz setting at ff, X sits about 4.6 mV above VREF at each reversal
-(``review_core``, schematic), because the amplifier's DC gain is 35 dB there.
-This part is nearly the same at every reversal, so it scales the packet and
-the tuning gain rather than the linearity.
+At the 12 MHz setting at ff, X sits about 9 mV above VREF at each reversal
+(``review_core``, schematic), mostly because the amplifier's DC gain is 35 dB
+there. This part is nearly the same at every reversal, so it scales the packet
+and the tuning gain rather than the linearity.
 
 Test mode
 ---------

@@ -69,11 +69,20 @@ X not settled at the next reversal at ff
    time constant near 20 ns, brought it back only to 23 mV by the next
    reversal (3.9 mV at tt, against a budget of 2 mV). The packet grew by the
    residue, so the top of the range read low at ff. The tail is now 80 µA,
-   which doubles the loop bandwidth to 15 MHz, and I2 is 125 µA, because the
-   stronger amplifier supplies more of the lift while X is below VREF. The
-   ``review_core`` run (``signoff sim``, schematic) now gives 0.58 mV at tt,
-   0.68 mV at ss and 4.6 mV at ff. What is left at ff is static. With a DC
-   gain of 35 dB there, X follows OUT by OUT/A during the ramp, and because
-   OUT is always near VL at a reversal this part scales the packet rather
-   than bending the law. It is still over the budget and stands in the
-   pending list.
+   which doubles the loop bandwidth to 15 MHz. The ``review_core`` run
+   (``signoff sim``, schematic) now gives 0.97 mV at tt, 0.62 mV at ss and
+   9.2 mV at ff. Most of what is left at ff is static: with a DC gain of 35 dB
+   there, X follows OUT by OUT/A during the ramp, and because OUT is always
+   near VL at a reversal this part scales the packet rather than bending the
+   law. It is still over the budget and stands in the pending list.
+
+Ramp peak too low under mismatch with a smaller I2
+   With the faster amplifier, I2 was first cut from 165 to 125 µA, which
+   brought the X error at ff down to 4.6 mV. The ramp peak then cleared VM by
+   only 143 mV at half comparator bias (tt), and mismatch sample 4 of
+   cmp_bias_mismatch cleared it by 28 mV and moved the frequency by 0.68 %,
+   over the 0.5 % limit. The peak margin spreads by about 50 mV rms over the
+   ten samples, and the mismatch that causes the spread is not found yet. I2
+   is back at 165 µA: the ten samples then keep at least 159 mV of margin and
+   move the frequency by at most 0.018 % (``signoff sim`` of cmpbias, tt,
+   schematic). At 145 µA the least margin was 86 mV.

@@ -125,9 +125,8 @@ Second review
        amplifier had to supply 0.96 pC and carry 9.6 µA during the ramp.
      - degrades linearity
      - vtoi sinks 1.5·I1 = I1·(1 + CL/C1) from OUT, with CL built from the C1
-       MIM units. The amplifier's tail is 80 µA, so it supplies its share of
-       the lift within the period, and I2·Tact (about 1.6 pC) was set on the
-       X error of the whole oscillator.
+       MIM units. I2·Tact is about 2.1 pC, and the amplifier's tail is 80 µA, so
+       it supplies the rest of the lift within the period.
      - ``review_core`` X error (``make review``); linearity row
    * - 4
      - A tester that raises TEST right after stepping VTUNE reads the gain up

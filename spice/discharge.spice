@@ -33,8 +33,8 @@ XMC8 TEND COB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * gated lift current
 XMID ID NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA reference for I2
 XMI0 ID ID VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide and short for headroom over OUT
-XMI1 IS ID VDD VDD sky130_fd_pr__pfet_01v8 w=125 l=0.5 ad=36.25 as=36.25 pd=250.58 ps=250.58 $ I2 = 125 uA for 12.5 ns gives 1.6 pC; the amplifier supplies the rest of the 2.4 pC while X is below VREF
-XMIS OUT ACTB IS VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 15 mV drop at 125 uA
+XMI1 IS ID VDD VDD sky130_fd_pr__pfet_01v8 w=165 l=0.5 ad=47.85 as=47.85 pd=330.58 ps=330.58 $ I2 = 165 uA for 12.5 ns gives 2.1 pC; less lowers the ramp peak, whose margin over VM spreads by 50 mV rms under mismatch
+XMIS OUT ACTB IS VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 mV drop at 165 uA
 
 * wire loads
 CW1 A VSS 10f

@@ -172,7 +172,7 @@ frequency therefore starts up to 1.3 % high at the 12 MHz setting (tt) and
 settles over about 10 µs. Each bench measures within this settling, and both
 runs of a comparison settle alike.
 
-At the 12 MHz setting at ff, X sits about 9 mV above VREF at each reversal
+At the 12 MHz setting at ff, X sits about 5 mV above VREF at each reversal
 (``review_core``, schematic), mostly because the amplifier's DC gain is 35 dB
 there. This part is nearly the same at every reversal, so it scales the packet
 and the tuning gain rather than the linearity.

@@ -70,11 +70,8 @@ X not settled at the next reversal at ff
    reversal (3.9 mV at tt, against a budget of 2 mV). The packet grew by the
    residue, so the top of the range read low at ff. The tail is now 80 µA,
    which doubles the loop bandwidth to 15 MHz. The ``review_core`` run
-   (``signoff sim``, schematic) now gives 0.97 mV at tt, 0.62 mV at ss and
-   9.2 mV at ff. Most of what is left at ff is static: with a DC gain of 35 dB
-   there, X follows OUT by OUT/A during the ramp, and because OUT is always
-   near VL at a reversal this part scales the packet rather than bending the
-   law. It is still over the budget and stands in the pending list.
+   (``signoff sim``, schematic) then gave 0.97 mV at tt, 0.62 mV at ss and
+   9.2 mV at ff. The next note removed most of the ff overshoot.
 
 Ramp peak too low under mismatch with a smaller I2
    With the faster amplifier, I2 was first cut from 165 to 125 µA, which
@@ -86,3 +83,19 @@ Ramp peak too low under mismatch with a smaller I2
    is back at 165 µA: the ten samples then keep at least 159 mV of margin and
    move the frequency by at most 0.018 % (``signoff sim`` of cmpbias, tt,
    schematic). At 145 µA the least margin was 86 mV.
+
+Active-phase timer late at ff
+   The ``discharge_tran`` run of the discharge cell alone showed Tact of
+   12.1 ns at tt but 14.5 ns at ff, although the timing capacitor is smaller
+   there, so the lift was 1.79 times the packet at ff against 1.25 at tt. The
+   timer comparator's output CO can only rise to about VREF + VSG, and at ff
+   that is close to the threshold of the inverter that followed it, so the
+   comparator took 5.6 ns instead of 2 ns. The inverter is now a second stage
+   of a copy of the mirror load against half the tail current, which trips
+   where the pair balances. The comparator now takes 2.0 to 2.1 ns at every
+   corner, the lift is 1.19 to 1.37 times the packet, and the ``review_core``
+   X error at ff fell from 9.2 to 4.8 mV (``signoff sim``, schematic). What is
+   left at ff is mostly static: with a DC gain of 35 dB there, X follows OUT by
+   OUT/A during the ramp, and because OUT is always near VL at a reversal this
+   part scales the packet rather than bending the law. It is still over the
+   2 mV budget and stands in the pending list.

@@ -99,3 +99,10 @@ Active-phase timer late at ff
    OUT/A during the ramp, and because OUT is always near VL at a reversal this
    part scales the packet rather than bending the law. It is still over the
    2 mV budget and stands in the pending list.
+
+Reference filter pole at 4.4 MHz
+   The ``bias_dc`` run of the bias block alone put the VREF low-pass pole at
+   4.4 MHz (tt), above the 2 MHz budget. Its three MIM units had been sized at
+   24.35 µm, which gives 1.2 pF each, not the 4 pF intended. They are now
+   44.57 µm, 12 pF in all, and the pole is 1.1 to 1.6 MHz over the corners
+   (``signoff sim``, schematic).

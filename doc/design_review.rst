@@ -64,7 +64,9 @@ First review
      - degrades linearity
      - Tact is timed by a MIM charged from an IBIAS copy up to VREFF, so I2·Tact
        tracks the MIM corner and VREF.
-     - ``review_core`` X error at each reversal (``make review``); linearity row
+     - ``review_core`` X error at each reversal (``make review``);
+       ``discharge_tran`` prints Tact, I2 and the lift against the packet at
+       each corner; linearity row
    * - D7
      - The phase-noise estimate left out the divider tap and the VREF filter,
        and counted the R branch sixteen times.

@@ -27,9 +27,9 @@ XCL2 VL VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * reference low-pass
 XRF VREF VREFF VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm
-XCF1 VREFF VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35 $ 4 pF each, 12 pF puts the pole near 1.3 MHz
-XCF2 VREFF VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
-XCF3 VREFF VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+XCF1 VREFF VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4 pF each, 12 pF puts the pole near 1.3 MHz
+XCF2 VREFF VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+XCF3 VREFF VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * wire loads
 CW1 NBIAS VSS 20f

@@ -95,13 +95,13 @@ The figures below come from the ``signoff run signoff/hingeramp.toml`` of
      - VTUNE = 0.4286 V
      - 6.175 MHz
      - 5.042 MHz
-     - 7.624 MHz
+     - 7.621 MHz
      - 5.7 to 6.3 MHz (tt), 4 to 9 MHz
    * - Frequency, top of range
      - VTUNE = 1.25 V, lower of −40 and 125 °C
-     - 17.14 MHz
-     - 13.80 MHz
-     - 20.63 MHz
+     - 17.18 MHz
+     - 13.79 MHz
+     - 21.92 MHz
      - at least 12 MHz
    * - Frequency, bottom of range
      - VTUNE = 0.04 V, higher of −40 and 125 °C
@@ -117,26 +117,26 @@ The figures below come from the ``signoff run signoff/hingeramp.toml`` of
      -
    * - Linearity
      - largest deviation from the line, 2 to 12 MHz
-     - 0.028 MHz
-     - 0.017 MHz
-     - 0.021 MHz
+     - 0.027 MHz
+     - 0.016 MHz
+     - 0.016 MHz
      - at most 0.3 MHz
    * - Supply sensitivity
      - 6 MHz, 1.62 to 1.98 V, worst temperature
      - 0.52 %
      - 1.35 %
-     - 0.29 %
+     - 0.32 %
      - at most 1.5 %
    * - Comparator bias sensitivity
      - 12 MHz, ICMP 4 to 2 µA
-     - 0.020 %
-     - 0.008 %
-     - 0.034 %
+     - 0.012 %
+     - 0.004 %
+     - 0.023 %
      - at most 0.5 %
    * - Start-up
      - EN to first CLK edge, 6 MHz setting
      - 0.66 µs
-     - 0.75 µs
+     - 0.76 µs
      - 0.58 µs
      - at most 2 µs
    * - Power
@@ -156,7 +156,7 @@ The tuning gains come from the linearity runs at the three corners. The
 corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors
 high) and ff (1.98 V, 125 °C, resistors and capacitors low). Under mismatch
 (10 samples at tt), halving ICMP moves the 12 MHz frequency by at most
-0.018 %.
+0.020 %.
 
 .. figure:: osc6_tt.png
 

@@ -62,23 +62,23 @@ Every figure below is from the schematic (no layout is drawn yet), made by the `
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | function_tt: frequency at the 6 MHz setting | 5.7 to 6.3 MHz | 6.175 MHz | | | osc6 | met |
-| function: the same at every corner | 4 to 9 MHz | 6.175 MHz | 5.042 MHz | 7.624 MHz | osc6 | met |
-| startup: first CLK edge after EN, 6 MHz setting | at most 2 µs | 0.66 µs | 0.75 µs | 0.58 µs | osc6 | met |
-| span_top: frequency at VTUNE = 1.25 V, lower of −40 and 125 °C | at least 12 MHz | 17.14 MHz | 13.80 MHz | 20.63 MHz | span | met |
+| function: the same at every corner | 4 to 9 MHz | 6.175 MHz | 5.042 MHz | 7.621 MHz | osc6 | met |
+| startup: first CLK edge after EN, 6 MHz setting | at most 2 µs | 0.66 µs | 0.76 µs | 0.58 µs | osc6 | met |
+| span_top: frequency at VTUNE = 1.25 V, lower of −40 and 125 °C | at least 12 MHz | 17.18 MHz | 13.79 MHz | 21.92 MHz | span | met |
 | span_low: frequency at VTUNE = 0.04 V, higher of −40 and 125 °C | at most 1 MHz | 0.691 MHz | 0.558 MHz | 0.888 MHz | span | met |
-| linearity: deviation from the best-fit line, 2 to 12 MHz | at most 0.3 MHz | 0.028 MHz | 0.017 MHz | 0.021 MHz | linearity | met |
-| supply: movement at 6 MHz over 1.62 to 1.98 V, worst of −40, 27 and 125 °C | at most 1.5 % | 0.52 % | 1.35 % | 0.29 % | supply | met |
-| cmp_bias: movement at 12 MHz with ICMP halved | at most 0.5 % | 0.020 % | 0.008 % | 0.034 % | cmpbias | met |
-| cmp_bias_mismatch: the same, worst of 10 samples | at most 0.5 % | 0.018 % | | | cmpbias | met |
-| csa_pm: amplifier loop phase margin | at least 55° | 94.2° | 96.9° | 92.4° | csa_loop | met |
+| linearity: deviation from the best-fit line, 2 to 12 MHz | at most 0.3 MHz | 0.027 MHz | 0.016 MHz | 0.016 MHz | linearity | met |
+| supply: movement at 6 MHz over 1.62 to 1.98 V, worst of −40, 27 and 125 °C | at most 1.5 % | 0.52 % | 1.35 % | 0.32 % | supply | met |
+| cmp_bias: movement at 12 MHz with ICMP halved | at most 0.5 % | 0.012 % | 0.004 % | 0.023 % | cmpbias | met |
+| cmp_bias_mismatch: the same, worst of 10 samples | at most 0.5 % | 0.020 % | | | cmpbias | met |
+| csa_pm: amplifier loop phase margin | at least 55° | 94.4° | 97.1° | 92.6° | csa_loop | met |
 | vi_pm: V-to-I loop phase margin, worst VTUNE | at least 55° | 82.1° | 82.6° | 82.6° | vi_loop | met |
 | power at the 12 MHz setting | at most 0.75 mW | 0.472 mW | | | power | met |
 | phase_noise (stretch): L(100 kHz) at 12 MHz, .noise estimate | at most −103 dBc/Hz | −90.6 dBc/Hz | −90.8 dBc/Hz | −90.1 dBc/Hz | noise | missed, gates nothing |
-| start_from_low (own): VTUNE = 1.25 V, OUT started at VSS, −40 °C | at least 12 MHz | | | 23.8 MHz | startlow | met |
+| start_from_low (own): VTUNE = 1.25 V, OUT started at VSS, −40 °C | at least 12 MHz | | | 23.9 MHz | startlow | met |
 | one_toggle (own): reversals per event, CMP released 40 ns late | exactly 1 | 1 | 1 | 1 | review_phases | met |
 | glitch_immunity (own): reversals from 1 to 3 ns CMP glitches | 0 | 0 | 0 | 0 | review_phases | met |
 | model_agreement, model_gain, tmc_* | | | | | not built yet | in signoff/pending |
 
-The design-review runs of the same `make check` (`make review`) meet their budgets except one: at the 12 MHz setting at ff, X is 9.2 mV from VREF at a reversal, against 2 mV (listed in signoff/pending). Two planted faults, a C2 short of one unit and a phase logic that re-arms without waiting for CMP low, each fail their row in the sign-off's fault check. The whole `make check` took 18 minutes on 8 cores; doc/cpu_time.rst gives each bench's CPU time.
+The design-review runs of the same `make check` (`make review`) meet their budgets except one: at the 12 MHz setting at ff, X is 4.8 mV from VREF at a reversal, against 2 mV (listed in signoff/pending). Two planted faults, a C2 short of one unit and a phase logic that re-arms without waiting for CMP low, each fail their row in the sign-off's fault check. The whole `make check` took 18 minutes on 8 cores; doc/cpu_time.rst gives each bench's CPU time.
 
 The model, the test-mode controller and its flow, and the drawn core are not built yet. Their rows, and every other part not built yet, are listed in signoff/pending.

@@ -42,7 +42,8 @@ First review
      - Arm/fire latch: CMP rising fires, and the latch re-arms only after ACT
        has ended and CMP has stayed low; a guard fires again when CMP stays
        high.
-     - ``review_phases`` (``make review``) at tt, ss and ff; function rows.
+     - own rows one_toggle and glitch_immunity on ``review_phases`` at tt,
+       ss and ff, with the planted fault rearm_without_cmp; function rows.
        The release slowed to 40 ns runs at the 6 MHz guard current, because at
        12 MHz the guard (0.4 of a period, 35 ns) is meant to fire again.
    * - D4

@@ -11,12 +11,6 @@ PENDING = Path("signoff/pending")
 
 # bench, corner, figure, least, most, pending key, what the budget guards
 BUDGETS = [
-    ("review_phases", "tt", "toggles_per_event", 1, 1, "review_d3_toggles", "one toggle per comparator event (D3)"),
-    ("review_phases", "tt", "glitch_toggles", None, 0, "review_d3_glitches", "no toggle from a CMP glitch (D3)"),
-    ("review_phases", "ss", "toggles_per_event", 1, 1, "review_d3_toggles", "one toggle per comparator event (D3)"),
-    ("review_phases", "ss", "glitch_toggles", None, 0, "review_d3_glitches", "no toggle from a CMP glitch (D3)"),
-    ("review_phases", "ff", "toggles_per_event", 1, 1, "review_d3_toggles", "one toggle per comparator event (D3)"),
-    ("review_phases", "ff", "glitch_toggles", None, 0, "review_d3_glitches", "no toggle from a CMP glitch (D3)"),
     ("review_vtoi", "ss", "vds_pass_v", 0.1, None, "review_d5_mirror", "pass device VDS at VR = 0.35 V, so the mirror input clears VR + 0.1 V (D5)"),
     ("review_core", "ss", "ron_x_ohm", None, 1000, "review_d1_switch", "reversal switch at X at most 1 kohm (D1)"),
     ("review_core", "ss", "ron_vss_ohm", None, 1000, "review_d1_switch", "reversal switch at VSS at most 1 kohm (D1)"),

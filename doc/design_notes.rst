@@ -106,3 +106,12 @@ Reference filter pole at 4.4 MHz
    24.35 µm, which gives 1.2 pF each, not the 4 pF intended. They are now
    44.57 µm, 12 pF in all, and the pole is 1.1 to 1.6 MHz over the corners
    (``signoff sim``, schematic).
+
+Timer output undefined with EN low
+   With EN low the timer comparator's biases are off, so its output CO floats
+   and the node that drives TEND had no defined level, both with the first
+   inverter and with the second stage that replaced it. A PMOS gated by ACT
+   now holds that node high whenever ACT is low, so TEND is low at every
+   enable (0.6 µV with EN low in the osc6 run at tt, schematic) and returns low
+   as soon as ACT ends. The timer comparator's delay moved by 0.02 ns
+   (``discharge_tran``).

@@ -31,6 +31,9 @@ XMC4 CO CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 * current trips where the pair balances, at every corner.
 XMC5 COB PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, half the tail
 XMC6 COB CO VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMC3, so it takes 5 uA where the pair balances
+* With EN low the biases are off and CO floats, so COB is held high while ACT is low;
+* TEND is then low at every enable and returns low as soon as ACT ends.
+XMC9 COB ACT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outpulls XMC6 while CT empties
 XMC7 TEND COB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
 XMC8 TEND COB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
 

@@ -117,8 +117,8 @@ The figures below come from the ``signoff run signoff/hingeramp.toml`` of
      -
    * - Linearity
      - largest deviation from the line, 2 to 12 MHz
-     - 0.027 MHz
-     - 0.016 MHz
+     - 0.028 MHz
+     - 0.017 MHz
      - 0.016 MHz
      - at most 0.3 MHz
    * - Supply sensitivity
@@ -129,9 +129,9 @@ The figures below come from the ``signoff run signoff/hingeramp.toml`` of
      - at most 1.5 %
    * - Comparator bias sensitivity
      - 12 MHz, ICMP 4 to 2 µA
-     - 0.012 %
-     - 0.004 %
-     - 0.023 %
+     - 0.013 %
+     - 0.007 %
+     - 0.022 %
      - at most 0.5 %
    * - Start-up
      - EN to first CLK edge, 6 MHz setting
@@ -156,7 +156,7 @@ The tuning gains come from the linearity runs at the three corners. The
 corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors
 high) and ff (1.98 V, 125 °C, resistors and capacitors low). Under mismatch
 (10 samples at tt), halving ICMP moves the 12 MHz frequency by at most
-0.020 %.
+0.023 %.
 
 .. figure:: osc6_tt.png
 
@@ -166,10 +166,11 @@ high) and ff (1.98 V, 125 °C, resistors and capacitors low). Under mismatch
 Limitations
 -----------
 
-When EN rises, the vtoi OTA's input pair kicks the 15 pF tap by a few
-millivolts, which then decays with the tap's 4.5 µs time constant. The
-frequency therefore starts up to 1.3 % high at the 12 MHz setting (tt) and
-settles over about 10 µs. Each bench measures within this settling, and both
+When EN rises, the vtoi OTA's input pair kicks the 15 pF tap, which then
+decays with the tap's 4.5 µs time constant. In the power deck at the 12 MHz
+setting (tt, schematic, run with the tap saved), the tap is 4.9 mV (1.7 %)
+high 0.35 µs after EN and still 3.5 mV (1.2 %) high at the end of the run,
+1.4 µs after EN, and the frequency follows it. It settles over about 10 µs. Each bench measures within this settling, and both
 runs of a comparison settle alike.
 
 At the 12 MHz setting at ff, X sits about 5 mV above VREF at each reversal

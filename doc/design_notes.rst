@@ -52,9 +52,10 @@ I2 lifted X before the packet was sampled
 
 Frequency settles slowly after enable
    When EN rises, the vtoi amplifier's input pair kicks the 15 pF tap through
-   its gate capacitance, by about 4 mV at the 12 MHz setting (tt). The tap then
-   returns with its 4.5 µs time constant, so the frequency starts about 1.3 %
-   high and settles over some 10 µs. Every bench measures within this
+   its gate capacitance, by 4.9 mV (1.7 %) at the 12 MHz setting (power deck,
+   tt, schematic, run with the tap saved). The tap then returns with its
+   4.5 µs time constant, so the frequency starts up to 1.7 % high and settles
+   over some 10 µs. Every bench measures within this
    settling; the datasheet states it. A smaller input pair would cut the kick
    but add flicker noise, which already dominates the phase-noise estimate.
 

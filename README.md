@@ -66,10 +66,10 @@ Every figure below is from the schematic (no layout is drawn yet), made by the `
 | startup: first CLK edge after EN, 6 MHz setting | at most 2 µs | 0.66 µs | 0.76 µs | 0.58 µs | osc6 | met |
 | span_top: frequency at VTUNE = 1.25 V, lower of −40 and 125 °C | at least 12 MHz | 17.18 MHz | 13.79 MHz | 21.92 MHz | span | met |
 | span_low: frequency at VTUNE = 0.04 V, higher of −40 and 125 °C | at most 1 MHz | 0.691 MHz | 0.558 MHz | 0.888 MHz | span | met |
-| linearity: deviation from the best-fit line, 2 to 12 MHz | at most 0.3 MHz | 0.027 MHz | 0.016 MHz | 0.016 MHz | linearity | met |
+| linearity: deviation from the best-fit line, 2 to 12 MHz | at most 0.3 MHz | 0.028 MHz | 0.017 MHz | 0.016 MHz | linearity | met |
 | supply: movement at 6 MHz over 1.62 to 1.98 V, worst of −40, 27 and 125 °C | at most 1.5 % | 0.52 % | 1.35 % | 0.32 % | supply | met |
-| cmp_bias: movement at 12 MHz with ICMP halved | at most 0.5 % | 0.012 % | 0.004 % | 0.023 % | cmpbias | met |
-| cmp_bias_mismatch: the same, worst of 10 samples | at most 0.5 % | 0.020 % | | | cmpbias | met |
+| cmp_bias: movement at 12 MHz with ICMP halved | at most 0.5 % | 0.013 % | 0.007 % | 0.022 % | cmpbias | met |
+| cmp_bias_mismatch: the same, worst of 10 samples | at most 0.5 % | 0.023 % | | | cmpbias | met |
 | csa_pm: amplifier loop phase margin | at least 55° | 94.4° | 97.1° | 92.6° | csa_loop | met |
 | vi_pm: V-to-I loop phase margin, worst VTUNE | at least 55° | 82.1° | 82.6° | 82.6° | vi_loop | met |
 | power at the 12 MHz setting | at most 0.75 mW | 0.472 mW | | | power | met |
@@ -79,6 +79,6 @@ Every figure below is from the schematic (no layout is drawn yet), made by the `
 | glitch_immunity (own): reversals from 1 to 3 ns CMP glitches | 0 | 0 | 0 | 0 | review_phases | met |
 | model_agreement, model_gain, tmc_* | | | | | not built yet | in signoff/pending |
 
-The design-review runs of the same `make check` (`make review`) meet their budgets except one: at the 12 MHz setting at ff, X is 4.8 mV from VREF at a reversal, against 2 mV (listed in signoff/pending). Two planted faults, a C2 short of one unit and a phase logic that re-arms without waiting for CMP low, each fail their row in the sign-off's fault check. The whole `make check` took 18 minutes on 8 cores; doc/cpu_time.rst gives each bench's CPU time.
+The design-review runs of the same `make check` (`make review`) meet their budgets except one: at the 12 MHz setting at ff, X is 4.8 mV from VREF at a reversal, against 2 mV (listed in signoff/pending). Two planted faults, a C2 short of one unit and a phase logic that re-arms without waiting for CMP low, each fail their row in the sign-off's fault check. The whole `make check` took 21 minutes on 8 cores; doc/cpu_time.rst gives each bench's CPU time.
 
 The model, the test-mode controller and its flow, and the drawn core are not built yet. Their rows, and every other part not built yet, are listed in signoff/pending.

@@ -75,6 +75,6 @@ nominal run.
 
 startlow has its row at ff only, and ran at tt and −40 °C here for the record.
 bias_dc and discharge_tran were timed alone. The other times were taken before
-the timer comparator's second stage and the reference filter were changed;
+the timer comparator's second stage, its output hold and the reference filter were changed;
 those changes leave every run's simulated length as it was.
 The whole ``make check`` of the results in the README took 21 minutes on 8 cores.

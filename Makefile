@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv sim test check review pending clean
+.PHONY: all venv sim test check review settle crossings pending clean
 
 all: sim
 
@@ -39,6 +39,23 @@ check: test review
 # design-review runs against their budgets
 review: venv
 	$(PYTHON) -m hingeramp.review
+
+# osc6 for 24 us at each corner, outside CI
+settle: venv
+	@for corner in tt ss ff; do \
+	  $(SIGNOFF) sim records/settle.toml settle --corner $$corner --out build/settle/$$corner || exit 1; \
+	done
+
+# each block's shortest bench at the crossings, outside CI
+CROSSING_BENCHES := bias_dc vtoi_dc csa_loop discharge_tran loopcmp_tran outbuf_tran phases_tran
+CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
+crossings: venv
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim records/crossings.toml $$bench --corner $(CROSSING_CORNERS) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || exit 1; \
+	  grep "^$$bench " build/crossings/$$bench.log; \
+	done
 
 clean:
 	rm -rf build

@@ -45,14 +45,17 @@ iinj 0 fb dc 0 ac 0
 
 .control
 set num_threads=1
-save v(fb) v(out) i(vinj)
+save v(fb) v(out) v(x) i(vinj)
 
 * voltage then current injection
-ac dec 40 10k 1g
+* Both sweeps start at 100 Hz, below the amplifier's output pole at every corner.
+ac dec 40 100 1g
 let tv = -v(out)/v(fb)
+* amplifier gain X to OUT, loaded by vtoi, discharge and both comparators
+let gain = -v(out)/v(x)
 alter @vinj[acmag]=0
 alter @iinj[acmag]=1
-ac dec 40 10k 1g
+ac dec 40 100 1g
 let ti = i(vinj)/(1 - i(vinj))
 
 * loop gain T = (Tv Ti - 1) / (Tv + Ti + 2)
@@ -62,7 +65,7 @@ let tph = 180 + cph(t)*180/pi
 meas ac ugf when tmag=1 fall=1
 meas ac pm_deg find tph at=ugf
 let ugf_mhz = ugf/1e6
-let dc_gain_db = db(tmag[0])
+let dc_gain_db = db(mag(ac1.gain[0]))
 print ugf_mhz
 print dc_gain_db
 print pm_deg

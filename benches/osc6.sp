@@ -5,7 +5,7 @@ osc6 whole oscillator at the 6 MHz setting
 .control
 set num_threads=1
 save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
-tran 1n 4u
+tran 1n 5u
 wrdata osc6.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 .endc
 .end

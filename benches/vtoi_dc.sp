@@ -24,7 +24,7 @@ xdut VDD 0 EN VTUNE VR VR NBIAS PBIAS X OUT G vtoi
 
 .control
 set num_threads=1
-save v(VTUNE) v(VTS) i(vt) i(vx) i(vout) i(vguard) i(vdd)
+save v(VTUNE) v(VTS) v(VR) v(xdut.mirin) i(vt) i(vx) i(vout) i(vguard) i(vdd)
 
 * transfer and best-fit line over 0.11 to 1.05 V
 dc vt 0 1.25 0.01
@@ -51,6 +51,13 @@ print offset_na
 print i1_top_ua
 print i1_zero_na
 print rin_mohm
+
+* mirror input headroom over the pass device, up to VR = 0.35 V
+let hr = (v(VR) le 0.35)*(v(xdut.mirin) - v(VR)) + (v(VR) gt 0.35)*1
+let headroom_mv = vecmin(hr)*1e3
+let vr_top_mv = v(VR)[125]*1e3
+print headroom_mv
+print vr_top_mv
 
 * output resistance at the 12 MHz setting
 alter vt dc=0.86

@@ -51,13 +51,45 @@ I2 lifted X before the packet was sampled
    which is stable while the fire latch is set.
 
 Frequency settles slowly after enable
-   When EN rises, the vtoi amplifier's input pair kicks the 15 pF tap through
-   its gate capacitance, by 4.9 mV (1.7 %) at the 12 MHz setting (power deck,
-   tt, schematic, run with the tap saved). The tap then returns with its
-   4.5 µs time constant, so the frequency starts up to 1.7 % high and settles
-   over some 10 µs. Every bench measures within this
-   settling; the datasheet states it. A smaller input pair would cut the kick
-   but add flicker noise, which already dominates the phase-noise estimate.
+   When EN rises, the vtoi amplifier's input pair kicks the 15 pF tap, by
+   3.8 mV at the 6 MHz setting (``vtoi_enable``, tt, schematic). The tap then
+   returns with its 4.5 µs time constant, so the frequency starts high and
+   settles over some 20 µs, longer than any bench runs. The ``vtoi_enable``
+   run with the amplifier's nodes saved showed the cause. With EN low the
+   tail is off and its node rests near 0.38 V, and at enable it rises to
+   about 1.1 V. The pair's wells were tied to that node, so the whole
+   gate-to-well capacitance moved the tap. The pair's wells are now at VDD,
+   which cut the kick to 1.07 mV at tt, 1.01 mV at ss and 1.17 mV at ff. At
+   ss, -40 °C and 1.62 V the body effect costs no headroom there
+   (``vtoi_dc``: nonlinearity 0.035 %, I1 at the top 25.8 µA, both as
+   before). What is left comes in two equal steps, as the tail node rises
+   and then as the load mirror's gate rises from 0.08 to 0.67 V, through the
+   pair's overlap capacitance. Two cancellations were tried and dropped. A
+   9 fF MIM from the enable inverter to the tap cancels the settled error,
+   but it acts at the EN edge, before the amplifier starts, so the tap dips
+   1.1 mV first. A 14 fF MIM from PBIAS made the largest move 1.04 mV at tt,
+   1.23 mV at ss and 0.81 mV at ff, and 20 fF made it worse at every corner.
+   The own row tap_kick (0.3 mV) stays in the pending list at 1.07 mV.
+
+Threshold ladder charged after enable
+   The early periods of osc6 ran up to 12 % short. A 10 µs run at tt, with
+   VL, VM, VREFF and the tap saved, showed VL and VM 307 mV low at EN + 0.3 µs
+   and 27 mV low at EN + 1 µs. The ladder is off while EN is low and charged
+   its 1 pF taps through about 150 kΩ, a 0.3 µs time constant, so each early
+   period ended on a higher VL than the last. The ladder now carries 9 µA
+   with one 0.5 pF unit a tap, about 25 ns, and VM is within 1 mV of its final
+   value from EN + 0.4 µs, ahead of the first CLK edge at EN + 0.61 µs
+   (``osc6``, tt, schematic). It is still switched off with EN low.
+
+Disabled current at ff
+   The ``disabled`` run (EN low, transient, bench currents from their own
+   supply) gives 0.009 µA at tt and 0.0002 µA at ss, but 6.2 µA at ff and
+   125 °C. That current is off-state leakage. Split by block supply in the
+   same run, it is 2.5 µA in the phase logic, 1.8 µA in the bias block,
+   1.1 µA in the output comparator, 0.75 µA in the loop comparator and
+   0.23 µA in the amplifier. The bias block's share is mostly the ladder's
+   wide enable switch. The own row disabled_current stays in the pending list
+   at ff until the short-channel devices that leak are lengthened or gated.
 
 Low-frequency span run too short
    The plan allowed 12 µs for VTUNE = 0.04 V. Because OUT parks at VDD and

@@ -53,6 +53,20 @@ def frequency(edges, skip=2, min_periods=2):
     return periods / (usable[periods] - usable[0])
 
 
+def drift_percent(edges, skip=2):
+    """Frequency over the second half of the measured window against the first, in percent."""
+    edges = np.asarray(edges, dtype=float)
+    usable = edges[skip:]
+    periods = usable.size - 1
+    periods -= periods % 4
+    if periods < 4:
+        raise TooFewEdges(f"too few edges for a drift: {edges.size} found, {skip + 5} needed")
+    half = periods // 2
+    first = half / (usable[half] - usable[0])
+    second = half / (usable[periods] - usable[half])
+    return 100 * (second / first - 1)
+
+
 def odd_even_difference(edges, skip=2):
     """Mean odd period less mean even period, over an even number of periods after skip edges."""
     edges = np.asarray(edges, dtype=float)

@@ -83,9 +83,32 @@ def required(result, name, label):
 
 def osc6():
     result = oscillation(run_folder() / "osc6.txt", "osc6")
-    for name in ["f_mhz", "t_first_us", "peak_margin_mv", "x_min_v", "out_min_v", "odd_even_pct"]:
+    try:
+        result["drift_pct"] = measure.drift_percent(result["edges"])
+    except measure.TooFewEdges:
+        pass
+    for name in ["f_mhz", "t_first_us", "peak_margin_mv", "x_min_v", "out_min_v", "odd_even_pct",
+                 "drift_pct"]:
         if name in result:
             report(name, result[name])
+
+
+def window_frequency(edges, begin, end, label):
+    inside = edges[(edges >= begin) & (edges <= end)]
+    return measure.frequency(inside, skip=0) / 1e6
+
+
+def settle():
+    result = oscillation(run_folder() / "settle.txt", "settle", extra=["tap", "vl"])
+    edges, start = result["edges"], result["start"]
+    time = result["time"]
+    report("f_early_mhz", window_frequency(edges, start + 1.5e-6, start + 3.5e-6, "settle early"))
+    report("f_late_mhz", window_frequency(edges, time[-1] - 4e-6, time[-1], "settle late"))
+    tap = result["vectors"]["tap"]
+    before = np.interp(start - 0.05e-6, time, tap)
+    after = time > start
+    report("tap_kick_mv", 1e3 * float(np.max(np.abs(tap[after] - before))))
+    report("tap_end_mv", 1e3 * float(tap[-1] - before))
 
 
 def startlow():
@@ -105,6 +128,12 @@ def span():
         report("f_top_mhz", top["f_mhz"])
         if "peak_margin_mv" in top:
             report("peak_margin_top_mv", top["peak_margin_mv"])
+
+
+def spantop():
+    result = oscillation(run_folder() / "spantop.txt", "spantop")
+    if "f_mhz" in result:
+        report("f_top_mhz", result["f_mhz"])
 
 
 def supply_sweep():
@@ -258,7 +287,7 @@ def noise():
     report("l100k_dbc", 10 * np.log10(sum(terms.values())))
 
 
-BENCHES = {"osc6": osc6, "span": span, "supply": supply_sweep, "cmpbias": cmpbias,
+BENCHES = {"osc6": osc6, "settle": settle, "span": span, "spantop": spantop, "supply": supply_sweep, "cmpbias": cmpbias,
            "power": power, "linearity": linearity, "review_core": review_core, "noise": noise, "startlow": startlow}
 
 

@@ -17,6 +17,9 @@ BUDGETS = [
     ("review_core", "tt", "x_error_mv", None, 2.0, "review_d6_x_error", "X within 2 mV of VREFF at each reversal (D6)"),
     ("review_core", "ss", "x_error_mv", None, 2.0, "review_d6_x_error", "X within 2 mV of VREFF at each reversal (D6)"),
     ("review_core", "ff", "x_error_mv", None, 2.0, "review_d6_x_error", "X within 2 mV of VREFF at each reversal (D6)"),
+    ("csa_loop", "tt", "dc_gain_db", 50, None, "review_r3_gain", "amplifier DC gain with its real load on OUT (R3)"),
+    ("csa_loop", "ss", "dc_gain_db", 50, None, "review_r3_gain", "amplifier DC gain with its real load on OUT (R3)"),
+    ("csa_loop", "ff", "dc_gain_db", 50, None, "review_r3_gain", "amplifier DC gain with its real load on OUT (R3)"),
 ]
 
 FIGURE = re.compile(r"([A-Za-z0-9_]+)=([-+0-9.eE]+)")

@@ -16,14 +16,14 @@ XMP0 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 XMPS PBIAS EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls PBIAS to VDD when disabled
 
 * threshold ladder
-XMPL LT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ under 0.1% of the ladder
-XRT LT VM VSS sky130_fd_pr__res_high_po w=0.35 l=292 $ 0.49 of the ladder
-XRM VM VL VSS sky130_fd_pr__res_high_po w=0.35 l=29.2 $ 0.05 of the ladder
-XRB VL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=274.6 $ 0.46 of the ladder, 3 uA in all
-XCM1 VM VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 1 pF holds VM against kickback
-XCM2 VM VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XCL1 VL VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 1 pF holds VL against kickback
-XCL2 VL VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XMPL LT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ under 0.1% of the ladder
+XRT LT VM VSS sky130_fd_pr__res_high_po w=0.35 l=97.3 $ 0.49 of the ladder
+XRM VM VL VSS sky130_fd_pr__res_high_po w=0.35 l=9.73 $ 0.05 of the ladder
+XRB VL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=91.5 $ 0.46 of the ladder, 9 uA in all
+* One 0.5 pF unit a tap: with the 9 uA ladder the taps settle to 1 mV
+* in about 0.3 us after EN, before the first comparator event.
+XCM1 VM VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ holds VM against kickback
+XCL1 VL VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ holds VL against kickback
 
 * reference low-pass
 XRF VREF VREFF VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm

@@ -19,16 +19,17 @@ XCT4 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
 XCT5 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
 XCT6 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
 
+
 * OTA tail
 XMT OTAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA copy of PBIAS
 
 * OTA input pair, bulk at source
-XMIP OTAM TAP OTAS OTAS sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion keeps VSG low for the tail at ss
-XMIN GATE VFB OTAS OTAS sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XMIP
+XMIP OTAM TAP OTAS VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion keeps VSG low; bulk at VDD, since a well at OTAS kicked the tap by 3.8 mV at enable
+XMIN GATE VFB OTAS VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XMIP
 
 * OTA load mirror
-XMLD OTAM OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for gain; low VT keeps the input pair saturated near VTUNE = 0
-XMLO GATE OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XMLD
+XMLD OTAM OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain and large, since its offset dominated VR; low VT keeps the input pair saturated near VTUNE = 0
+XMLO GATE OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLD
 
 * loop compensation
 XCC GATE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF dominant pole
@@ -41,34 +42,53 @@ XR VR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=61.4 $ 29.5 kohm, I1/2 = VR/R; 
 XMOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls the pass gate to VSS
 XMPU MIRIN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the PMOS mirror off
 
+* mirror start-up
+* The mirror gate line carries about 1.3 pF and starts at VDD. At VTUNE = 0.04 V the pass
+* device alone pulls it down on under 1 uA, so I1 settled 2.1 us after EN at ss and 125 C.
+* For 0.2 to 0.3 us after EN a 2.5 uA NBIAS copy pulls MIRIN down (1.1 us then); it stops by
+* itself where the mirror input carries it, so I1 overshoots by at most 5 uA in the pulse.
+* Only MIRIN is pulled, so TAP is not disturbed.
+XMSC SDLY PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA PBIAS copy times the pulse
+XCSD SDLY VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF, inverter trips 0.2 to 0.3 us after EN
+XMSR SDLY ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ empties the timer while disabled
+XMSIP SGO SDLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long inverter limits crossing current on the slow ramp
+XMSIN SGO SDLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long inverter
+XMSE MIRIN EN SEN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the pull-down off while disabled
+XMSP SEN SGO SPD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulse switch
+XMSI SPD NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA NBIAS copy limits the pull-down
+
 * cascode bias
 XMBN VCAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.25 uA copy of NBIAS
 XMBP VCAS VCAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode leaves 0.2 to 0.35 V across the mirror devices
 
-* PMOS mirror, unit w=8 l=0.35 carries I1/8
-* Short channel keeps VSG low enough for the mirror input to clear VR at ss. Units are
-* repeated rather than widened so that every branch sits in the same model bin.
+* PMOS mirror, unit w=24 l=1.05 carries I1/8
+* The units run in weak inversion, where sigma(dI/I) is about sigma(dVT)/(n UT), so
+* matching is bought with gate area: 25 um2 a unit, 9 times the first build's w=8 l=0.35
+* at the same W/L. The kit gives sigma(VT) of 7.4 mV um at l=0.35 and 5.9 mV um at l=1.05,
+* so the 4 to 8 unit ratio falls from about 2% to 0.6% sigma. The longer channel raises
+* VSG by about 45 mV at ss; the mirror input still clears VR = 0.35 V by 120 mV there.
+* Units are repeated rather than widened so that every branch sits in the same model bin.
 * Cascodes are l=0.5 for output resistance and sit in their own wells, bulk at source,
 * to drop the body effect.
 * mirror input, I1/2
-XMMIN1 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 units carry the R current
-XMMIN2 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
-XMMIN3 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
-XMMIN4 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMMIN1 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units carry the R current; area for matching, W/L for headroom
+XMMIN2 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
+XMMIN3 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
+XMMIN4 CSIN MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
 XMCIN1 MIRIN VCAS CSIN CSIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input cascode
 XMCIN2 MIRIN VCAS CSIN CSIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 XMCIN3 MIRIN VCAS CSIN CSIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 XMCIN4 MIRIN VCAS CSIN CSIN sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 
 * output I1
-XMMI11 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8 units give I1
-XMMI12 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
-XMMI13 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
-XMMI14 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
-XMMI15 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
-XMMI16 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
-XMMI17 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
-XMMI18 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror unit
+XMMI11 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 8 units give I1; same unit as the input
+XMMI12 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
+XMMI13 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
+XMMI14 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
+XMMI15 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
+XMMI16 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
+XMMI17 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
+XMMI18 CSI1 MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
 XMCI11 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output cascode
 XMCI12 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 XMCI13 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
@@ -79,11 +99,11 @@ XMCI17 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 XMCI18 I1 VCAS CSI1 CSI1 sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 
 * output IGUARD
-XMMG1 CSG MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit gives I1/8
+XMMG1 CSG MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1 unit gives I1/8
 XMCG1 IGUARD VCAS CSG CSG sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ guard cascode
 
 * sink copy
-XMMS1 CSS MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit feeds the sink mirror
+XMMS1 CSS MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1 unit feeds the sink mirror
 XMCS1 NSINK VCAS CSS CSS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink-copy cascode
 
 * NMOS sink mirror, 1 to 12
@@ -117,5 +137,9 @@ Cw_csg CSG VSS 1f
 Cw_css CSS VSS 1f
 Cw_nsink NSINK VSS 2f
 Cw_enb ENB VSS 2f
+Cw_sdly SDLY VSS 2f
+Cw_sgo SGO VSS 1f
+Cw_sen SEN VSS 1f
+Cw_spd SPD VSS 1f
 
 .ends vtoi

@@ -155,3 +155,36 @@ def test_read_wrdata_missing_or_garbled(tmp_path):
     path.write_text("0 abc\n1 2\n")
     with pytest.raises(measure.MeasurementError):
         measure.read_wrdata(path, ["clk"])
+
+
+def chirp_edges(f_start, f_end, count):
+    """Edges of a clock whose frequency moves linearly with edge number."""
+    frequencies = np.linspace(f_start, f_end, count - 1)
+    return np.concatenate(([0.0], np.cumsum(1.0 / frequencies)))
+
+
+def test_drift_percent_known_chirp():
+    # 2 + 16 edges; each half holds 8 periods of a linear frequency ramp
+    edges = chirp_edges(6.0e6, 6.3e6, 19)
+    usable = edges[2:]
+    first = 8 / (usable[8] - usable[0])
+    second = 8 / (usable[16] - usable[8])
+    assert measure.drift_percent(edges) == pytest.approx(100 * (second / first - 1), rel=1e-9)
+    assert measure.drift_percent(edges) == pytest.approx(2.5, abs=0.3)
+
+
+def test_drift_percent_steady_clock_is_zero():
+    edges = np.arange(30) / 6.0e6
+    assert measure.drift_percent(edges) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_drift_percent_sign():
+    rising = chirp_edges(6.0e6, 6.3e6, 19)
+    falling = chirp_edges(6.3e6, 6.0e6, 19)
+    assert measure.drift_percent(rising) > 0
+    assert measure.drift_percent(falling) < 0
+
+
+def test_drift_percent_too_few_edges():
+    with pytest.raises(measure.TooFewEdges, match="too few edges"):
+        measure.drift_percent(np.arange(6) / 6.0e6)

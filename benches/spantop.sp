@@ -1,0 +1,11 @@
+spantop top of the tuning range
+.param vtune_v=1.25 icmp_a=4u enable_s=0.2u
+.include benches/fixture.sp
+
+.control
+set num_threads=1
+save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
+tran 1n 1.4u
+wrdata spantop.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
+.endc
+.end

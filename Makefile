@@ -47,7 +47,7 @@ settle: venv
 	done
 
 # each block's shortest bench at the crossings, outside CI
-CROSSING_BENCHES := bias_dc vtoi_dc csa_loop discharge_tran loopcmp_tran outbuf_tran phases_tran
+CROSSING_BENCHES := bias_dc vtoi_dc csa_loop lift_tran loopcmp_tran outbuf_tran phases_tran
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
 crossings: venv
 	@mkdir -p build/crossings

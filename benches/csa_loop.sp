@@ -1,6 +1,6 @@
 * charge-sensing amplifier loop phase margin
 * Tian double injection at the FB/OUT break, at the ramp operating point of the 12 MHz setting.
-* The blocks around the amplifier are the real ones: bias, vtoi, discharge with C2 on X, both comparators.
+* The blocks around the amplifier are the real ones: bias, vtoi, the lift, C2 on X, both comparators.
 
 * supplies and bench references
 vsup vdd 0 {vdd}
@@ -24,8 +24,8 @@ vactb actb 0 {vdd}
 * blocks
 xbias vdd 0 en ibias vref vreff vl vm pbias bias
 xvtoi vdd 0 en vtune vr vr ibias pbias x out iguard vtoi
-xcsa vdd 0 en x fb out vreff ibias csa
-xdischarge vdd 0 x out vreff ibias pbias act actb sxa sxb sga sgb tend discharge
+xcore vdd 0 en x fb out vreff ibias sxa sxb sga sgb core
+xlift vdd 0 out vreff ibias pbias act actb tend lift
 xloopcmp vdd 0 en vl out icmp cmp loopcmp
 xoutbuf vdd 0 en vm out ibias clk outbuf
 xload1 clk 0 0 vdd vdd clk1 sky130_fd_sc_hd__inv_2
@@ -51,7 +51,7 @@ save v(fb) v(out) v(x) i(vinj)
 * Both sweeps start at 100 Hz, below the amplifier's output pole at every corner.
 ac dec 40 100 1g
 let tv = -v(out)/v(fb)
-* amplifier gain X to OUT, loaded by vtoi, discharge and both comparators
+* amplifier gain X to OUT, loaded by vtoi, the lift and both comparators
 let gain = -v(out)/v(x)
 alter @vinj[acmag]=0
 alter @iinj[acmag]=1

@@ -34,8 +34,8 @@ vguard_i iguard_i 0 0.5
 * virtual ground of the running amplifier, held at mid-ramp by a DC-only servo
 xbias vdd 0 en ibias vref vreff vl vm pbias bias
 xvtoi vdd 0 en vtune vr vr ibias pbias x out iguard vtoi
-xcsa vdd 0 en x out out vreff ibias csa
-xdischarge vdd 0 x out vreff ibias pbias act actb sxa sxb sga sgb tend discharge
+xcore vdd 0 en x out out vreff ibias sxa sxb sga sgb core
+xlift vdd 0 out vreff ibias pbias act actb tend lift
 xloopcmp vdd 0 en vl out icmp cmp loopcmp
 xoutbuf vdd 0 en vm out ibias clk outbuf
 cguard iguard 0 0.1p

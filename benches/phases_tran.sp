@@ -19,7 +19,7 @@ Xc2 cmp_n 0 0 vddb vddb cmp sky130_fd_sc_hd__inv_2
 * guard current, I1/8 at 12 MHz
 Iguard 0 iguard 2.4u
 
-* discharge timer stand-in: TEND about 12 ns after ACT rises, low while ACT is low
+* lift timer stand-in: TEND about 12 ns after ACT rises, low while ACT is low
 Xt1 act 0 0 vddb vddb act_n sky130_fd_sc_hd__inv_1
 Xt2 act_n 0 0 vddb vddb act_buf sky130_fd_sc_hd__inv_1
 Rt act_buf tdel 118k

@@ -7,8 +7,8 @@ set num_threads=1
 
 * switch resistance in the parked state, both plates at rest
 op
-let ron_x_ohm = 1/@m.xdut.xcore.xdischarge.xsxa.msky130_fd_pr__nfet_01v8[gds]
-let ron_vss_ohm = 1/@m.xdut.xcore.xdischarge.xsgb.msky130_fd_pr__nfet_01v8[gds]
+let ron_x_ohm = 1/@m.xdut.xcore.xsxa.msky130_fd_pr__nfet_01v8[gds]
+let ron_vss_ohm = 1/@m.xdut.xcore.xsgb.msky130_fd_pr__nfet_01v8[gds]
 print ron_x_ohm
 print ron_vss_ohm
 

@@ -41,7 +41,7 @@ Xc2 cmp_n 0 0 vddb vddb cmp sky130_fd_sc_hd__inv_2
 * so those events are run at the 6 MHz current, where the guard waits about 70 ns.
 Iguard 0 iguard pwl(0 2.4u 250n 2.4u 260n 1.2u 770n 1.2u 780n 2.4u)
 
-* discharge timer stand-in: TEND about 12 ns after ACT rises, low while ACT is low
+* lift timer stand-in: TEND about 12 ns after ACT rises, low while ACT is low
 Xt1 act 0 0 vddb vddb act_n sky130_fd_sc_hd__inv_1
 Xt2 act_n 0 0 vddb vddb act_buf sky130_fd_sc_hd__inv_1
 Rt act_buf tdel 118k

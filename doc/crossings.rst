@@ -48,8 +48,8 @@ Results
 -------
 
 Every block works at every crossing. The figures are from the one run of
-``make crossings`` made on the circuits of this release (vtoi_dc and csa_loop
-after their last change).
+``make crossings`` made on the circuits of this release (vtoi_dc, csa_loop and
+lift_tran after their last change).
 
 .. list-table::
    :header-rows: 1
@@ -108,18 +108,18 @@ after their last change).
      - 48.4 dB
      - 50.2 dB
      - 47.3 dB
-   * - discharge (``discharge_tran``)
+   * - lift (``lift_tran``)
      - Tact, 12.5 ns ± 10 %
      - 13.65 ns
      - 11.12 ns
      - 11.09 ns
      - 13.68 ns
-   * - discharge (``discharge_tran``)
+   * - lift (``lift_tran``)
      - lift over packet
-     - 1.29
-     - 1.28
-     - 1.24
-     - 1.31
+     - 1.30
+     - 1.30
+     - 1.25
+     - 1.34
    * - loop comparator (``loopcmp_tran``)
      - delay at 4 µA, at most 10 ns
      - 7.8 ns
@@ -155,7 +155,7 @@ Two budgets are missed at the crossings, and neither is new there. The
 amplifier's DC gain with its load is below 50 dB at both fast, hot cases, as
 it is at ff (46.5 dB), and stays in the pending list as review_r3_gain. Tact
 runs from 11.09 to 13.68 ns, 11 % below and 9 % above its nominal, inside
-the 11.13 to 13.74 ns that ``discharge_tran`` gives at ff and ss, and the lift
-follows the packet (1.24 to 1.31 against 1.19 to 1.37 at the specification's
+the 11.13 to 13.74 ns that ``lift_tran`` gives at ff and ss, and the lift
+follows the packet (1.25 to 1.34 against 1.22 to 1.38 at the specification's
 corners). The vtoi mirror headroom is closest at ss_passives_low, where the
 low resistors ask for the most current, and still clears 100 mV.

@@ -23,11 +23,14 @@ two delivers I1 into the virtual ground X. Two further copies sink 1.5·I1 from
 OUT, which carries the ramp current of C1 and of the hold capacitor CL, and
 give the phase logic its guard current I1/8.
 
-The charge-sensing amplifier (csa) is a PMOS-input folded-cascode OTA with C1
-(4 pF) from OUT to X, so OUT ramps down at I1/C1. When OUT falls through VL the
+The core holds the charge-sensing amplifier, a PMOS-input folded-cascode OTA
+with a low-voltage-cascode load, together with C1 (4 pF) from OUT to X, the
+hold capacitor CL (2 pF) on OUT, C2 (2 pF) and its four reversal switches, so
+that one common-centroid MIM array can hold all three capacitors. OUT ramps
+down at I1/C1. When OUT falls through VL the
 loop comparator fires, and the phase logic reverses C2 between X and VSS. X-side
 switches open before the VSS-side ones move. The active phase ACT starts once
-the new VSS-side switch has closed. During ACT a gated PMOS current I2 of
+the new VSS-side switch has closed. During ACT the lift cell's gated PMOS current I2 of
 165 µA lifts OUT, and a timer that charges a MIM capacitor from a bias copy up
 to VREF ends ACT, so I2·Tact follows the MIM corner and VREF. The phase logic
 fires one reversal per comparator event and re-arms only after ACT has ended

@@ -148,3 +148,46 @@ Timer output undefined with EN low
    enable (0.6 µV with EN low in the osc6 run at tt, schematic) and returns low
    as soon as ACT ends. The timer comparator's delay moved by 0.02 ns
    (``discharge_tran``).
+
+Amplifier gain at ff limited by the load on OUT
+   The amplifier had 35 dB of loop gain at ff, which left X 4.8 mV from
+   VREFF at a reversal. Its load was a simple PMOS mirror, and the input pair
+   was short. The load is now a low-voltage cascode, the pair is w = 480,
+   l = 0.35 on a 120 µA tail, and the folding sinks carry 75 µA. The
+   ``review_core`` X error is then 0.12 mV at tt, 0.19 mV at ss and 1.29 mV at
+   ff (``signoff sim``, schematic). The DC gain with its real load on OUT
+   (``csa_loop``) is 52.0 dB at tt and 51.7 dB at ss but only 46.5 dB at ff.
+   At 125 °C the vtoi sink's output conductance and the off I2 switch, which
+   leaks 0.86 µA, load OUT with about 4 µS, and that caps the gain near
+   gm/4 µS whatever the amplifier's own output resistance. A pair of w = 160
+   gave 45.1 dB and the pair of w = 480 gave 46.4 dB before the load was
+   widened to 40 µm. The gain stays in the pending list, while the X error
+   that it serves is met. The amplifier now draws about 135 µA, and power at
+   the 12 MHz setting is 0.585 mW at tt.
+
+Cascode bias of the amplifier load at ss
+   A single long PMOS diode first set the load cascodes' gate, and at ss it
+   sat at 0.04 to 0.12 V, which pushed the load into triode. A narrow device
+   in triode under a diode now tracks the cascode's VSG, and the load devices
+   are 40 µm wide so that the NMOS cascode stays saturated at ss and −40 °C.
+
+Frequency spread from the vtoi mirror and load
+   Ten mismatch samples spread the 12 MHz setting by σ of about 4.4 %. The
+   mirror units (w = 8, l = 0.35) run in weak inversion, where the kit's
+   σ(VT) of 7.36 mV·µm/√(WL) gives about 2 % of I1. The units are now
+   w = 24, l = 1.05, nine times the area at the same W/L, and I1 spreads by
+   0.71 % (``vtoi_spread``, ten samples, tt). The longer channel moves the
+   mirror input 44 mV closer to VR at ss, −40 °C and 1.62 V, and it still
+   clears VR = 0.35 V by 120 mV. What remained was VR, at σ = 2.68 mV, mostly
+   from the amplifier's NMOS load mirror (w = 1, l = 4). That mirror is now
+   w = 2, l = 8, and VR spreads by 2.01 mV. The frequency at the 12 MHz
+   setting then spreads by σ/mean = 1.39 % (``cmpbias``, ten samples, tt;
+   1.50 % before the load change).
+
+Slow start of the larger mirror
+   The larger mirror puts about 1.3 pF on its gate line, which only the pass
+   device's current discharges after EN. At VTUNE = 0.04 V, ss and 125 °C,
+   I1 reached 99 % only 2.06 µs after EN. A pull-down of 2.5 µA on the gate
+   line, timed by a 0.5 pF MIM from a 1.25 µA copy to about 0.25 µs, brings
+   that back to 1.09 µs. It stops by itself once the mirror input carries its
+   current, and it is off with EN low, so it does not touch the tap.

@@ -66,7 +66,7 @@ First review
      - Tact is timed by a MIM charged from an IBIAS copy up to VREFF, so I2·Tact
        tracks the MIM corner and VREF.
      - ``review_core`` X error at each reversal (``make review``);
-       ``discharge_tran`` prints Tact, I2 and the lift against the packet at
+       ``lift_tran`` prints Tact, I2 and the lift against the packet at
        each corner; linearity row
    * - D7
      - The phase-noise estimate left out the divider tap and the VREF filter,
@@ -144,3 +144,90 @@ Second review
      - blocks span_top after layout
      - Run both span rows on the extracted core in the whole oscillator.
      - not built yet; ``span_extracted`` in ``signoff/pending``
+
+Review of the first build
+-------------------------
+
+The first transistor build was read as netlists and waveforms, with a 24 µs
+osc6 run at tt to show the settled state. The table gives each finding and
+where the circuits stand on it now. Figures are from the schematic; the
+results table of the README names the sign-off run of each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - EN kicks the vtoi tap by 3.8 mV, which then decays over some 20 µs, so
+       every frequency figure was of an unsettled state.
+     - every frequency figure
+     - The input pair's wells are at VDD instead of at the tail node. The
+       kick is now about 1 mV, against 0.3 mV.
+     - own row tap_kick (``vtoi_enable``), missed and in the pending list;
+       own row drift on ``osc6``; ``make settle``
+   * - R2
+     - Local mismatch spreads the 12 MHz setting by σ of about 4.4 %.
+     - span_top on real parts
+     - Mirror units of nine times the area at the same W/L, and a larger
+       load mirror in the vtoi amplifier.
+     - own rows law_spread (``cmpbias``, ten samples) and span_top_mismatch
+       (``spantop``, ss and 125 °C, ten samples)
+   * - R3
+     - The amplifier's 35 dB at ff leaves X 4.8 mV from VREFF.
+     - degrades margin
+     - Cascoded load, wider pair, 120 µA tail. X error is met at every
+       corner; the gain with its load is 46.5 dB at ff.
+     - ``review_core`` X error and ``csa_loop`` dc_gain_db (``make review``);
+       review_r3_gain in the pending list
+   * - R4
+     - The noise estimate left out the mirror's flicker noise.
+     - stretch row only
+     - The R2 mirror area lowers it.
+     - ``noise`` prints each term; phase_noise stretch row
+   * - R5
+     - C1 and C2 sit in different cells, so no common-centroid array holds
+       both.
+     - blocks the drawn core
+     - One leaf cell core with the amplifier, C1, CL, C2 and the four
+       switches; I2 and the timer are in a cell lift.
+     - ``lift_tran``, ``csa_loop`` and every oscillator bench run the two
+       cells; the drawn core is not built yet (core_layout in the pending
+       list)
+   * - R6
+     - The disabled current was never measured.
+     - unverified budget
+     - A transient with EN low and the bench currents on their own supply.
+     - own row disabled_current (``disabled``); missed at ff and 125 °C from
+       leakage, in the pending list
+   * - R7
+     - The VL/VM ladder charged its taps after EN with a 0.3 µs time
+       constant, so the early periods ran short.
+     - biases short figures
+     - A 9 µA ladder with 0.5 pF taps settles within 1 mV before the first
+       event.
+     - own row drift on ``osc6``; ``make settle``
+   * - R8
+     - osc6 left too few periods at ss, and the larger mirror's gate line
+       slows start-up.
+     - blocks function at ss
+     - osc6 runs to EN + 4 µs; a timed pull-down starts the mirror's gate
+       line.
+     - function and startup rows at ss
+   * - R9
+     - The OUT sink and its mismatch leave an X error that gain alone does not
+       remove.
+     - degrades margin
+     - Size the sink from the extracted OUT capacitance. Waits for the drawn
+       core.
+     - sink_extracted in the pending list
+   * - R10
+     - The C2 plates' parasitics add to every packet, and a difference between
+       them gives an odd/even error.
+     - degrades margin
+     - Match the routes of A and B within 4 fF. Waits for the drawn core.
+     - odd_even_extracted in the pending list

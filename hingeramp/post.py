@@ -273,7 +273,7 @@ def noise():
     terms = {f"{label}_dbc": power * scale for label, power in noise_terms(current, i1_groups).items()}
 
     # virtual-ground terms: Q = 2 C2 VX, so L = f0^2 S_X / (2 VX^2 fm^2)
-    x_groups = [("amplifier", lambda path: path[0] == "xcsa"),
+    x_groups = [("amplifier", lambda path: path[0] == "xcore"),
                 ("reference_filter", lambda path: path == ["xbias", "xrf"])]
     scale = CARRIER_HZ ** 2 / (2 * 0.4 ** 2 * OFFSET_HZ ** 2) / NOISE_BAND_HZ
     terms.update({f"{label}_dbc": power * scale for label, power in noise_terms(ground, x_groups).items()})

@@ -1,5 +1,4 @@
 * hingeramp oscillator top
-.include core.spice
 
 .subckt hingeramp VDD VSS VTUNE VREF IBIAS ICMP EN CLK
 
@@ -9,8 +8,11 @@ xbias VDD VSS EN IBIAS VREF VREFF VL VM PBIAS bias
 * tuning current, loop break VFB/VR joined
 xvtoi VDD VSS EN VTUNE VR VR IBIAS PBIAS X OUT IGUARD vtoi
 
-* charge-sensing amplifier and discharge cell, loop break FB/OUT joined
-xcore VDD VSS EN X OUT OUT VREFF IBIAS PBIAS ACT ACTB SXA SXB SGA SGB TEND core
+* charge-sensing amplifier with C1, CL and C2, loop break FB/OUT joined
+xcore VDD VSS EN X OUT OUT VREFF IBIAS SXA SXB SGA SGB core
+
+* lift current and active-phase timer
+xlift VDD VSS OUT VREFF IBIAS PBIAS ACT ACTB TEND lift
 
 * comparators
 xloopcmp VDD VSS EN VL OUT ICMP CMP loopcmp

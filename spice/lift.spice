@@ -1,17 +1,5 @@
-* hingeramp discharge cell
-.subckt discharge VDD VSS X OUT VREFF NBIAS PBIAS ACT ACTB SXA SXB SGA SGB TEND
-
-* packet capacitor, halves of opposite plate orientation
-XC2A A B sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ four 0.5 pF units make C2 = 2 pF
-XC2B A B sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-XC2C B A sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ reversed half, so odd and even packets see the same plate parasitics
-XC2D B A sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-
-* reversal switches
-XSXA X SXA A VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 600 ohm at ss and -40 C, 2 fC of channel charge
-XSGB B SGB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the X side
-XSXB X SXB B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSGA A SGA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hingeramp lift: gated I2 and the active-phase timer
+.subckt lift VDD VSS OUT VREFF NBIAS PBIAS ACT ACTB TEND
 
 * active-phase timer
 * Ct charges from an IBIAS copy up to VREFF, so I2 times Tact tracks 2*C2*VREF and the MIM corner.
@@ -44,10 +32,8 @@ XMI1 IS ID VDD VDD sky130_fd_pr__pfet_01v8 w=165 l=0.5 ad=47.85 as=47.85 pd=330.
 XMIS OUT ACTB IS VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 20 mV drop at 165 uA
 
 * wire loads
-CW1 A VSS 10f
-CW2 B VSS 10f
-CW3 CT VSS 5f
-CW4 CO VSS 2f
-CW5 IS VSS 10f
-CW6 ID VSS 3f
-.ends discharge
+CW1 CT VSS 5f
+CW2 CO VSS 2f
+CW3 IS VSS 10f
+CW4 ID VSS 3f
+.ends lift

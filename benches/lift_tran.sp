@@ -1,7 +1,11 @@
-* discharge cell alone: packet, timer and lift charge
+* lift and reversal: packet, timer and lift charge
+* The lift cell with the core for C2 and its switches; X and OUT are held by sources,
+* so the amplifier inside the core only drives its own output into the OUT source.
 
 * supply and bias lines
 vdd VDD 0 {vdd}
+ven ENS 0 {vdd}
+ren ENS EN 1k
 inb VDD NBIAS 5u
 XMNB NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 ipb PBIAS 0 5u
@@ -28,7 +32,8 @@ rsga SGAS SGA 200
 ract ACTS ACT 200
 ractb ACTBS ACTB 200
 
-xdut VDD 0 X OUT VREFF NBIAS PBIAS ACT ACTB SXA SXB SGA SGB TEND discharge
+xcore VDD 0 EN X OUT OUT VREFF NBIAS SXA SXB SGA SGB core
+xdut VDD 0 OUT VREFF NBIAS PBIAS ACT ACTB TEND lift
 
 * phase-logic load on TEND
 cte TEND 0 10f

@@ -9,8 +9,8 @@ and the loop comparator's delay and noise drop out. A gated current I2, timed by
 ```
  VTUNE ─►[vtoi]─ I1 ─► X ──┬──[C1 4 pF]── OUT ──►[loopcmp]── CMP ─►[phases]── switches, ACT
                            │                │  └──►[outbuf]── CLK ─► inverter chain
- VREF ─►[bias: RC]─ VREFF ─►(+) csa (−)◄─ X CL 2 pF
-           [discharge: C2 2 pF reversed X↔VSS, I2 into OUT during ACT, Tact timer]
+ VREF ─►[bias: RC]─ VREFF ─►(+) core amplifier (−)◄─ X   CL 2 pF on OUT
+           [core: amplifier, C1, CL, C2 2 pF reversed X↔VSS by four switches]   [lift: I2 into OUT during ACT, Tact timer]
  IBIAS, ICMP, EN ─►[bias: mirrors, VL/VM ladder, enable]
 ```
 
@@ -32,12 +32,13 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file (bias, vtoi, csa, discharge, loopcmp, phases, outbuf), the core and the top hingeramp |
+| spice/ | one block a file (bias, vtoi, core, lift, loopcmp, phases, outbuf) and the top hingeramp |
 | benches/ | ngspice decks, one per figure group, and fixture.sp with the sources and the CLK load |
 | hingeramp/ | Python measurements (frequency from an edge train, line deviation, tuning gain), post scripts, design-review runner, plot |
 | signoff/ | sign-off configuration, the specification's locked rows and the pending list |
+| records/ | configurations of the long runs outside CI (`make settle`, `make crossings`) |
 | tests/ | pytest tests of the measurements, and planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design notes, CPU times |
+| doc/ | datasheet, design review, design notes, crossings, CPU times |
 
 ## Running
 
@@ -54,6 +55,8 @@ Run the tests and the sign-off:
     make check
 
 This runs the pytest tests, the design-review runs (`make review`) and `signoff run` on every configuration in signoff/. CI (`.ci/run`) calls `make check`. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the run ends SIGNOFF OPEN, and CI prints that list.
+
+Two longer records run outside CI. `make settle` runs the oscillator for 24 µs after EN at tt, ss and ff and prints the frequency 1.5 to 3.5 µs after EN and over the last 4 µs. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst).
 
 ## Results
 

@@ -9,7 +9,7 @@ save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 * corner gain from one run at 0.6 V, law through zero
 * The gain is kept in a variable, because a vector of the first run's plot
 * is out of reach once the next run makes its own plot.
-tran 1n 2u
+tran 1n 2.5u
 meas tran vhalf avg v(vdd) from=0 to=0.1u
 let vhalf = vhalf/2
 meas tran edge_a when v(clk)=$&vhalf rise=3

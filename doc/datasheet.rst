@@ -169,17 +169,34 @@ high) and ff (1.98 V, 125 °C, resistors and capacitors low). Under mismatch
 Limitations
 -----------
 
-When EN rises, the vtoi OTA's input pair kicks the 15 pF tap, which then
-decays with the tap's 4.5 µs time constant. In the power deck at the 12 MHz
-setting (tt, schematic, run with the tap saved), the tap is 4.9 mV (1.7 %)
-high 0.35 µs after EN and still 3.5 mV (1.2 %) high at the end of the run,
-1.4 µs after EN, and the frequency follows it. It settles over about 10 µs. Each bench measures within this settling, and both
-runs of a comparison settle alike.
+When EN rises, the vtoi OTA's input pair still kicks the 15 pF tap by about
+1 mV (1.04 mV at tt, 0.87 mV at ss, 1.21 mV at ff at the 6 MHz setting,
+``vtoi_enable``, schematic), which then decays with the tap's 4.5 µs time
+constant. The frequency follows the tap, so it starts about 0.4 % high and
+settles over some 20 µs. The ``make settle`` runs (24 µs after EN, schematic)
+give:
 
-At the 12 MHz setting at ff, X sits about 5 mV above VREF at each reversal
-(``review_core``, schematic), mostly because the amplifier's DC gain is 35 dB
-there. This part is nearly the same at every reversal, so it scales the packet
-and the tuning gain rather than the linearity.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.5 to 3.5 µs after EN
+     - Last 4 µs
+   * - tt
+     - TT_EARLY MHz
+     - TT_LATE MHz
+   * - ss
+     - 4.912 MHz
+     - 4.893 MHz
+   * - ff
+     - FF_EARLY MHz
+     - FF_LATE MHz
+
+The short benches measure within this settling, so their frequencies read up
+to about 0.4 % high.
+
+With EN low the IP draws under 0.01 µA at tt and ss, but about 6 µA of
+leakage at ff and 125 °C (``disabled``, schematic).
 
 Test mode
 ---------

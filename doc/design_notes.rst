@@ -191,3 +191,9 @@ Slow start of the larger mirror
    line, timed by a 0.5 pF MIM from a 1.25 µA copy to about 0.25 µs, brings
    that back to 1.09 µs. It stops by itself once the mirror input carries its
    current, and it is off with EN low, so it does not touch the tap.
+
+Linearity gain run too short at ss
+   The linearity bench first finds the corner's gain from a 2 µs run at
+   VTUNE = 0.6 V. With the larger vtoi mirror, the ninth CLK edge at ss came
+   at 2.04 µs, after the end of the run, so the gain and the six settings that
+   follow from it had no value. That run now lasts 2.5 µs.

@@ -96,70 +96,78 @@ The figures below come from the ``signoff run signoff/hingeramp.toml`` of
      - Limit
    * - Frequency, 6 MHz setting
      - VTUNE = 0.4286 V
-     - 6.175 MHz
-     - 5.042 MHz
-     - 7.621 MHz
+     - 6.039 MHz
+     - 4.912 MHz
+     - 7.450 MHz
      - 5.7 to 6.3 MHz (tt), 4 to 9 MHz
    * - Frequency, top of range
      - VTUNE = 1.25 V, lower of −40 and 125 °C
-     - 17.18 MHz
-     - 13.79 MHz
-     - 21.92 MHz
+     - 16.44 MHz
+     - 13.01 MHz
+     - 21.53 MHz
      - at least 12 MHz
    * - Frequency, bottom of range
      - VTUNE = 0.04 V, higher of −40 and 125 °C
-     - 0.691 MHz
-     - 0.558 MHz
-     - 0.888 MHz
+     - 0.624 MHz
+     - 0.493 MHz
+     - 0.821 MHz
      - at most 1 MHz
    * - Tuning gain
      - best-fit line, 2 to 12 MHz
-     - 14.6 MHz/V
-     - 11.9 MHz/V
-     - 17.6 MHz/V
+     - 13.9 MHz/V
+     - 11.4 MHz/V
+     - 17.1 MHz/V
      -
    * - Linearity
      - largest deviation from the line, 2 to 12 MHz
-     - 0.028 MHz
-     - 0.017 MHz
-     - 0.016 MHz
+     - 0.0034 MHz
+     - 0.0060 MHz
+     - 0.0006 MHz
      - at most 0.3 MHz
    * - Supply sensitivity
      - 6 MHz, 1.62 to 1.98 V, worst temperature
-     - 0.52 %
-     - 1.35 %
-     - 0.32 %
+     - 0.31 %
+     - 1.00 %
+     - 0.13 %
      - at most 1.5 %
    * - Comparator bias sensitivity
      - 12 MHz, ICMP 4 to 2 µA
-     - 0.013 %
-     - 0.007 %
-     - 0.022 %
+     - 0.006 %
+     - 0.008 %
+     - 0.011 %
      - at most 0.5 %
    * - Start-up
      - EN to first CLK edge, 6 MHz setting
-     - 0.66 µs
-     - 0.76 µs
-     - 0.58 µs
+     - 0.73 µs
+     - 0.83 µs
+     - 0.64 µs
      - at most 2 µs
    * - Power
      - 12 MHz setting, bias currents included
-     - 0.472 mW
+     - 0.585 mW
      -
      -
      - at most 0.75 mW
+   * - Disabled current
+     - EN low, bench currents excluded
+     - 0.009 µA
+     - 0.0002 µA
+     - 6.24 µA
+     - at most 1 µA (own row, missed at ff)
    * - Phase noise estimate
      - L(100 kHz) at 12 MHz, from .noise
-     - −90.6 dBc/Hz
-     - −90.8 dBc/Hz
-     - −90.1 dBc/Hz
+     - −92.1 dBc/Hz
+     - −92.5 dBc/Hz
+     - −91.2 dBc/Hz
      - −103 dBc/Hz (goal, not met)
 
 The tuning gains come from the linearity runs at the three corners. The
 corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors
 high) and ff (1.98 V, 125 °C, resistors and capacitors low). Under mismatch
 (10 samples at tt), halving ICMP moves the 12 MHz frequency by at most
-0.023 %.
+0.013 %, the frequency at the 12 MHz setting spreads by σ/mean = 1.39 %, and
+at ss and 125 °C the top of the range stays at 12.71 MHz or more in every
+sample.
 
 .. figure:: osc6_tt.png
 
@@ -183,14 +191,14 @@ give:
      - 1.5 to 3.5 µs after EN
      - Last 4 µs
    * - tt
-     - TT_EARLY MHz
-     - TT_LATE MHz
+     - 6.039 MHz
+     - 6.013 MHz
    * - ss
      - 4.912 MHz
      - 4.893 MHz
    * - ff
-     - FF_EARLY MHz
-     - FF_LATE MHz
+     - 7.448 MHz
+     - 7.414 MHz
 
 The short benches measure within this settling, so their frequencies read up
 to about 0.4 % high.

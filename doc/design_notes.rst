@@ -78,7 +78,7 @@ Threshold ladder charged after enable
    its 1 pF taps through about 150 kΩ, a 0.3 µs time constant, so each early
    period ended on a higher VL than the last. The ladder now carries 9 µA
    with one 0.5 pF unit a tap, about 25 ns, and VM is within 1 mV of its final
-   value from EN + 0.4 µs, ahead of the first CLK edge at EN + 0.61 µs
+   value from EN + 0.4 µs, ahead of the first CLK edge at EN + 0.73 µs
    (``osc6``, tt, schematic). It is still switched off with EN low.
 
 Disabled current at ff

@@ -175,12 +175,15 @@ Frequency spread from the vtoi mirror and load
    Ten mismatch samples spread the 12 MHz setting by σ of about 4.4 %. The
    mirror units (w = 8, l = 0.35) run in weak inversion, where the kit's
    σ(VT) of 7.36 mV·µm/√(WL) gives about 2 % of I1. The units are now
-   w = 24, l = 1.05, nine times the area at the same W/L, and I1 spreads by
-   0.71 % (``vtoi_spread``, ten samples, tt). The longer channel moves the
-   mirror input 44 mV closer to VR at ss, −40 °C and 1.62 V, and it still
-   clears VR = 0.35 V by 120 mV. What remained was VR, at σ = 2.68 mV, mostly
-   from the amplifier's NMOS load mirror (w = 1, l = 4). That mirror is now
-   w = 2, l = 8, and VR spreads by 2.01 mV. The frequency at the 12 MHz
+   w = 24, l = 1.05, nine times the area at the same W/L. The longer channel
+   moves the mirror input 44 mV closer to VR at ss, −40 °C and 1.62 V, and
+   it still clears VR = 0.35 V by 120 mV. In a vtoi-alone run at the 12 MHz
+   setting (ten samples, tt), I1 then spread by 0.71 %, and what remained was
+   VR, at σ = 2.68 mV, mostly from the amplifier's NMOS load mirror (w = 1,
+   l = 4). That mirror is now w = 2, l = 8. With both changes, I1 at
+   VTUNE = 1.25 V spreads by 0.60 % and VR by 2.1 mV there
+   (``signoff sim signoff/hingeramp.toml vtoi_dc --samples 10``, tt,
+   schematic). The frequency at the 12 MHz
    setting then spreads by σ/mean = 1.39 % (``cmpbias``, ten samples, tt;
    1.50 % before the load change).
 

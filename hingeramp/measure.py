@@ -55,15 +55,14 @@ def frequency(edges, skip=2, min_periods=2):
 
 def drift_percent(edges, skip=2):
     """Frequency over the second half of the measured window against the first, in percent."""
-    edges = np.asarray(edges, dtype=float)
-    usable = edges[skip:]
+    usable = np.asarray(edges, dtype=float)[skip:]
     periods = usable.size - 1
     periods -= periods % 4
     if periods < 4:
-        raise TooFewEdges(f"too few edges for a drift: {edges.size} found, {skip + 5} needed")
+        raise TooFewEdges(f"too few edges for a drift: {len(edges)} found, {skip + 5} needed")
     half = periods // 2
-    first = half / (usable[half] - usable[0])
-    second = half / (usable[periods] - usable[half])
+    first = frequency(usable[: half + 1], skip=0)
+    second = frequency(usable[half : periods + 1], skip=0)
     return 100 * (second / first - 1)
 
 

@@ -93,17 +93,17 @@ def osc6():
             report(name, result[name])
 
 
-def window_frequency(edges, begin, end, label):
+def window_frequency(edges, begin, end):
     inside = edges[(edges >= begin) & (edges <= end)]
     return measure.frequency(inside, skip=0) / 1e6
 
 
 def settle():
-    result = oscillation(run_folder() / "settle.txt", "settle", extra=["tap", "vl"])
+    result = oscillation(run_folder() / "settle.txt", "settle", extra=["tap"])
     edges, start = result["edges"], result["start"]
     time = result["time"]
-    report("f_early_mhz", window_frequency(edges, start + 1.5e-6, start + 3.5e-6, "settle early"))
-    report("f_late_mhz", window_frequency(edges, time[-1] - 4e-6, time[-1], "settle late"))
+    report("f_early_mhz", window_frequency(edges, start + 1.5e-6, start + 3.5e-6))
+    report("f_late_mhz", window_frequency(edges, time[-1] - 4e-6, time[-1]))
     tap = result["vectors"]["tap"]
     before = np.interp(start - 0.05e-6, time, tap)
     after = time > start

@@ -19,11 +19,10 @@ XCT4 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
 XCT5 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
 XCT6 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
 
-
 * OTA tail
 XMT OTAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA copy of PBIAS
 
-* OTA input pair, bulk at source
+* OTA input pair, bulk at VDD
 XMIP OTAM TAP OTAS VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ weak inversion keeps VSG low; bulk at VDD, since a well at OTAS kicked the tap by 3.8 mV at enable
 XMIN GATE VFB OTAS VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XMIP
 

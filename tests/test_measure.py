@@ -188,3 +188,10 @@ def test_drift_percent_sign():
 def test_drift_percent_too_few_edges():
     with pytest.raises(measure.TooFewEdges, match="too few edges"):
         measure.drift_percent(np.arange(6) / 6.0e6)
+
+
+def test_drift_percent_garbled_edges():
+    edges = chirp_edges(6.0e6, 6.3e6, 19)
+    edges[10] = edges[9]
+    with pytest.raises(measure.MeasurementError):
+        measure.drift_percent(edges)

@@ -83,12 +83,12 @@ Threshold ladder charged after enable
 
 Disabled current at ff
    The ``disabled`` run (EN low, transient, bench currents from their own
-   supply) gives 0.009 µA at tt and 0.0002 µA at ss, but 6.2 µA at ff and
-   125 °C. That current is off-state leakage. Split by block supply in the
-   same run, it is 2.5 µA in the phase logic, 1.8 µA in the bias block,
+   supply, schematic) gives 0.009 µA at tt and 0.0002 µA at ss, but 6.2 µA at ff and
+   125 °C. That current is off-state leakage. In a copy of that run with a
+   0 V source in each block's supply, made before the amplifier's last
+   change, it is 2.5 µA in the phase logic, 1.8 µA in the bias block,
    1.1 µA in the output comparator, 0.75 µA in the loop comparator and
-   0.23 µA in the amplifier. The bias block's share is mostly the ladder's
-   wide enable switch. The own row disabled_current stays in the pending list
+   0.23 µA in the amplifier. The devices that leak were not located. The own row disabled_current stays in the pending list
    at ff until the short-channel devices that leak are lengthened or gated.
 
 Low-frequency span run too short

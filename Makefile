@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv sim test check review settle crossings pending clean
+.PHONY: all venv layout layout-plot extract sim test check review settle crossings pending clean
 
 all: sim
 
@@ -19,8 +19,25 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
+# drawn core: GDS from the Magic script, then the extracted netlist
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 || (tail -20 build/layout/core.log; exit 1)
+	@test -s $@
+
+# layout plot for the docs; needs PYTHON_EXE with the klayout module
+layout-plot: build/layout/core.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+extract: build/extracted/core_mim.spice
+build/extracted/core_mim.spice: build/layout/core.gds spice/core.spice hingeramp/extracted.py
+	$(SIGNOFF) extract layout/extract.toml core
+	$(PYTHON3) -m hingeramp.extracted build/extracted/core.spice $@
+
 # the oscillator at typical, 6 MHz setting
-sim: venv
+sim: venv extract
 	$(SIGNOFF) sim signoff/hingeramp.toml osc6 --corner tt
 	$(PYTHON) -m hingeramp.plot build/signoff/hingeramp.sim.osc6/spec/osc6/tt/osc6.txt build/osc6_tt.png
 
@@ -29,7 +46,7 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # tests, then sign-off of every configuration
-check: test review
+check: test review extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -37,7 +54,7 @@ check: test review
 	@echo "== signoff/pending"; cat signoff/pending
 
 # design-review runs against their budgets
-review: venv
+review: venv extract
 	$(PYTHON) -m hingeramp.review
 
 # osc6 for 24 us at each corner, outside CI

@@ -19,9 +19,10 @@ Operation
 The tuning block (vtoi) divides VTUNE by three with a res_high_po divider,
 filters the tap with 15 pF and forces the tap voltage across R with an OTA and
 an nfet_01v8_lvt pass device. A low-voltage-cascode PMOS mirror with a gain of
-two delivers I1 into the virtual ground X. Two further copies sink 1.5·I1 from
-OUT, which carries the ramp current of C1 and of the hold capacitor CL, and
-give the phase logic its guard current I1/8.
+two delivers I1 into the virtual ground X. Two further copies sink 1.53·I1
+from OUT, which carries the ramp current of C1, of the hold capacitor CL and
+of about 0.14 pF of wiring, drains and comparator inputs, and give the phase
+logic its guard current I1/8.
 
 The core holds the charge-sensing amplifier, a PMOS-input folded-cascode OTA
 with a low-voltage-cascode load, together with C1 (4 pF) from OUT to X, the
@@ -44,6 +45,19 @@ rises where the ramp crosses VM.
 With EN low every bias is off, the ladder draws no current, X is tied to VREF,
 OUT is parked at VDD, the switches are parked and CLK is low. After EN rises
 OUT ramps down from VDD to its first event.
+
+Layout
+------
+
+The core is drawn (layout/core.tcl, 148.3 µm by 221.4 µm, 32,833 µm²). Its
+MIM units form one 4 × 4 common-centroid array inside a ring of dummies, and
+the amplifier's input pair is split into four cross-coupled quarters. The
+other blocks are simulated from their schematics.
+
+.. figure:: core_layout.png
+
+   The drawn core: transistor rows at the bottom, the MIM array at the top
+   and the metal3 bus on the left (``make layout-plot``).
 
 Ports
 -----
@@ -83,7 +97,8 @@ Characteristics
 ---------------
 
 The figures below come from the ``signoff run signoff/hingeramp.toml`` of
-``make check``, on the schematic. No layout is drawn yet.
+``make check``. The core (amplifier, C1, CL, C2 and its switches) is the
+extracted layout; every other block is its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -96,55 +111,55 @@ The figures below come from the ``signoff run signoff/hingeramp.toml`` of
      - Limit
    * - Frequency, 6 MHz setting
      - VTUNE = 0.4286 V
-     - 6.039 MHz
-     - 4.912 MHz
-     - 7.450 MHz
+     - 5.881 MHz
+     - 4.796 MHz
+     - 7.231 MHz
      - 5.7 to 6.3 MHz (tt), 4 to 9 MHz
    * - Frequency, top of range
      - VTUNE = 1.25 V, lower of −40 and 125 °C
-     - 16.44 MHz
-     - 13.01 MHz
-     - 21.53 MHz
+     - 16.01 MHz
+     - 12.71 MHz
+     - 21.15 MHz
      - at least 12 MHz
    * - Frequency, bottom of range
      - VTUNE = 0.04 V, higher of −40 and 125 °C
-     - 0.624 MHz
-     - 0.493 MHz
-     - 0.821 MHz
+     - 0.609 MHz
+     - 0.482 MHz
+     - 0.796 MHz
      - at most 1 MHz
    * - Tuning gain
      - best-fit line, 2 to 12 MHz
-     - 13.9 MHz/V
-     - 11.4 MHz/V
-     - 17.1 MHz/V
+     - 13.6 MHz/V
+     - 11.1 MHz/V
+     - 16.6 MHz/V
      -
    * - Linearity
      - largest deviation from the line, 2 to 12 MHz
+     - 0.0029 MHz
      - 0.0034 MHz
-     - 0.0060 MHz
-     - 0.0006 MHz
+     - 0.0015 MHz
      - at most 0.3 MHz
    * - Supply sensitivity
      - 6 MHz, 1.62 to 1.98 V, worst temperature
-     - 0.31 %
-     - 1.00 %
-     - 0.13 %
+     - 0.30 %
+     - 0.99 %
+     - 0.12 %
      - at most 1.5 %
    * - Comparator bias sensitivity
      - 12 MHz, ICMP 4 to 2 µA
-     - 0.006 %
-     - 0.008 %
-     - 0.011 %
+     - 0.004 %
+     - 0.012 %
+     - 0.005 %
      - at most 0.5 %
    * - Start-up
      - EN to first CLK edge, 6 MHz setting
-     - 0.73 µs
-     - 0.83 µs
-     - 0.64 µs
+     - 0.72 µs
+     - 0.80 µs
+     - 0.53 µs
      - at most 2 µs
    * - Power
      - 12 MHz setting, bias currents included
-     - 0.585 mW
+     - 0.565 mW
      -
      -
      - at most 0.75 mW
@@ -156,23 +171,24 @@ The figures below come from the ``signoff run signoff/hingeramp.toml`` of
      - at most 1 µA (own row, missed at ff)
    * - Phase noise estimate
      - L(100 kHz) at 12 MHz, from .noise
-     - −92.1 dBc/Hz
-     - −92.5 dBc/Hz
-     - −91.2 dBc/Hz
+     - −92.2 dBc/Hz
+     - −92.7 dBc/Hz
+     - −91.3 dBc/Hz
      - −103 dBc/Hz (goal, not met)
 
 The tuning gains come from the linearity runs at the three corners. The
 corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors
 high) and ff (1.98 V, 125 °C, resistors and capacitors low). Under mismatch
 (10 samples at tt), halving ICMP moves the 12 MHz frequency by at most
-0.013 %, the frequency at the 12 MHz setting spreads by σ/mean = 1.39 %, and
-at ss and 125 °C the top of the range stays at 12.71 MHz or more in every
-sample.
+0.011 %, the frequency at the 12 MHz setting spreads by σ/mean = 1.48 %
+(limit 1.5 %), and at ss and 125 °C the top of the range stays at 12.46 MHz
+or more in every sample. The odd and even periods differ by 0.015 % at tt,
+0.008 % at ss and 0.018 % at ff.
 
 .. figure:: osc6_tt.png
 
-   OUT and CLK after EN at the 6 MHz setting, tt, schematic (``make sim``; the
-   plot is written by ``hingeramp.plot``).
+   OUT and CLK after EN at the 6 MHz setting, tt, extracted core
+   (``make sim``; the plot is written by ``hingeramp.plot``).
 
 Limitations
 -----------

@@ -200,3 +200,79 @@ Linearity gain run too short at ss
    VTUNE = 0.6 V. With the larger vtoi mirror, the ninth CLK edge at ss came
    at 2.04 µs, after the end of the run, so the gain and the six settings that
    follow from it had no value. That run now lasts 2.5 µs.
+
+The drawn core
+--------------
+
+These notes come from building layout/core.tcl. Figures are from
+``signoff extract`` and ``signoff run signoff/core.toml``, or from
+``signoff sim`` on the oscillator with the extracted core, at the corner
+named.
+
+Input pair shorted to VREFF
+   The first extraction merged X, VREFF, TAIL, F1 and F2 into one net. The
+   script had assumed that a generated transistor's strips span ±w/2 about
+   the cell origin. With gate contacts on one side only, the generator shifts
+   the diffusion by about 0.18 µm away from them, so the strips of the
+   top-contacted quarters reached the bottom gate bar of their neighbours.
+   The script now measures each generated cell (diffusion contacts and poly
+   contacts) before it places it, and stops if a strip comes within 0.14 µm
+   of a bottom gate bar.
+
+Rows too close to their taps
+   KLayout and Magic found 19 and 271 diffusion-to-tap spacing errors
+   (difftap.3, 0.27 µm): the lowest feature of each row sat 0.25 µm above the
+   row's tap. It now sits 0.4 µm above it. The planted layout fault
+   tap_too_close puts the old spacing back.
+
+Metal3 lines too close to the MIM plates
+   The first array ran its metal3 lines 0.5 µm from the bottom plates, which
+   breaks capm.2b (1.2 µm from a bottom plate) and capm.11 (1.34 µm from
+   capm). The row channels are now 4.6 µm and the column channels 4.0 µm
+   wide, with the lines 1.6 µm and the bottom-plate vias 1.4 µm from the
+   nearest plate. A lone 0.4 µm via pad on metal3 under the dummy ring's
+   ground tap also broke the 0.24 µm² minimum area; it is now 0.6 µm wide.
+
+MIM top plate counted twice
+   With Magic's netlist as it is, the oscillator ran at 5.63 MHz at tt
+   against 6.04 MHz on the schematic, below the 5.7 MHz of function_tt. A lone
+   generated unit, extracted alone, shows 22.34 fF between its plates beside
+   the 0.502 pF device: the sky130A deck applies its metal4-over-metal3
+   overlap (84.03 aF/µm²) and fringe under the top plate, although the capm
+   plate, which is tied to metal4, lies between them and the kit's model
+   already holds the unit's whole plate-to-plate capacitance. The same
+   double count was reported and fixed for another kit's Magic deck (IHP Open
+   PDK, "Extraction(cmim): double capacitance count for top-plate
+   capacitor"). hingeramp/extracted.py takes 22.34 fF per unit off the
+   coupling between the two plates' nets and keeps every other device and
+   capacitor of Magic's netlist; both sign-off configurations simulate that
+   netlist (``extracted`` key), and signoff checks that it matches the
+   schematic. Without the correction every frequency reads about 4 % low.
+
+Odd and even packets unequal
+   The first drawn core read an odd/even difference of 0.196 % at tt
+   (``osc6``), against 0.1 %. Beside C2 itself, plate A carried 55.7 fF to
+   other nets and plate B 50.3 fF, mostly because the A track ran beside X
+   and the B track at the edge of the bus. The bus now runs OUT, B, X, A,
+   FB, so each plate has X on one side and the OUT node on the other (FB is
+   OUT in the oscillator), the FB track runs as high as the OUT track, and the
+   two ground switches swapped places in their row. A and B now carry
+   61.62 fF and 61.75 fF, and the odd/even difference reads 0.009 % at tt.
+
+Switch resistance read from the extracted core
+   review_core read the switch resistance from the devices' gds, which the
+   extracted netlist renames, and the failed vector voided the whole run. The
+   resistance now has its own bench, review_switch, which runs on the
+   schematic; review_core keeps the X error, on the extracted core.
+
+OUT sink sized for the extracted load
+   With the extracted core the X error at a reversal read 0.41, 0.43 and
+   1.60 mV at tt, ss and ff (``review_core``, 12 MHz setting). The sink took
+   1.5·I1 from OUT, which covers CL alone. OUT also carries about 54 fF of
+   extracted wiring in the core, its drains, the 30 fF estimate between
+   blocks, the sink's own drains and the comparator inputs, about 0.14 pF in
+   all, and the amplifier had to supply that share of the ramp. A quarter
+   sink unit makes the sink 1.53·I1, and the X error now reads 0.30, 0.10 and
+   0.75 mV. Under local mismatch (ff, ten samples) it reads 0.32 to 2.96 mV
+   with σ 0.97 mV, static within each run; that stays in signoff/pending as
+   sink_spread.

@@ -93,8 +93,7 @@ First review
        the reversal swaps them, so odd and even periods differ.
      - degrades margin
      - C2 is two halves of opposite plate orientation.
-     - ``osc6`` prints the odd/even period difference; the extracted core is
-       not built yet
+     - own row odd_even on ``osc6`` with the extracted core
 
 Second review
 -------------
@@ -127,8 +126,9 @@ Second review
      - I2 and the feedforward sink left out the charge that CL needs, so the
        amplifier had to supply 0.96 pC and carry 9.6 µA during the ramp.
      - degrades linearity
-     - vtoi sinks 1.5·I1 = I1·(1 + CL/C1) from OUT, with CL built from the C1
-       MIM units. I2·Tact is about 2.1 pC, and the amplifier's tail is 80 µA, so
+     - vtoi sinks I1·(1 + CL/C1) from OUT, with CL built from the C1
+       MIM units, and a quarter unit more for OUT's other load (R9).
+       I2·Tact is about 2.1 pC, and the amplifier's tail is 120 µA, so
        it supplies the rest of the lift within the period.
      - ``review_core`` X error (``make review``); linearity row
    * - 4
@@ -143,14 +143,17 @@ Second review
        plate parasitics add 5 % to the packet could miss 12 MHz unseen.
      - blocks span_top after layout
      - Run both span rows on the extracted core in the whole oscillator.
-     - not built yet; ``span_extracted`` in ``signoff/pending``
+     - span_top and span_low on the extracted core; the drawn plates add
+       about 2.6 % to the packet, and span_top reads 12.71 MHz at ss and
+       125 °C
 
 Review of the first build
 -------------------------
 
 The first transistor build was read as netlists and waveforms, with a 24 µs
 osc6 run at tt to show the settled state. The table gives each finding and
-where the circuits stand on it now. Figures are from the schematic; the
+where the circuits stand on it now. Figures of R1 to R8 are from the
+schematic, R9 and R10 from the oscillator with the extracted core; the
 results table of the README names the sign-off run of each row.
 
 .. list-table::
@@ -196,8 +199,8 @@ results table of the README names the sign-off run of each row.
      - One leaf cell core with the amplifier, C1, CL, C2 and the four
        switches; I2 and the timer are in a cell lift.
      - ``lift_tran``, ``csa_loop`` and every oscillator bench run the two
-       cells; the drawn core is not built yet (core_layout in the pending
-       list)
+       cells; layout/core.tcl draws core as one leaf cell, and
+       signoff/core.toml passes DRC, LVS and core_pm on it
    * - R6
      - The disabled current was never measured.
      - unverified budget
@@ -222,12 +225,17 @@ results table of the README names the sign-off run of each row.
      - The OUT sink and its mismatch leave an X error that gain alone does not
        remove.
      - degrades margin
-     - Size the sink from the extracted OUT capacitance. Waits for the drawn
-       core.
-     - sink_extracted in the pending list
+     - OUT carries about 0.14 pF beside CL once the core is extracted; a
+       quarter sink unit makes the sink 1.53·I1. The X error on the
+       extracted core is 0.30, 0.10 and 0.75 mV at tt, ss and ff. Under
+       mismatch (ff, ten samples) it reaches 2.96 mV, static within a run.
+     - ``review_core`` on the extracted core (``make review``);
+       sink_spread in the pending list for the mismatch case
    * - R10
      - The C2 plates' parasitics add to every packet, and a difference between
        them gives an odd/even error.
      - degrades margin
-     - Match the routes of A and B within 4 fF. Waits for the drawn core.
-     - odd_even_extracted in the pending list
+     - The bus gives A and B mirrored neighbours. Extracted, A carries
+       61.62 fF and B 61.75 fF beside C2, with no metal under the array.
+     - own row odd_even on ``osc6`` with the extracted core (0.015 % at tt);
+       span rows on the extracted core

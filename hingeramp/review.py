@@ -12,8 +12,8 @@ PENDING = Path("signoff/pending")
 # bench, corner, figure, least, most, pending key, what the budget guards
 BUDGETS = [
     ("review_vtoi", "ss", "vds_pass_v", 0.1, None, "review_d5_mirror", "pass device VDS at VR = 0.35 V, so the mirror input clears VR + 0.1 V (D5)"),
-    ("review_core", "ss", "ron_x_ohm", None, 1000, "review_d1_switch", "reversal switch at X at most 1 kohm (D1)"),
-    ("review_core", "ss", "ron_vss_ohm", None, 1000, "review_d1_switch", "reversal switch at VSS at most 1 kohm (D1)"),
+    ("review_switch", "ss", "ron_x_ohm", None, 1000, "review_d1_switch", "reversal switch at X at most 1 kohm (D1)"),
+    ("review_switch", "ss", "ron_vss_ohm", None, 1000, "review_d1_switch", "reversal switch at VSS at most 1 kohm (D1)"),
     ("review_core", "tt", "x_error_mv", None, 2.0, "review_d6_x_error", "X within 2 mV of VREFF at each reversal (D6)"),
     ("review_core", "ss", "x_error_mv", None, 2.0, "review_d6_x_error", "X within 2 mV of VREFF at each reversal (D6)"),
     ("review_core", "ff", "x_error_mv", None, 2.0, "review_d6_x_error", "X within 2 mV of VREFF at each reversal (D6)"),
@@ -22,12 +22,17 @@ BUDGETS = [
     ("csa_loop", "ff", "dc_gain_db", 50, None, "review_r3_gain", "amplifier DC gain with its real load on OUT (R3)"),
 ]
 
+# benches that read device figures, which only the schematic names
+SCHEMATIC = {"review_switch"}
+
 FIGURE = re.compile(r"([A-Za-z0-9_]+)=([-+0-9.eE]+)")
 
 
 def run_bench(bench, corners):
     """Run one bench through signoff at its corners and return the figures of each corner."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)]
+    if bench in SCHEMATIC:
+        command.append("--schematic")
     print(f"running {bench} at {', '.join(corners)}", flush=True)
     try:
         done = subprocess.run(command, capture_output=True, text=True, timeout=3600)

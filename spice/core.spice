@@ -70,19 +70,4 @@ XSGB B SGB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 XSXB X SXB B VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSGA A SGA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads
-CW1 X VSS 15f
-CW2 OUT VSS 15f
-CW3 FB VSS 10f
-CW4 TAIL VSS 8f
-CW5 F1 VSS 3f
-CW6 F2 VSS 3f
-CW7 D2 VSS 3f
-CW8 PT VSS 3f
-CW9 CN VSS 3f
-CW10 PC VSS 3f
-CW11 P7 VSS 2f
-CW12 P8 VSS 2f
-CW13 A VSS 10f
-CW14 B VSS 10f
 .ends core

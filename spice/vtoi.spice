@@ -105,9 +105,9 @@ XMCG1 IGUARD VCAS CSG CSG sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=1
 XMMS1 CSS MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1 unit feeds the sink mirror
 XMCS1 NSINK VCAS CSS CSS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink-copy cascode
 
-* NMOS sink mirror, 1 to 12
+* NMOS sink mirror, 1 to 12.25
 XMND NSINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit takes I1/8
-XMNO1 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 units sink 1.5 x I1
+XMNO1 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 units sink 1.5 x I1 for CL
 XMNO2 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
 XMNO3 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
 XMNO4 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
@@ -119,6 +119,7 @@ XMNO9 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 XMNO10 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
 XMNO11 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
 XMNO12 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
+XMNOQ ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter unit: OUT carries about 0.14 pF beside CL (extracted core, wires, drains, comparator inputs), so the sink is 1.53 x I1
 XMNK NSINK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the sink off
 
 * wire loads

@@ -14,7 +14,7 @@ and the loop comparator's delay and noise drop out. A gated current I2, timed by
  IBIAS, ICMP, EN ─►[bias: mirrors, VL/VM ladder, enable]
 ```
 
-Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas and estimated wire loads. There is no ideal source, switch or amplifier inside or between the blocks.
+Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8_lvt, pfet_01v8, cap_mim_m3_1 and res_high_po, with junction areas and estimated wire loads, except the core, which is drawn and simulated from its extracted layout. There is no ideal source, switch or amplifier inside or between the blocks.
 
 ## Ports
 
@@ -35,7 +35,8 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 | spice/ | one block a file (bias, vtoi, core, lift, loopcmp, phases, outbuf) and the top hingeramp |
 | benches/ | ngspice decks, one per figure group, and fixture.sp with the sources and the CLK load |
 | hingeramp/ | Python measurements (frequency from an edge train, line deviation, tuning gain), post scripts, design-review runner, plot |
-| signoff/ | sign-off configuration, the specification's locked rows and the pending list |
+| layout/ | Magic script of the drawn core, its extraction configuration and the layout plot |
+| signoff/ | sign-off configurations of the oscillator (hingeramp.toml) and the drawn core (core.toml), the specification's locked rows and the pending list |
 | records/ | configurations of the long runs outside CI (`make settle`, `make crossings`) |
 | tests/ | pytest tests of the measurements, and planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, crossings, CPU times |
@@ -60,33 +61,51 @@ Two longer records run outside CI. `make settle` runs the oscillator for 24 µs 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), made by the `signoff run signoff/hingeramp.toml` of one `make check` on the final circuits; the Bench column names the run of that sign-off that made it. The corner columns are the specification's tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low); span and supply also run at the temperatures named.
+Every figure below was made by the `signoff run` of one `make check` on the final circuits; the Bench column names the run of that sign-off that made it. The oscillator's rows are simulated with the drawn core extracted from its layout (Magic's netlist less the MIM overlap that its deck counts twice, see The drawn core) and every other block from its schematic. The corner columns are the specification's tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low); span and supply also run at the temperatures named.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| function_tt: frequency at the 6 MHz setting | 5.7 to 6.3 MHz | 6.039 MHz | | | osc6 | met |
-| function: the same at every corner | 4 to 9 MHz | 6.039 MHz | 4.912 MHz | 7.450 MHz | osc6 | met |
-| startup: first CLK edge after EN, 6 MHz setting | at most 2 µs | 0.73 µs | 0.83 µs | 0.64 µs | osc6 | met |
-| span_top: frequency at VTUNE = 1.25 V, lower of −40 and 125 °C | at least 12 MHz | 16.44 MHz | 13.01 MHz | 21.53 MHz | span | met |
-| span_low: frequency at VTUNE = 0.04 V, higher of −40 and 125 °C | at most 1 MHz | 0.624 MHz | 0.493 MHz | 0.821 MHz | span | met |
-| linearity: deviation from the best-fit line, 2 to 12 MHz | at most 0.3 MHz | 0.0034 MHz | 0.0060 MHz | 0.0006 MHz | linearity | met |
-| supply: movement at 6 MHz over 1.62 to 1.98 V, worst of −40, 27 and 125 °C | at most 1.5 % | 0.31 % | 1.00 % | 0.13 % | supply | met |
-| cmp_bias: movement at 12 MHz with ICMP halved | at most 0.5 % | 0.006 % | 0.008 % | 0.011 % | cmpbias | met |
-| cmp_bias_mismatch: the same, worst of 10 samples | at most 0.5 % | 0.013 % | | | cmpbias | met |
-| csa_pm: amplifier loop phase margin | at least 55° | 89.0° | 93.4° | 83.8° | csa_loop | met |
+| function_tt: frequency at the 6 MHz setting | 5.7 to 6.3 MHz | 5.881 MHz | | | osc6 | met |
+| function: the same at every corner | 4 to 9 MHz | 5.881 MHz | 4.796 MHz | 7.231 MHz | osc6 | met |
+| startup: first CLK edge after EN, 6 MHz setting | at most 2 µs | 0.72 µs | 0.80 µs | 0.53 µs | osc6 | met |
+| span_top: frequency at VTUNE = 1.25 V, lower of −40 and 125 °C | at least 12 MHz | 16.01 MHz | 12.71 MHz | 21.15 MHz | span | met |
+| span_low: frequency at VTUNE = 0.04 V, higher of −40 and 125 °C | at most 1 MHz | 0.609 MHz | 0.482 MHz | 0.796 MHz | span | met |
+| linearity: deviation from the best-fit line, 2 to 12 MHz | at most 0.3 MHz | 0.0029 MHz | 0.0034 MHz | 0.0015 MHz | linearity | met |
+| supply: movement at 6 MHz over 1.62 to 1.98 V, worst of −40, 27 and 125 °C | at most 1.5 % | 0.30 % | 0.99 % | 0.12 % | supply | met |
+| cmp_bias: movement at 12 MHz with ICMP halved | at most 0.5 % | 0.004 % | 0.012 % | 0.005 % | cmpbias | met |
+| cmp_bias_mismatch: the same, worst of 10 samples | at most 0.5 % | 0.011 % | | | cmpbias | met |
+| csa_pm: amplifier loop phase margin | at least 55° | 86.1° | 91.6° | 79.9° | csa_loop | met |
 | vi_pm: V-to-I loop phase margin, worst VTUNE | at least 55° | 73.9° | 75.3° | 73.1° | vi_loop | met |
-| power at the 12 MHz setting | at most 0.75 mW | 0.585 mW | | | power | met |
-| phase_noise (stretch): L(100 kHz) at 12 MHz, .noise estimate | at most −103 dBc/Hz | −92.1 dBc/Hz | −92.5 dBc/Hz | −91.2 dBc/Hz | noise | missed, gates nothing |
-| start_from_low (own): VTUNE = 1.25 V, OUT started at VSS, −40 °C | at least 12 MHz | | | 23.6 MHz | startlow | met |
+| power at the 12 MHz setting | at most 0.75 mW | 0.565 mW | | | power | met |
+| phase_noise (stretch): L(100 kHz) at 12 MHz, .noise estimate | at most −103 dBc/Hz | −92.2 dBc/Hz | −92.7 dBc/Hz | −91.3 dBc/Hz | noise | missed, gates nothing |
+| start_from_low (own): VTUNE = 1.25 V, OUT started at VSS, −40 °C | at least 12 MHz | | | 22.9 MHz | startlow | met |
 | one_toggle (own): reversals per event, CMP released 40 ns late | exactly 1 | 1 | 1 | 1 | review_phases | met |
 | glitch_immunity (own): reversals from 1 to 3 ns CMP glitches | 0 | 0 | 0 | 0 | review_phases | met |
-| drift (own): second half of the osc6 window against the first | −0.2 to 0.2 % | −0.130 % | −0.090 % | −0.176 % | osc6 | met |
-| law_spread (own): σ/mean of f at 12 MHz, 10 samples | at most 0.015 | 0.0139 | | | cmpbias | met |
-| span_top_mismatch (own): VTUNE = 1.25 V, 125 °C, least of 10 samples | at least 12 MHz | | 12.71 MHz | | spantop | met |
+| drift (own): second half of the osc6 window against the first | −0.2 to 0.2 % | −0.133 % | −0.091 % | −0.185 % | osc6 | met |
+| odd_even (own): odd against even periods, extracted core | −0.1 to 0.1 % | 0.015 % | 0.008 % | 0.018 % | osc6 | met |
+| law_spread (own): σ/mean of f at 12 MHz, 10 samples | at most 0.015 | 0.0148 | | | cmpbias | met |
+| span_top_mismatch (own): VTUNE = 1.25 V, 125 °C, least of 10 samples | at least 12 MHz | | 12.46 MHz | | spantop | met |
 | tap_kick (own): vtoi tap move after EN, vtoi alone | at most 0.3 mV | 1.04 mV | 0.87 mV | 1.21 mV | vtoi_enable | missed, in signoff/pending |
 | disabled_current (own): supply current with EN low | at most 1 µA | 0.009 µA | 0.0002 µA | 6.24 µA | disabled | missed at ff, in signoff/pending |
+| core_pm (signoff/core.toml): amplifier loop phase margin, drawn core alone | at least 55° | 86.1° | 91.6° | 79.9° | core_loop | met |
 | model_agreement, model_gain, tmc_* | | | | | not built yet | in signoff/pending |
 
-osc6 also reads an odd/even period difference of −0.014 % at tt, −0.010 % at ss and −0.020 % at ff. At ss the supply row keeps 33 % of margin. The design-review runs of the same `make check` (`make review`) meet their budgets except one: the amplifier's DC gain with its real load on OUT is 46.5 dB at ff against 50 dB (listed in signoff/pending), while the X error that it serves is 0.13 mV at tt, 0.19 mV at ss and 1.27 mV at ff against 2 mV. Two planted faults, a C2 short of one unit and a phase logic that re-arms without waiting for CMP low, each fail their row in the sign-off's fault check. The whole `make check` took 8 minutes on 8 cores.
+tap_kick, drift, law_spread and the ladder figures come from blocks that stay schematic; vtoi_enable runs vtoi alone. law_spread keeps little margin: the same ten seeds read 0.0131 to 0.0148 on the netlists of this build, because a netlist with other devices draws its samples in another order. The design-review runs of the same `make check` (`make review`) meet their budgets except one: the amplifier's DC gain with its real load on OUT is 46.5 dB at ff against 50 dB (listed in signoff/pending), while the X error that it serves, on the extracted core, is 0.30 mV at tt, 0.10 mV at ss and 0.75 mV at ff against 2 mV. Three planted faults each fail their check in the sign-off's fault check: a C2 short of one unit (function_tt), a phase logic that re-arms without waiting for CMP low (one_toggle), and rows drawn too close to their taps (drc of signoff/core.toml). `signoff run signoff/core.toml` ends SIGNOFF PASS. The whole `make check` took 13 minutes on 8 cores.
 
-The model, the test-mode controller and its flow, and the drawn core are not built yet. Their rows, and every other part not built yet, are listed in signoff/pending.
+The model, the test-mode controller and its flow are not built yet. Their rows, and every other part not built yet, are listed in signoff/pending.
+
+## The drawn core
+
+layout/core.tcl draws the core in Magic from the kit's device generators and writes build/layout/core.gds (`make layout`). It measures 148.3 µm by 221.4 µm (32,833 µm²). C1, CL and C2 share one 4 × 4 common-centroid array of 0.5 pF MIM units inside a ring of dummies; C2's two plate orientations sit on the two diagonals of the array's centre. The amplifier's input pair is split into four quarters, cross-coupled over two rows, and its matched pairs are split in halves placed ABBA. A vertical bus of metal3 tracks, one per net, joins the rows and the array, and each port is labelled on its track.
+
+![core layout](doc/core_layout.png)
+
+| Check (signoff/core.toml) | Result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | no error |
+| LVS, Magic and netgen | match |
+| core_pm, drawn core alone, at tt, ss and ff | 86.1°, 91.6°, 79.9° (at least 55°) |
+| Extracted C2 plates beside C2 itself (A, B) | 61.62 fF, 61.75 fF |
+| Extracted X error at a reversal, 12 MHz setting (review_core) | 0.30, 0.10, 0.75 mV (at most 2 mV) |
+
+`make extract` runs `signoff extract` and then hingeramp/extracted.py, which takes 22.34 fF per MIM unit off the coupling between the unit's two plate nets. Magic's sky130A deck counts the metal4-over-metal3 overlap under each top plate, although the capm plate between them shields it and the kit's MIM model already holds it; with Magic's netlist as it is, the frequency reads about 4 % low (osc6 at tt, `signoff sim` on the final layout: 5.64 MHz against 5.88 MHz). Both configurations simulate the corrected netlist through their `extracted` key, and signoff checks that it matches the schematic. `make layout-plot` redraws doc/core_layout.png with the klayout module of `$PYTHON_EXE`.

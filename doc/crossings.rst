@@ -5,7 +5,8 @@ The specification's corners pair slow transistors with a cold, low supply and
 fast transistors with a hot, high supply. The crossings below pair them the
 other way, and pair the transistors against the passives of the opposite
 corner. Each block's shortest bench was run once at every crossing, on the
-schematic, with
+schematic except the core, which is its extracted layout (it enters
+``csa_loop``), with
 
 .. code-block:: sh
 
@@ -48,8 +49,8 @@ Results
 -------
 
 Every block works at every crossing. The figures are from the one run of
-``make crossings`` made on the circuits of this release (vtoi_dc, csa_loop and
-lift_tran after their last change).
+``make crossings`` made on the circuits of this release, after the core was
+drawn and the OUT sink was resized.
 
 .. list-table::
    :header-rows: 1
@@ -98,15 +99,15 @@ lift_tran after their last change).
      - 802 mV
    * - amplifier (``csa_loop``)
      - phase margin, at least 55°
-     - 89.9°
-     - 87.5°
-     - 91.2°
-     - 86.2°
+     - 87.2°
+     - 84.7°
+     - 89.2°
+     - 81.9°
    * - amplifier (``csa_loop``)
      - DC gain with its load, at least 50 dB
-     - 53.0 dB
-     - 48.4 dB
-     - 50.2 dB
+     - 53.3 dB
+     - 48.5 dB
+     - 50.7 dB
      - 47.3 dB
    * - lift (``lift_tran``)
      - Tact, 12.5 ns ± 10 %

@@ -197,8 +197,8 @@ When EN rises, the vtoi OTA's input pair still kicks the 15 pF tap by about
 1 mV (1.04 mV at tt, 0.87 mV at ss, 1.21 mV at ff at the 6 MHz setting,
 ``vtoi_enable``, schematic), which then decays with the tap's 4.5 µs time
 constant. The frequency follows the tap, so it starts about 0.4 % high and
-settles over some 20 µs. The ``make settle`` runs (24 µs after EN, schematic)
-give:
+settles over some 20 µs. The ``make settle`` runs (24 µs after EN, extracted
+core) give:
 
 .. list-table::
    :header-rows: 1
@@ -207,17 +207,17 @@ give:
      - 1.5 to 3.5 µs after EN
      - Last 4 µs
    * - tt
-     - 6.039 MHz
-     - 6.013 MHz
+     - 5.881 MHz
+     - 5.855 MHz
    * - ss
-     - 4.912 MHz
-     - 4.893 MHz
+     - 4.797 MHz
+     - 4.778 MHz
    * - ff
-     - 7.448 MHz
-     - 7.414 MHz
+     - 7.229 MHz
+     - 7.196 MHz
 
 The short benches measure within this settling, so their frequencies read up
-to about 0.4 % high.
+to about 0.5 % high.
 
 With EN low the IP draws under 0.01 µA at tt and ss, but about 6 µA of
 leakage at ff and 125 °C (``disabled``, schematic).

@@ -43,13 +43,13 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 
 ## Running
 
-You need ngspice 45, GNU make, Python 3 with venv, the sky130A kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off and is required. The Makefile sets up a Python environment in `.venv` from requirements.txt.
+You need ngspice 45, Magic 8.3, GNU make, Python 3 with venv, the sky130A kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off and is required. The layout plot alone also needs `$PYTHON_EXE` with the klayout module. The Makefile sets up a Python environment in `.venv` from requirements.txt.
 
 Run the oscillator at typical, at the 6 MHz setting:
 
     make sim
 
-It prints the frequency and the start-up time and writes build/osc6_tt.png with OUT and CLK.
+It draws and extracts the core first (`make extract`), then prints the frequency and the start-up time and writes build/osc6_tt.png with OUT and CLK.
 
 Run the tests and the sign-off:
 

@@ -50,7 +50,7 @@ Results
 
 Every block works at every crossing. The figures are from the one run of
 ``make crossings`` made on the circuits of this release, after the core was
-drawn and the OUT sink was resized.
+drawn, the OUT sink resized and the short PMOS lengthened.
 
 .. list-table::
    :header-rows: 1
@@ -63,15 +63,15 @@ drawn and the OUT sink was resized.
      - ff_passives_high
    * - bias (``bias_dc``)
      - VL/VDD, 0.46
-     - 0.4587
-     - 0.4587
-     - 0.4584
-     - 0.4589
+     - 0.4586
+     - 0.4586
+     - 0.4583
+     - 0.4588
    * - bias (``bias_dc``)
      - VM/VDD, 0.51
      - 0.5118
-     - 0.5116
-     - 0.5116
+     - 0.5115
+     - 0.5115
      - 0.5117
    * - bias (``bias_dc``)
      - VREF pole, at most 2 MHz
@@ -88,9 +88,9 @@ drawn and the OUT sink was resized.
    * - vtoi (``vtoi_dc``)
      - nonlinearity, at most 0.5 %
      - 0.045 %
-     - 0.096 %
+     - 0.095 %
      - 0.034 %
-     - 0.106 %
+     - 0.104 %
    * - vtoi (``vtoi_dc``)
      - mirror headroom over VR at 0.35 V, at least 100 mV
      - 480 mV
@@ -100,27 +100,27 @@ drawn and the OUT sink was resized.
    * - amplifier (``csa_loop``)
      - phase margin, at least 55°
      - 87.2°
-     - 84.7°
+     - 84.6°
      - 89.2°
      - 81.9°
    * - amplifier (``csa_loop``)
      - DC gain with its load, at least 50 dB
      - 53.3 dB
-     - 48.5 dB
+     - 51.7 dB
      - 50.7 dB
-     - 47.3 dB
+     - 53.7 dB
    * - lift (``lift_tran``)
      - Tact, 12.5 ns ± 10 %
-     - 13.65 ns
-     - 11.12 ns
-     - 11.09 ns
      - 13.68 ns
+     - 11.19 ns
+     - 11.14 ns
+     - 13.74 ns
    * - lift (``lift_tran``)
      - lift over packet
-     - 1.30
-     - 1.30
-     - 1.25
-     - 1.34
+     - 1.27
+     - 1.27
+     - 1.21
+     - 1.32
    * - loop comparator (``loopcmp_tran``)
      - delay at 4 µA, at most 10 ns
      - 7.8 ns
@@ -131,32 +131,31 @@ drawn and the OUT sink was resized.
      - delay at 2 µA, at most 25 ns
      - 10.0 ns
      - 9.4 ns
-     - 12.3 ns
+     - 12.4 ns
      - 8.4 ns
    * - loop comparator (``loopcmp_tran``)
      - hysteresis, 5 to 20 mV
      - 17.3 mV
-     - 12.5 mV
+     - 12.6 mV
      - 14.5 mV
      - 12.8 mV
    * - output comparator (``outbuf_tran``)
      - delay
-     - 6.0 ns
-     - 5.0 ns
-     - 6.9 ns
-     - 4.6 ns
+     - 6.1 ns
+     - 5.1 ns
+     - 7.1 ns
+     - 4.7 ns
    * - phase logic (``phases_tran``)
      - toggles of 12 events, dead time at least 1 ns
-     - 12, 1.83 ns
-     - 12, 1.52 ns
-     - 12, 1.81 ns
-     - 12, 1.96 ns
+     - 12, 1.89 ns
+     - 12, 1.55 ns
+     - 12, 1.92 ns
+     - 12, 1.93 ns
 
-Two budgets are missed at the crossings, and neither is new there. The
-amplifier's DC gain with its load is below 50 dB at both fast, hot cases, as
-it is at ff (46.5 dB), and stays in the pending list as review_r3_gain. Tact
-runs from 11.09 to 13.68 ns, 11 % below and 9 % above its nominal, inside
-the 11.13 to 13.74 ns that ``lift_tran`` gives at ff and ss, and the lift
-follows the packet (1.25 to 1.34 against 1.22 to 1.38 at the specification's
-corners). The vtoi mirror headroom is closest at ss_passives_low, where the
-low resistors ask for the most current, and still clears 100 mV.
+One budget is missed at the crossings, and it is not new there. Tact runs
+from 11.14 to 13.74 ns, 11 % below and 10 % above its nominal, as at the
+specification's corners (11.19 ns at ff, 13.79 ns at ss), and the lift
+follows the packet (1.21 to 1.32). The amplifier's DC gain with its load is
+50.7 dB or more at every crossing, now that the I2 switch no longer leaks
+into OUT at 125 °C. The vtoi mirror headroom is closest at ss_passives_low,
+where the low resistors ask for the most current, and still clears 100 mV.

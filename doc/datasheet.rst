@@ -111,51 +111,51 @@ extracted layout; every other block is its schematic.
      - Limit
    * - Frequency, 6 MHz setting
      - VTUNE = 0.4286 V
-     - 5.881 MHz
-     - 4.796 MHz
-     - 7.231 MHz
+     - 5.882 MHz
+     - 4.797 MHz
+     - 7.261 MHz
      - 5.7 to 6.3 MHz (tt), 4 to 9 MHz
    * - Frequency, top of range
      - VTUNE = 1.25 V, lower of −40 and 125 °C
-     - 16.01 MHz
+     - 16.02 MHz
      - 12.71 MHz
-     - 21.15 MHz
+     - 21.16 MHz
      - at least 12 MHz
    * - Frequency, bottom of range
      - VTUNE = 0.04 V, higher of −40 and 125 °C
-     - 0.609 MHz
+     - 0.610 MHz
      - 0.482 MHz
-     - 0.796 MHz
+     - 0.802 MHz
      - at most 1 MHz
    * - Tuning gain
      - best-fit line, 2 to 12 MHz
      - 13.6 MHz/V
-     - 11.1 MHz/V
-     - 16.6 MHz/V
+     - 11.2 MHz/V
+     - 16.7 MHz/V
      -
    * - Linearity
      - largest deviation from the line, 2 to 12 MHz
-     - 0.0029 MHz
-     - 0.0034 MHz
-     - 0.0015 MHz
+     - 0.0036 MHz
+     - 0.0441 MHz
+     - 0.0013 MHz
      - at most 0.3 MHz
    * - Supply sensitivity
      - 6 MHz, 1.62 to 1.98 V, worst temperature
-     - 0.30 %
-     - 0.99 %
-     - 0.12 %
+     - 0.11 %
+     - 0.45 %
+     - 0.11 %
      - at most 1.5 %
    * - Comparator bias sensitivity
      - 12 MHz, ICMP 4 to 2 µA
-     - 0.004 %
-     - 0.012 %
-     - 0.005 %
+     - 0.0007 %
+     - 0.0007 %
+     - 0.0007 %
      - at most 0.5 %
    * - Start-up
      - EN to first CLK edge, 6 MHz setting
-     - 0.72 µs
-     - 0.80 µs
-     - 0.53 µs
+     - 0.63 µs
+     - 0.74 µs
+     - 0.52 µs
      - at most 2 µs
    * - Power
      - 12 MHz setting, bias currents included
@@ -165,10 +165,10 @@ extracted layout; every other block is its schematic.
      - at most 0.75 mW
    * - Disabled current
      - EN low, bench currents excluded
-     - 0.009 µA
-     - 0.0002 µA
-     - 6.24 µA
-     - at most 1 µA (own row, missed at ff)
+     - 0.004 µA
+     - 0.002 µA
+     - 0.80 µA
+     - at most 1 µA (own row)
    * - Phase noise estimate
      - L(100 kHz) at 12 MHz, from .noise
      - −92.2 dBc/Hz
@@ -180,10 +180,10 @@ The tuning gains come from the linearity runs at the three corners. The
 corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors
 high) and ff (1.98 V, 125 °C, resistors and capacitors low). Under mismatch
 (10 samples at tt), halving ICMP moves the 12 MHz frequency by at most
-0.011 %, the frequency at the 12 MHz setting spreads by σ/mean = 1.48 %
-(limit 1.5 %), and at ss and 125 °C the top of the range stays at 12.46 MHz
-or more in every sample. The odd and even periods differ by 0.015 % at tt,
-0.008 % at ss and 0.018 % at ff.
+0.036 %, the frequency at the 12 MHz setting spreads by σ/mean = 1.47 %
+(limit 1.5 %), and at ss and 125 °C the top of the range stays at 12.47 MHz
+or more in every sample. The odd and even periods differ by 0.012 % at tt,
+0.005 % at ss and 0.022 % at ff.
 
 .. figure:: osc6_tt.png
 
@@ -194,7 +194,7 @@ Limitations
 -----------
 
 When EN rises, the vtoi OTA's input pair still kicks the 15 pF tap by about
-1 mV (1.04 mV at tt, 0.87 mV at ss, 1.21 mV at ff at the 6 MHz setting,
+1 mV (1.05 mV at tt, 0.90 mV at ss, 1.21 mV at ff at the 6 MHz setting,
 ``vtoi_enable``, schematic), which then decays with the tap's 4.5 µs time
 constant. The frequency follows the tap, so it starts about 0.4 % high and
 settles over some 20 µs. The ``make settle`` runs (24 µs after EN, extracted
@@ -213,14 +213,14 @@ core) give:
      - 4.797 MHz
      - 4.778 MHz
    * - ff
-     - 7.229 MHz
-     - 7.196 MHz
+     - 7.259 MHz
+     - 7.226 MHz
 
 The short benches measure within this settling, so their frequencies read up
 to about 0.5 % high.
 
-With EN low the IP draws under 0.01 µA at tt and ss, but about 6 µA of
-leakage at ff and 125 °C (``disabled``, schematic).
+With EN low the IP draws under 0.01 µA at tt and ss and 0.80 µA of leakage
+at ff and 125 °C (``disabled``, extracted core).
 
 Test mode
 ---------

@@ -88,8 +88,8 @@ Disabled current at ff
    0 V source in each block's supply, made before the amplifier's last
    change, it is 2.5 µA in the phase logic, 1.8 µA in the bias block,
    1.1 µA in the output comparator, 0.75 µA in the loop comparator and
-   0.23 µA in the amplifier. The devices that leak were not located. The own row disabled_current stays in the pending list
-   at ff until the short-channel devices that leak are lengthened or gated.
+   0.23 µA in the amplifier. The devices were located later, in the note
+   "Off-state leakage of short PMOS".
 
 Low-frequency span run too short
    The plan allowed 12 µs for VTUNE = 0.04 V. Because OUT parks at VDD and
@@ -161,9 +161,10 @@ Amplifier gain at ff limited by the load on OUT
    leaks 0.86 µA, load OUT with about 4 µS, and that caps the gain near
    gm/4 µS whatever the amplifier's own output resistance. A pair of w = 160
    gave 45.1 dB and the pair of w = 480 gave 46.4 dB before the load was
-   widened to 40 µm. The gain stays in the pending list, while the X error
-   that it serves is met. The amplifier now draws about 135 µA, and power at
-   the 12 MHz setting is 0.585 mW at tt.
+   widened to 40 µm. The amplifier now draws about 135 µA, and power at
+   the 12 MHz setting is 0.585 mW at tt. The leaking I2 switch was the
+   larger load; the note "Off-state leakage of short PMOS" removes it, and
+   the gain at ff is now 52.1 dB.
 
 Cascode bias of the amplifier load at ss
    A single long PMOS diode first set the load cascodes' gate, and at ss it
@@ -200,6 +201,41 @@ Linearity gain run too short at ss
    VTUNE = 0.6 V. With the larger vtoi mirror, the ninth CLK edge at ss came
    at 2.04 µs, after the end of the run, so the gain and the six settings that
    follow from it had no value. That run now lasts 2.5 µs.
+
+Off-state leakage of short PMOS
+   With EN low the IP drew 6.24 µA at ff and 125 °C (``disabled``). A
+   per-device listing of that run (``signoff sim ... disabled --corner ff
+   --schematic``, each MOSFET's drain current saved) put nearly all of it in
+   pfet_01v8 devices of l = 0.15 that are off with their full supply across
+   them: the ladder switch of the bias block (1.75 µA), the output stages of
+   both comparators and about twenty gates of the phase logic. At ff and
+   125 °C an off pfet_01v8 leaks 0.27 µA/µm at l = 0.15, 22 nA/µm at l = 0.18
+   and 5.7 nA/µm at l = 0.2, against 0.3 nA/µm for the nfet at l = 0.15;
+   at ss and −40 °C its drive falls by 20 % from 0.15 to 0.18. Every short
+   PMOS is now l = 0.18, except the timer comparator pair of the lift, the
+   two comparator cores and the loop comparator's S2 inverter. That inverter
+   at l = 0.18 moved the loop comparator's delay at ss from 9.75 to 9.98 ns
+   (10 ns budget), because its switching threshold moved on the slow S2
+   edge, and a wider device only loaded S2 more. The disabled current now
+   reads 0.0004, 0.0002 and 0.80 µA at tt, ss and ff. The I2 switch was among
+   the leaking devices: with its gate high it leaked about 0.9 µA into OUT
+   at 125 °C, which capped the amplifier's DC gain with its load at 46.5 dB
+   at ff. At l = 0.18 that gain is 52.1 dB (``csa_loop``), and the X error at
+   a reversal is 0.29, 0.08 and 0.64 mV at tt, ss and ff (``review_core``).
+   These two runs and ``disabled`` simulate the extracted core.
+
+Operating point lost in one mismatch sample
+   After the PMOS length change one ``spantop`` sample (ss, 125 °C, seed 10)
+   read 11.37 MHz against 12.46 MHz or more in the other nine, with a
+   period that still shortened over the run. Its operating point had failed
+   (gmin and source stepping), and ngspice's transient-op fallback left the
+   VTUNE tap at 0.370 V instead of 0.417 V, so I1 was 12 % low and was still
+   recovering with the tap's 4.5 µs time constant. The earlier runs had
+   already noted the fallback in ``spantop`` and ``supply``. Some nodes float
+   while EN is low, and with ``rshunt=1e12`` (1 TΩ from each node to ground,
+   at most 2 pA) in both configurations the same sample's operating point
+   converges directly with the tap at 0.4165 V. The floating nodes were not
+   located one by one.
 
 The drawn core
 --------------

@@ -153,7 +153,7 @@ Review of the first build
 The first transistor build was read as netlists and waveforms, with a 24 µs
 osc6 run at tt to show the settled state. The table gives each finding and
 where the circuits stand on it now. Figures of R1 to R8 are from the
-schematic, R9 and R10 from the oscillator with the extracted core; the
+schematic unless the row names the extracted core; the
 results table of the README names the sign-off run of each row.
 
 .. list-table::
@@ -183,10 +183,11 @@ results table of the README names the sign-off run of each row.
    * - R3
      - The amplifier's 35 dB at ff leaves X 4.8 mV from VREFF.
      - degrades margin
-     - Cascoded load, wider pair, 120 µA tail. X error is met at every
-       corner; the gain with its load is 46.5 dB at ff.
-     - ``review_core`` X error and ``csa_loop`` dc_gain_db (``make review``);
-       review_r3_gain in the pending list
+     - Cascoded load, wider pair, 120 µA tail, and an I2 switch of
+       l = 0.18 that no longer leaks into OUT at 125 °C. The gain with its
+       load is 52.1 dB or more at every corner.
+     - ``review_core`` X error and ``csa_loop`` dc_gain_db (``make review``),
+       with the extracted core
    * - R4
      - The noise estimate left out the mirror's flicker noise.
      - stretch row only
@@ -205,8 +206,9 @@ results table of the README names the sign-off run of each row.
      - The disabled current was never measured.
      - unverified budget
      - A transient with EN low and the bench currents on their own supply.
-     - own row disabled_current (``disabled``); missed at ff and 125 °C from
-       leakage, in the pending list
+       Short PMOS are l = 0.18, which cuts the leakage at ff and 125 °C
+       from 6.24 to 0.80 µA.
+     - own row disabled_current (``disabled``)
    * - R7
      - The VL/VM ladder charged its taps after EN with a 0.3 µs time
        constant, so the early periods ran short.

@@ -283,8 +283,8 @@ row VDD {
     {XM7CB pfet_01v8 10 0.5 2 PC top P7 D2}
 }
 row VDD {
-    {XME1 pfet_01v8 1 0.15 1 EN top VDD ENB}
-    {XME4 pfet_01v8 1 0.15 1 EN top VDD OUT}
+    {XME1 pfet_01v8 1 0.18 1 EN top VDD ENB}
+    {XME4 pfet_01v8 1 0.18 1 EN top VDD OUT}
 }
 well_gap
 

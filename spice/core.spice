@@ -1,5 +1,6 @@
 * hingeramp core: charge-sensing amplifier, C1, CL, C2 and its reversal switches
 .subckt core VDD VSS EN X FB OUT VREFF NBIAS SXA SXB SGA SGB
+* Enable PMOS are l=0.18: off at l=0.15 they leak about 0.27 uA/um at ff and 125 C.
 
 * integrating capacitor, top plate on X
 XC1A X FB sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ eight 0.5 pF units make C1 = 4 pF
@@ -53,10 +54,10 @@ XM8C OUT PC P8 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 p
 * disabled state
 * With EN low every bias is off and the loop has no DC path, so X is tied to VREFF and OUT to VDD.
 * Starting high, OUT simply ramps down to its first event after EN rises.
-XME1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
+XME1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
 XME2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
 XME3 X ENB VREFF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, its leakage lands on X
-XME4 OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks OUT above both thresholds
+XME4 OUT EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks OUT above both thresholds
 
 * packet capacitor, halves of opposite plate orientation
 XC2A A B sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ four 0.5 pF units make C2 = 2 pF

@@ -1,8 +1,9 @@
 * hingeramp tuning V-to-I
 .subckt vtoi VDD VSS EN VTUNE VFB VR NBIAS PBIAS I1 ISINK IGUARD
+* Logic PMOS are l=0.18: off at l=0.15 they leak about 0.27 uA/um at ff and 125 C.
 
 * enable inverter
-XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic only
+XMEP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic only
 XMEN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic only
 
 * input divider
@@ -39,7 +40,7 @@ XR VR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=61.4 $ 29.5 kohm, I1/2 = VR/R; 
 
 * disable
 XMOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls the pass gate to VSS
-XMPU MIRIN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the PMOS mirror off
+XMPU MIRIN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the PMOS mirror off
 
 * mirror start-up
 * The mirror gate line carries about 1.3 pF and starts at VDD. At VTUNE = 0.04 V the pass

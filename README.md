@@ -65,32 +65,32 @@ Every figure below was made by the `signoff run` of one `make check` on the fina
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| function_tt: frequency at the 6 MHz setting | 5.7 to 6.3 MHz | 5.881 MHz | | | osc6 | met |
-| function: the same at every corner | 4 to 9 MHz | 5.881 MHz | 4.796 MHz | 7.231 MHz | osc6 | met |
-| startup: first CLK edge after EN, 6 MHz setting | at most 2 µs | 0.72 µs | 0.80 µs | 0.53 µs | osc6 | met |
-| span_top: frequency at VTUNE = 1.25 V, lower of −40 and 125 °C | at least 12 MHz | 16.01 MHz | 12.71 MHz | 21.15 MHz | span | met |
-| span_low: frequency at VTUNE = 0.04 V, higher of −40 and 125 °C | at most 1 MHz | 0.609 MHz | 0.482 MHz | 0.796 MHz | span | met |
-| linearity: deviation from the best-fit line, 2 to 12 MHz | at most 0.3 MHz | 0.0029 MHz | 0.0034 MHz | 0.0015 MHz | linearity | met |
-| supply: movement at 6 MHz over 1.62 to 1.98 V, worst of −40, 27 and 125 °C | at most 1.5 % | 0.30 % | 0.99 % | 0.12 % | supply | met |
-| cmp_bias: movement at 12 MHz with ICMP halved | at most 0.5 % | 0.004 % | 0.012 % | 0.005 % | cmpbias | met |
-| cmp_bias_mismatch: the same, worst of 10 samples | at most 0.5 % | 0.011 % | | | cmpbias | met |
-| csa_pm: amplifier loop phase margin | at least 55° | 86.1° | 91.6° | 79.9° | csa_loop | met |
+| function_tt: frequency at the 6 MHz setting | 5.7 to 6.3 MHz | 5.882 MHz | | | osc6 | met |
+| function: the same at every corner | 4 to 9 MHz | 5.882 MHz | 4.797 MHz | 7.261 MHz | osc6 | met |
+| startup: first CLK edge after EN, 6 MHz setting | at most 2 µs | 0.63 µs | 0.74 µs | 0.52 µs | osc6 | met |
+| span_top: frequency at VTUNE = 1.25 V, lower of −40 and 125 °C | at least 12 MHz | 16.02 MHz | 12.71 MHz | 21.16 MHz | span | met |
+| span_low: frequency at VTUNE = 0.04 V, higher of −40 and 125 °C | at most 1 MHz | 0.610 MHz | 0.482 MHz | 0.802 MHz | span | met |
+| linearity: deviation from the best-fit line, 2 to 12 MHz | at most 0.3 MHz | 0.0036 MHz | 0.0441 MHz | 0.0013 MHz | linearity | met |
+| supply: movement at 6 MHz over 1.62 to 1.98 V, worst of −40, 27 and 125 °C | at most 1.5 % | 0.11 % | 0.45 % | 0.11 % | supply | met |
+| cmp_bias: movement at 12 MHz with ICMP halved | at most 0.5 % | 0.0007 % | 0.0007 % | 0.0007 % | cmpbias | met |
+| cmp_bias_mismatch: the same, worst of 10 samples | at most 0.5 % | 0.036 % | | | cmpbias | met |
+| csa_pm: amplifier loop phase margin | at least 55° | 86.1° | 91.6° | 79.7° | csa_loop | met |
 | vi_pm: V-to-I loop phase margin, worst VTUNE | at least 55° | 73.9° | 75.3° | 73.1° | vi_loop | met |
 | power at the 12 MHz setting | at most 0.75 mW | 0.565 mW | | | power | met |
 | phase_noise (stretch): L(100 kHz) at 12 MHz, .noise estimate | at most −103 dBc/Hz | −92.2 dBc/Hz | −92.7 dBc/Hz | −91.3 dBc/Hz | noise | missed, gates nothing |
-| start_from_low (own): VTUNE = 1.25 V, OUT started at VSS, −40 °C | at least 12 MHz | | | 22.9 MHz | startlow | met |
+| start_from_low (own): VTUNE = 1.25 V, OUT started at VSS, −40 °C | at least 12 MHz | | | 23.1 MHz | startlow | met |
 | one_toggle (own): reversals per event, CMP released 40 ns late | exactly 1 | 1 | 1 | 1 | review_phases | met |
 | glitch_immunity (own): reversals from 1 to 3 ns CMP glitches | 0 | 0 | 0 | 0 | review_phases | met |
-| drift (own): second half of the osc6 window against the first | −0.2 to 0.2 % | −0.133 % | −0.091 % | −0.185 % | osc6 | met |
-| odd_even (own): odd against even periods, extracted core | −0.1 to 0.1 % | 0.015 % | 0.008 % | 0.018 % | osc6 | met |
-| law_spread (own): σ/mean of f at 12 MHz, 10 samples | at most 0.015 | 0.0148 | | | cmpbias | met |
-| span_top_mismatch (own): VTUNE = 1.25 V, 125 °C, least of 10 samples | at least 12 MHz | | 12.46 MHz | | spantop | met |
-| tap_kick (own): vtoi tap move after EN, vtoi alone | at most 0.3 mV | 1.04 mV | 0.87 mV | 1.21 mV | vtoi_enable | missed, in signoff/pending |
-| disabled_current (own): supply current with EN low | at most 1 µA | 0.009 µA | 0.0002 µA | 6.24 µA | disabled | missed at ff, in signoff/pending |
-| core_pm (signoff/core.toml): amplifier loop phase margin, drawn core alone | at least 55° | 86.1° | 91.6° | 79.9° | core_loop | met |
+| drift (own): second half of the osc6 window against the first | −0.2 to 0.2 % | −0.138 % | −0.098 % | −0.186 % | osc6 | met |
+| odd_even (own): odd against even periods, extracted core | −0.1 to 0.1 % | 0.012 % | 0.005 % | 0.022 % | osc6 | met |
+| law_spread (own): σ/mean of f at 12 MHz, 10 samples | at most 0.015 | 0.0147 | | | cmpbias | met |
+| span_top_mismatch (own): VTUNE = 1.25 V, 125 °C, least of 10 samples | at least 12 MHz | | 12.47 MHz | | spantop | met |
+| tap_kick (own): vtoi tap move after EN, vtoi alone | at most 0.3 mV | 1.05 mV | 0.90 mV | 1.21 mV | vtoi_enable | missed, in signoff/pending |
+| disabled_current (own): supply current with EN low | at most 1 µA | 0.004 µA | 0.002 µA | 0.80 µA | disabled | met |
+| core_pm (signoff/core.toml): amplifier loop phase margin, drawn core alone | at least 55° | 86.1° | 91.6° | 79.7° | core_loop | met |
 | model_agreement, model_gain, tmc_* | | | | | not built yet | in signoff/pending |
 
-tap_kick, drift, law_spread and the ladder figures come from blocks that stay schematic; vtoi_enable runs vtoi alone. law_spread keeps little margin: the same ten seeds read 0.0131 to 0.0148 on the netlists of this build, because a netlist with other devices draws its samples in another order. The design-review runs of the same `make check` (`make review`) meet their budgets except one: the amplifier's DC gain with its real load on OUT is 46.5 dB at ff against 50 dB (listed in signoff/pending), while the X error that it serves, on the extracted core, is 0.30 mV at tt, 0.10 mV at ss and 0.75 mV at ff against 2 mV. Three planted faults each fail their check in the sign-off's fault check: a C2 short of one unit (function_tt), a phase logic that re-arms without waiting for CMP low (one_toggle), and rows drawn too close to their taps (drc of signoff/core.toml). `signoff run signoff/core.toml` ends SIGNOFF PASS. The whole `make check` took 13 minutes on 8 cores.
+tap_kick, drift, law_spread and the ladder figures come from blocks that stay schematic; vtoi_enable runs vtoi alone. law_spread keeps little margin: the same ten seeds read 0.0131 to 0.0148 on the netlists of this build, because a netlist with other devices draws its samples in another order. Every simulation runs with `rshunt=1e12` (design notes, "Operating point lost in one mismatch sample"). The design-review runs of the same `make check` (`make review`) meet all their budgets: on the extracted core the X error at a reversal is 0.29 mV at tt, 0.14 mV at ss and 0.64 mV at ff against 2 mV, and the amplifier's DC gain with its real load on OUT is 52.1 dB or more at every corner. Three planted faults each fail their check in the sign-off's fault check: a C2 short of one unit (function_tt), a phase logic that re-arms without waiting for CMP low (one_toggle), and rows drawn too close to their taps (drc of signoff/core.toml). `signoff run signoff/core.toml` ends SIGNOFF PASS. The whole `make check` took 13 minutes on 8 cores.
 
 The model, the test-mode controller and its flow are not built yet. Their rows, and every other part not built yet, are listed in signoff/pending.
 
@@ -106,6 +106,6 @@ layout/core.tcl draws the core in Magic from the kit's device generators and wri
 | LVS, Magic and netgen | match |
 | core_pm, drawn core alone, at tt, ss and ff | 86.1°, 91.6°, 79.9° (at least 55°) |
 | Extracted C2 plates beside C2 itself (A, B) | 61.62 fF, 61.75 fF |
-| Extracted X error at a reversal, 12 MHz setting (review_core) | 0.30, 0.10, 0.75 mV (at most 2 mV) |
+| Extracted X error at a reversal, 12 MHz setting (review_core) | 0.29, 0.14, 0.64 mV (at most 2 mV) |
 
 `make extract` runs `signoff extract` and then hingeramp/extracted.py, which takes 22.34 fF per MIM unit off the coupling between the unit's two plate nets. Magic's sky130A deck counts the metal4-over-metal3 overlap under each top plate, although the capm plate between them shields it and the kit's MIM model already holds it; with Magic's netlist as it is, the frequency reads about 4 % low (osc6 at tt, `signoff sim` on the final layout: 5.64 MHz against 5.88 MHz). Both configurations simulate the corrected netlist through their `extracted` key, and signoff checks that it matches the schematic. `make layout-plot` redraws doc/core_layout.png with the klayout module of `$PYTHON_EXE`.

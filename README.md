@@ -90,7 +90,7 @@ Every figure below was made by the `signoff run` of one `make check` on the fina
 | core_pm (signoff/core.toml): amplifier loop phase margin, drawn core alone | at least 55° | 86.1° | 91.6° | 79.7° | core_loop | met |
 | model_agreement, model_gain, tmc_* | | | | | not built yet | in signoff/pending |
 
-tap_kick, drift, law_spread and the ladder figures come from blocks that stay schematic; vtoi_enable runs vtoi alone. law_spread keeps little margin: the same ten seeds read 0.0131 to 0.0148 on the netlists of this build, because a netlist with other devices draws its samples in another order. Every simulation runs with `rshunt=1e12` (design notes, "Operating point lost in one mismatch sample"). The design-review runs of the same `make check` (`make review`) meet all their budgets: on the extracted core the X error at a reversal is 0.29 mV at tt, 0.14 mV at ss and 0.64 mV at ff against 2 mV, and the amplifier's DC gain with its real load on OUT is 52.1 dB or more at every corner. Three planted faults each fail their check in the sign-off's fault check: a C2 short of one unit (function_tt), a phase logic that re-arms without waiting for CMP low (one_toggle), and rows drawn too close to their taps (drc of signoff/core.toml). `signoff run signoff/core.toml` ends SIGNOFF PASS. The whole `make check` took 13 minutes on 8 cores.
+tap_kick, drift, law_spread and the ladder figures come from blocks that stay schematic; vtoi_enable runs vtoi alone. law_spread keeps little margin: the same ten seeds read 0.0131 to 0.0148 on the netlists of this build, because a netlist with other devices draws its samples in another order. Every simulation runs with `rshunt=1e12` (design notes, "Operating point lost in one mismatch sample"). The design-review runs of the same `make check` (`make review`) meet all their budgets: on the extracted core the X error at a reversal is 0.29 mV at tt, 0.14 mV at ss and 0.64 mV at ff against 2 mV, and the amplifier's DC gain with its real load on OUT is 52.1 dB or more at every corner. Three planted faults each fail their check in the sign-off's fault check: a C2 short of one unit (function_tt), a phase logic that re-arms without waiting for CMP low (one_toggle), and rows drawn too close to their taps (drc of signoff/core.toml). `signoff run signoff/core.toml` ends SIGNOFF PASS. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 16 minutes on 8 cores.
 
 The model, the test-mode controller and its flow are not built yet. Their rows, and every other part not built yet, are listed in signoff/pending.
 

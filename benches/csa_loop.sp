@@ -1,6 +1,8 @@
 * charge-sensing amplifier loop phase margin
 * Tian double injection at the FB/OUT break, at the ramp operating point of the 12 MHz setting.
 * The blocks around the amplifier are the real ones: bias, vtoi, the lift, C2 on X, both comparators.
+* signoff/core.toml runs this deck as core_loop, where only core is a listed cell, so the
+* blocks around it are included here; where they are cells, signoff drops these copies.
 
 * supplies and bench references
 vsup vdd 0 {vdd}
@@ -22,6 +24,11 @@ vact act 0 0
 vactb actb 0 {vdd}
 
 * blocks
+.include spice/bias.spice
+.include spice/vtoi.spice
+.include spice/lift.spice
+.include spice/loopcmp.spice
+.include spice/outbuf.spice
 xbias vdd 0 en ibias vref vreff vl vm pbias bias
 xvtoi vdd 0 en vtune vr vr ibias pbias x out iguard vtoi
 xcore vdd 0 en x fb out vreff ibias sxa sxb sga sgb core

@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv layout layout-plot extract sim test check review settle crossings pending clean
+.PHONY: all venv layout layout-plot extract sim test check review settle crossings model-records plots datasheet-table clean
 
 all: sim
 
@@ -73,6 +73,18 @@ crossings: venv
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || exit 1; \
 	  grep "^$$bench " build/crossings/$$bench.log; \
 	done
+
+# fitted model over the whole law, supply, temperature and 10,000 periods, outside CI
+model-records: venv extract
+	$(PYTHON) -m hingeramp.model_records
+
+# datasheet plots from the model records and the model fit at tt
+plots: venv
+	$(PYTHON) -m hingeramp.datasheet_plots
+
+# characteristics table of the datasheet from the last make check
+datasheet-table:
+	$(PYTHON3) -m hingeramp.datasheet_table
 
 clean:
 	rm -rf build

@@ -83,3 +83,22 @@ bias_dc and discharge_tran were timed alone. The other times were taken before
 the timer comparator's second stage, its output hold and the reference filter were changed;
 those changes leave every run's simulated length as it was.
 The whole ``make check`` of the results in the README took 21 minutes on 8 cores.
+
+The benches of the model and the controller were timed alone, each from one
+``signoff sim`` at tt while other work shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time
+   * - model
+     - 1 a corner: five block runs, the noise run and osc6, then Icarus
+     - 172 s of one core at tt
+   * - tmc
+     - 1 (no corners)
+     - 7 s
+   * - tmc_flow
+     - 1 (no corners), the stock flow on 4 cores
+     - 175 s wall, 264 s of CPU

@@ -3,7 +3,8 @@ hingeramp datasheet
 
 hingeramp is a charge-packet relaxation oscillator for SKY130 at 1.8 V. It
 gives a clock of 1 to 12 MHz, tuned linearly by VTUNE, for the reference of an
-audio PLL. The frequency is set by a current and a charge packet:
+audio PLL, and has a test-mode controller for production test. The frequency
+is set by a current and a charge packet:
 
 .. math::
 
@@ -46,19 +47,6 @@ With EN low every bias is off, the ladder draws no current, X is tied to VREF,
 OUT is parked at VDD, the switches are parked and CLK is low. After EN rises
 OUT ramps down from VDD to its first event.
 
-Layout
-------
-
-The core is drawn (layout/core.tcl, 148.3 µm by 221.4 µm, 32,833 µm²). Its
-MIM units form one 4 × 4 common-centroid array inside a ring of dummies, and
-the amplifier's input pair is split into four cross-coupled quarters. The
-other blocks are simulated from their schematics.
-
-.. figure:: core_layout.png
-
-   The drawn core: transistor rows at the bottom, the MIM array at the top
-   and the metal3 bus on the left (``make layout-plot``).
-
 Ports
 -----
 
@@ -73,7 +61,7 @@ Ports
      - 1.62 to 1.98 V
    * - VTUNE
      - in
-     - 0 to 1.25 V, at least 1 MΩ, tuning bandwidth 25 to 50 kHz
+     - 0 to 1.25 V, 1.35 MΩ to VSS, tuning bandwidth 29 to 43 kHz
    * - VREF
      - in
      - 0.4 V, filtered on chip by 10 kΩ and 12 pF
@@ -90,112 +78,331 @@ Ports
      - out
      - full-swing clock, rising edge at the VM crossing
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Note
+   * - VDD
+     - 1.62 to 1.98 V
+     - the corners run at 1.8 V (tt), 1.62 V (ss) and 1.98 V (ff)
+   * - Temperature
+     - −40 to 125 °C
+     - tt at 27 °C, ss at −40 °C, ff at 125 °C
+   * - VREF
+     - 0.4 V
+     - f is inversely proportional to VREF: a 1 % error in VREF moves f by 1 %
+   * - IBIAS, ICMP
+     - 5 µA, 4 µA
+     - ICMP may fall to 2 µA with no change of frequency (row cmp_bias)
+   * - VTUNE source
+     - 0 to 1.25 V
+     - drives the 1.35 MΩ divider; its own resistance adds to the tap pole
+
 Apply VTUNE and VREF before you raise EN. The benches start from an operating
 point with both at their DC values.
 
 Characteristics
 ---------------
 
-The figures below come from the ``signoff run signoff/hingeramp.toml`` of
-``make check``. The core (amplifier, C1, CL, C2 and its switches) is the
-extracted layout; every other block is its schematic.
+The table lists every row of the specification and the project's own rows,
+with the figure nearest its limit at each corner. It is generated from the
+last ``make check`` (``signoff run`` on signoff/hingeramp.toml and
+signoff/core.toml) by ``make datasheet-table``. The Netlist column says where a
+figure comes from: the whole oscillator on transistors with the core as
+extracted from its layout and every other block from its schematic, the
+extracted core alone, the real-number model against the transistors, or the
+test-mode controller's logic. Rows judged at one corner show a dash at the
+others. The corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and
+capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low).
+
+.. include:: characteristics.rst
+
+Under mismatch (10 samples at tt), halving ICMP moves the 12 MHz frequency by
+at most 0.036 %, the frequency at the 12 MHz setting spreads by σ/mean =
+1.47 % (limit 1.5 %, little margin), and at ss and 125 °C the top of the
+range stays at 12.47 MHz or more in every sample.
+
+.. figure:: law.png
+
+   Frequency against VTUNE of the model fitted at each corner
+   (``make model-records``, records/model/law.csv; ``make plots``).
+
+.. figure:: startup.png
+
+   Start-up after EN at tt, at the 6 MHz setting: the whole oscillator on
+   transistors with the extracted core, from the model fit's own run
+   (``make model-records``, build/model; ``make plots``).
+
+Real-number model
+-----------------
+
+model/hingeramp.sv is a real-number SystemVerilog model of the oscillator
+that runs in Icarus. It reads like the law:
+
+.. math::
+
+   f = \frac{I_1(v)}{Q}\,\bigl(1 + K_V (V_{DD} - V_{DD0})\bigr)\bigl(1 + K_T (T - T_0)\bigr),
+   \qquad I_1(v) = G_1 v + G_2 v^2 + I_0
+
+where v is VTUNE through the first-order tap pole of time constant τ. EN low
+stops the clock at once and holds CLK low; the first CLK rise comes STARTUP
+after EN rises. Each period carries white jitter, T·(1 + J·n) with n normal
+from a seeded generator.
+
+The bench ``model`` fits these parameters at each corner through the
+corner's own simulations of the blocks, on the extracted core: I1 over VTUNE
+from vtoi with X held at the amplifier's own level, the tap pole from the
+tuning current's 3 dB frequency, the packet Q from four reversals of the
+core against a held X, K_V and K_T from the same runs at ±0.09 V and ±25 °C,
+start-up and duty from a run of the whole oscillator at the 6 MHz setting,
+and J from the noise estimate at 12 MHz taken as white frequency noise. It
+then runs the model and compares it with that oscillator run (row
+model_agreement), and reads the model's gain as a tester would (row
+model_gain). The fits of ``make model-records`` (records/model/fit.csv) are:
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Condition
      - tt
      - ss
      - ff
-     - Limit
-   * - Frequency, 6 MHz setting
-     - VTUNE = 0.4286 V
-     - 5.882 MHz
-     - 4.797 MHz
-     - 7.261 MHz
-     - 5.7 to 6.3 MHz (tt), 4 to 9 MHz
-   * - Frequency, top of range
-     - VTUNE = 1.25 V, lower of −40 and 125 °C
-     - 16.02 MHz
-     - 12.71 MHz
-     - 21.16 MHz
-     - at least 12 MHz
-   * - Frequency, bottom of range
-     - VTUNE = 0.04 V, higher of −40 and 125 °C
-     - 0.610 MHz
-     - 0.482 MHz
-     - 0.802 MHz
-     - at most 1 MHz
-   * - Tuning gain
-     - best-fit line, 2 to 12 MHz
-     - 13.6 MHz/V
-     - 11.2 MHz/V
-     - 16.7 MHz/V
-     -
-   * - Linearity
-     - largest deviation from the line, 2 to 12 MHz
-     - 0.0036 MHz
-     - 0.0441 MHz
-     - 0.0013 MHz
-     - at most 0.3 MHz
-   * - Supply sensitivity
-     - 6 MHz, 1.62 to 1.98 V, worst temperature
-     - 0.11 %
-     - 0.45 %
-     - 0.11 %
-     - at most 1.5 %
-   * - Comparator bias sensitivity
-     - 12 MHz, ICMP 4 to 2 µA
-     - 0.0007 %
-     - 0.0007 %
-     - 0.0007 %
-     - at most 0.5 %
+   * - G1, tuning gain of I1
+     - 22.35 µA/V
+     - 20.61 µA/V
+     - 24.20 µA/V
+   * - G2, curvature
+     - 0.061 µA/V²
+     - −0.004 µA/V²
+     - 0.109 µA/V²
+   * - I0, I1 at VTUNE = 0
+     - 89 nA
+     - 46 nA
+     - 158 nA
+   * - Q, packet
+     - 1.647 pC
+     - 1.852 pC
+     - 1.455 pC
+   * - τ, tap pole
+     - 4.51 µs
+     - 5.41 µs
+     - 3.74 µs
+   * - K_V, supply
+     - 0.14 %/V
+     - −0.12 %/V
+     - 0.15 %/V
+   * - K_T, temperature
+     - −488 ppm/°C
+     - −340 ppm/°C
+     - −686 ppm/°C
    * - Start-up
-     - EN to first CLK edge, 6 MHz setting
      - 0.63 µs
      - 0.74 µs
      - 0.52 µs
-     - at most 2 µs
-   * - Power
-     - 12 MHz setting, bias currents included
-     - 0.565 mW
-     -
-     -
-     - at most 0.75 mW
-   * - Disabled current
-     - EN low, bench currents excluded
-     - 0.004 µA
-     - 0.002 µA
-     - 0.80 µA
-     - at most 1 µA (own row)
-   * - Phase noise estimate
-     - L(100 kHz) at 12 MHz, from .noise
-     - −92.2 dBc/Hz
-     - −92.7 dBc/Hz
-     - −91.3 dBc/Hz
-     - −103 dBc/Hz (goal, not met)
+   * - CLK duty cycle
+     - 0.33
+     - 0.31
+     - 0.36
+   * - J, period jitter
+     - 711 ppm
+     - 671 ppm
+     - 789 ppm
+   * - Model against transistors, 6 MHz setting
+     - 5.875 / 5.882 MHz
+     - 4.794 / 4.797 MHz
+     - 7.253 / 7.261 MHz
 
-The tuning gains come from the linearity runs at the three corners. The
-corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors
-high) and ff (1.98 V, 125 °C, resistors and capacitors low). Under mismatch
-(10 samples at tt), halving ICMP moves the 12 MHz frequency by at most
-0.036 %, the frequency at the 12 MHz setting spreads by σ/mean = 1.47 %
-(limit 1.5 %), and at ss and 125 °C the top of the range stays at 12.47 MHz
-or more in every sample. The odd and even periods differ by 0.012 % at tt,
-0.005 % at ss and 0.022 % at ff.
+Over 10,000 periods at the 6 MHz setting the model's period jitter is 121 ps
+rms at tt, 139 ps at ss and 110 ps at ff (records/model/jitter.csv).
 
-.. figure:: osc6_tt.png
+The model holds to the transistors within 0.12 % at the 6 MHz setting. At the
+ends of the law it was compared only with the span rows, at other
+temperatures: at VTUNE = 1.25 V and ss, −40 °C it reads 13.93 MHz against the
+transistors' 14.59 MHz (4.5 % low), at ff and 125 °C 21.02 against 21.16 MHz;
+at VTUNE = 0.04 V it reads 2 to 4 % low. The cause of the difference at the
+top of the range at ss was not analysed. The model's K_T is a straight line
+fitted ±25 °C around the corner, so its frequencies at the far end of the
+temperature range are an extrapolation.
 
-   OUT and CLK after EN at the 6 MHz setting, tt, extracted core
-   (``make sim``; the plot is written by ``hingeramp.plot``).
+.. figure:: conditions.png
+
+   Frequency of the fitted model against supply and temperature at the 6 MHz
+   setting (``make model-records``, records/model/conditions.csv).
+
+.. figure:: noise_terms.png
+
+   Phase-noise terms of the .noise estimate at 12 MHz, tt, from the model
+   fit's own noise run (``make model-records``; ``make plots``). The goal of
+   −103 dBc/Hz is not met.
+
+Test-mode controller
+--------------------
+
+rtl/tmc.sv is synthesisable SystemVerilog for sky130hd. A rising TEST starts
+a measurement: the controller counts CLK rising edges while a window of
+NREF = 1024 reference cycles is open, saturates at 65535, compares the count
+with LIMIT_LO and LIMIT_HI, and shifts out the count and a pass flag on SDO,
+then raises DONE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Notes
+   * - REF_CLK
+     - in
+     - tester reference, up to 50 MHz
+   * - RST_N
+     - in
+     - asynchronous assert, synchronous release in each clock domain
+   * - TEST
+     - in
+     - starts a measurement on its rising edge; a rise during a measurement is ignored
+   * - OSC_CLK
+     - in
+     - hingeramp CLK, up to 40 MHz
+   * - LIMIT_LO, LIMIT_HI
+     - in [15:0]
+     - pass if LIMIT_LO ≤ count ≤ LIMIT_HI
+   * - SDO
+     - out
+     - low until the frame, then count[15] to count[0] and the pass flag
+   * - DONE
+     - out
+     - high after the frame, until the next TEST rise or RST_N
+
+The frame is 17 bits, one a reference cycle: SDO changes on REF_CLK rising
+edges, and DONE rises on the edge after the pass flag. If you sample SDO on
+REF_CLK rising edges, the frame is the 17 samples that end with the one on
+which DONE is first high. After DONE, SDO holds the pass flag.
+
+The window and a two-bit Gray-coded token enter the oscillator domain through
+two-flop synchronisers as a four-phase request, and the frozen count comes
+back with the token echoed. A result counts only after the oscillator domain
+has acknowledged this measurement's open window and then closed it, so a
+stopped oscillator's frozen echo never passes, also when the token comes round
+again. If no result arrives within 1024 reference cycles of the window's end,
+or the window cannot open within 1024 cycles because the oscillator domain is
+still in reset or busy, the count reads 0 and pass is 0. A dead oscillator
+therefore fails instead of hanging the tester, while a good part down to
+150 kHz at a 50 MHz reference still answers. At 7 MHz and a 50 MHz reference
+DONE comes about 1060 reference cycles after TEST rises; the longest
+measurement is about 3300 cycles.
+
+The controller's benches (bench ``tmc``) are a self-checking SystemVerilog
+bench and a cocotb bench, both around the model at its design law, and an
+Icarus test of the outputs after reset. Their cases cover pass and fail
+limits, saturation, a dead oscillator, a stopped oscillator retried through
+the whole token cycle, the two-level gain sequence with the tap pole, references
+at 25 and 100 times the oscillator frequency, the slowest good part at 150 kHz,
+an oscillator stopped mid-window and restarted, and TEST raised during a
+measurement.
+
+The controller goes through the kit's stock OpenROAD flow on sky130hd (bench
+``tmc_flow``, ``flow/run.sh``) with the slow (ss, 100 °C, 1.60 V) and fast
+(ff, −40 °C, 1.95 V) Liberty corners, REF_CLK at 20 ns and OSC_CLK at 25 ns,
+a 5 % derate and a hold margin of 0.1 ns. Each crossing between the two clocks
+is bounded to 20 ns of data path, so the frozen count lands before it is
+read. The routed block has 637 cells (5,328 µm² of cells, 85 flip-flops) in an
+11,628 µm² die; its slack, one corner at a time on parasitics extracted from
+the routed layout, is given in the table of characteristics (rows tmc_*).
+
+Tester procedure
+----------------
+
+Use a reference of 1 MHz: the window is then 1.024 ms and the count is the
+frequency in kHz times 1.024, well below saturation at the top of the range.
+
+1. Hold RST_N low, start REF_CLK, apply VDD, VREF, IBIAS and ICMP, set VTUNE
+   to 0.3 V and raise EN. Release RST_N.
+2. Wait at least 60 µs. The VTUNE tap settles with a time constant of up to
+   5.4 µs, so a count started right after a step reads the gain low: with a
+   50 MHz reference (a 20.48 µs window) the controller's benches read it about
+   20 % low with no wait.
+3. Set LIMIT_LO and LIMIT_HI, raise TEST and wait for DONE. Read the count
+   and the pass flag from SDO. Lower TEST.
+4. Step VTUNE to 0.7 V, wait at least 60 µs, raise TEST again and read the
+   second count.
+5. The tuning gain is
+
+   .. math::
+
+      K = \frac{(N_{0.7} - N_{0.3})\, f_{REF}}{N_{REF} \cdot 0.4\ \mathrm{V}}
+
+The model gives these readings at a 1 MHz reference (bench ``model``, run at
+each corner by ``make model-records``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reading
+     - tt
+     - ss
+     - ff
+     - Limits for a good part
+   * - Count at VTUNE = 0.3 V
+     - 4226
+     - 3444
+     - 5229
+     - 3290 to 5460
+   * - Count at VTUNE = 0.7 V
+     - 9797
+     - 8001
+     - 12074
+     - 7650 to 12600
+   * - Gain K
+     - 13.60 MHz/V
+     - 11.13 MHz/V
+     - 16.71 MHz/V
+     - 10.6 to 17.5 MHz/V
+
+The limits for a good part are the model's corner readings widened by three
+times the spread under mismatch of the law_spread row (σ/mean = 1.47 %).
+The gain under mismatch was not simulated. Within the tuning gain's own row
+(12.6 to 15.4 MHz/V) only the typical corner is judged, because the law of
+about 14 MHz/V is stated for nominal resistors and capacitors.
+
+Integration
+-----------
+
+Supply and bias
+   The oscillator draws 0.57 mW at the 12 MHz setting. Its frequency moves by
+   at most 0.45 % over 1.62 to 1.98 V. VREF sets the packet directly, so take
+   it from a quiet reference; IBIAS and ICMP are 5 µA and 4 µA currents into
+   the IP.
+
+Tuning bandwidth
+   VTUNE drives a 1.35 MΩ divider whose tap is filtered with 15 pF, a pole of
+   29 kHz at ss, 35 kHz at tt and 43 kHz at ff. Place the PLL's loop bandwidth
+   well below it, and count its phase lag in the loop's margin.
+
+EN
+   With EN low every bias is off, the switches are parked, OUT is held at VDD
+   and CLK is low. After EN rises the first CLK edge comes in 0.52 to 0.74 µs,
+   and the frequency then settles by about 0.4 % over some 20 µs (see
+   Limitations). Apply VTUNE at least 60 µs before you rely on the frequency.
+
+Disabled current
+   With EN low the IP draws under 0.01 µA at tt and ss and 0.80 µA of leakage
+   at ff and 125 °C (bench ``disabled``, extracted core).
+
+Clock load
+   The benches load CLK with an inv_2 and an inv_4 of sky130_fd_sc_hd and
+   20 fF. Buffer CLK before a larger load.
 
 Limitations
 -----------
 
-When EN rises, the vtoi OTA's input pair still kicks the 15 pF tap by about
-1 mV (1.05 mV at tt, 0.90 mV at ss, 1.21 mV at ff at the 6 MHz setting,
-``vtoi_enable``, schematic), which then decays with the tap's 4.5 µs time
+When EN rises, the vtoi OTA's input pair kicks the 15 pF tap by about 1 mV
+(1.05 mV at tt, 0.90 mV at ss, 1.21 mV at ff at the 6 MHz setting,
+``vtoi_enable``, schematic), against the project's own limit of 0.3 mV, which
+three attempts did not meet. The kick then decays with the tap's time
 constant. The frequency follows the tap, so it starts about 0.4 % high and
 settles over some 20 µs. The ``make settle`` runs (24 µs after EN, extracted
 core) give:
@@ -219,13 +426,19 @@ core) give:
 The short benches measure within this settling, so their frequencies read up
 to about 0.5 % high.
 
-With EN low the IP draws under 0.01 µA at tt and ss and 0.80 µA of leakage
-at ff and 125 °C (``disabled``, extracted core).
+Under local mismatch the virtual ground X misses VREF by up to 4.4 mV at ff
+(``review_core``, 10 samples, extracted core), a static error that shifts the
+law like a VREF error and enters the law_spread row.
 
-Test mode
----------
+Layout
+------
 
-The test-mode controller is not built yet. When you measure the tuning gain at
-two VTUNE levels, wait at least 60 µs after each VTUNE step before you start a
-count, because the VTUNE tap filter settles with a time constant of up to
-6.4 µs.
+The core is drawn (layout/core.tcl, 148.3 µm by 221.4 µm, 32,833 µm²). Its
+MIM units form one 4 × 4 common-centroid array inside a ring of dummies, and
+the amplifier's input pair is split into four cross-coupled quarters. The
+other blocks are simulated from their schematics.
+
+.. figure:: core_layout.png
+
+   The drawn core: transistor rows at the bottom, the MIM array at the top
+   and the metal3 bus on the left (``make layout-plot``).

@@ -312,3 +312,33 @@ OUT sink sized for the extracted load
    0.75 mV. Under local mismatch (ff, ten samples) it reads 0.32 to 2.96 mV
    with σ 0.97 mV, static within each run; that stays in signoff/pending as
    sink_spread.
+
+Model and test-mode controller
+------------------------------
+
+X undefined in the fit's operating point
+   The model fit first read the amplifier's virtual-ground level from an
+   operating point of the core with FB joined to OUT. C1 gives X no DC path,
+   so the operating point left X at 0.7 mV and the held-X runs would have
+   been wrong by the whole of VREF. The level deck now servoes X at DC until
+   OUT sits at 1.0 V, as the noise bench does, and reads 0.3999 V at tt. The
+   fit also fails when the servo leaves OUT more than 50 mV from 1.0 V.
+
+Fit deck took minutes
+   With the servo, the vtoi law and the packet in one deck, the DC sweep of
+   VTUNE took 97 s and the packet's transient 92 s at tt, because every point
+   solved two extracted cores and the servo's behavioural source. The fit now
+   runs three decks (level, vtoi, packet), about 15 s for each supply and
+   temperature, and the bench takes about 3 minutes a corner with the whole
+   oscillator and the noise run.
+
+Slow oscillator's window opened before its domain left reset
+   In the first controller the window opened as soon as TEST rose. The
+   oscillator domain leaves reset only after two OSC_CLK edges, so with a
+   slow oscillator right after reset the window opened while that domain was
+   still in reset, and two cocotb cases failed: a reference 100 times the
+   oscillator's frequency, and a 150 kHz part right after reset. The window now waits for the oscillator
+   domain's ready flag, through a synchroniser, and times out after 1024
+   reference cycles with count 0 and pass 0 if it never comes. The
+   SystemVerilog case slowest_part_right_after_reset fails on the old
+   controller.

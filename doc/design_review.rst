@@ -5,8 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading it against the
 specification and working each case by hand. The table keeps every fault found,
 the fix that the circuits carry, and the run that shows the case. Runs named
 ``make review`` are the design-review runs; the others are rows of
-``signoff/hingeramp.toml``. Cases marked "not built yet" stand in
-``signoff/pending`` until their part exists.
+``signoff/hingeramp.toml``.
 
 First review
 ------------
@@ -87,7 +86,9 @@ First review
        below 2.4 MHz.
      - test-mode controller
      - Timeout of 1024 reference cycles and a measurement token.
-     - not built yet
+     - ``tmc`` cocotb cases reference_25x_oscillator,
+       reference_100x_oscillator, slowest_good_part_answers (150 kHz at
+       50 MHz) and stopped_mid_window_and_restarted; row tmc_cocotb
    * - D10
      - The bottom plate of C2 has more parasitic capacitance than the top, and
        the reversal swaps them, so odd and even periods differ.
@@ -121,7 +122,9 @@ Second review
      - test-mode controller
      - A result counts only after the oscillator domain has acknowledged this
        measurement's open window.
-     - not built yet
+     - ``tmc`` cases stopped_oscillator_retried_through_token_cycle (cocotb)
+       and stopped_idle_retry_token_cycle (SystemVerilog); the planted fault
+       stale_echo_accepted fails row tmc_cocotb
    * - 3
      - I2 and the feedforward sink left out the charge that CL needs, so the
        amplifier had to supply 0.96 pC and carry 9.6 µA during the ramp.
@@ -137,7 +140,9 @@ Second review
      - test procedure
      - The procedure waits at least 60 µs after a VTUNE step; the model takes
        the tap pole.
-     - not built yet
+     - datasheet, tester procedure; ``tmc`` cases gain_two_levels_settled and
+       gain_without_wait_reads_low (cocotb); the ``model`` bench reads the
+       gain the same way (row model_gain)
    * - 5
      - The span rows are judged on the schematic core, so a drawn core whose
        plate parasitics add 5 % to the packet could miss 12 MHz unseen.

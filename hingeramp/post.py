@@ -253,9 +253,8 @@ CARRIER_HZ = 12e6
 BOLTZMANN = 1.380649e-23
 
 
-def noise():
-    folder = run_folder()
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+def noise_estimate(folder, temperature):
+    """Phase-noise terms at 100 kHz from 12 MHz, linear, from the records of benches/noise.sp."""
     current = read_noise(folder / "noise_i1.txt")
     ground = read_noise(folder / "noise_x.txt")
     operating = read_noise(folder / "noise_op.txt")
@@ -281,7 +280,12 @@ def noise():
     # packet kT/C: each sample enters two packets with opposite signs, so it adds a white phase floor
     jitter = np.sqrt(2 * BOLTZMANN * temperature * 2e-12) / i1
     terms["packet_dbc"] = (2 * np.pi * CARRIER_HZ) ** 2 * jitter ** 2 / CARRIER_HZ
+    return terms
 
+
+def noise():
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    terms = noise_estimate(run_folder(), temperature)
     for name, value in terms.items():
         report(name, 10 * np.log10(value) if value > 0 else -300.0)
     report("l100k_dbc", 10 * np.log10(sum(terms.values())))

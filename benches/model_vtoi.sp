@@ -1,0 +1,32 @@
+model_vtoi tuning current over VTUNE and its tap pole, for the model fit
+* hingeramp/model_fit.py sets vx, the amplifier's level from model_level.sp.
+
+* supplies and bench references, as in fixture.sp
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vref_src vref 0 0.4
+ibias vdd ibias 5u
+xbias vdd 0 en ibias vref vreff vl vm pbias bias
+
+* tuning current into a held X; OUT and the guard node mid-range
+vtune_src vtune 0 dc 0.4286 ac 1
+xvtoi vdd 0 en vtune vr vr ibias pbias x out iguard vtoi
+vx x 0 {vx}
+vout out 0 1.0
+vguard iguard 0 0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* law
+dc vtune_src 0 1.25 0.01
+wrdata model_vtoi.txt i(vx)
+
+* tap pole at the 6 MHz setting
+ac dec 40 1k 1meg
+let i1_ac = mag(i(vx))
+wrdata model_tap.txt i1_ac
+.endc
+.end

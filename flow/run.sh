@@ -1,0 +1,78 @@
+#!/usr/bin/env bash
+# Test-mode controller through the stock OpenROAD flow
+#
+# Runs OpenROAD-flow-scripts on sky130hd to the finished layout under
+# $SIGNOFF_DIR, then prints the router's violations and the worst setup and
+# hold slack at the slow and fast corners of the routed design.
+set -euo pipefail
+
+: "${SIGNOFF_DIR:?SIGNOFF_DIR must name the output folder}"
+: "${FLOW_HOME:?FLOW_HOME must name OpenROAD-flow-scripts}"
+: "${PDK_ROOT:?PDK_ROOT must name the PDK}"
+
+flow_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
+work=$(mkdir -p "$SIGNOFF_DIR" && cd "$SIGNOFF_DIR" && pwd)/tmc_flow
+rm -rf "$work"
+mkdir -p "$work"
+
+orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work")
+results=$work/results/sky130hd/tmc/base
+reports=$work/reports/sky130hd/tmc/base
+
+fail() {
+  echo "tmc_flow: $*" >&2
+  exit 1
+}
+
+# Flow to the finished layout
+# Tools run inside the work folder: extraction leaves files in the current one.
+cd "$work"
+if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
+  tail -n 30 "$work/flow.log" >&2
+  fail "the flow stopped; see $work/flow.log"
+fi
+for file in 6_final.odb 6_final.gds 1_2_yosys.v; do
+  [[ -s $results/$file ]] || fail "the flow wrote no $file"
+done
+
+# Router violations
+# The final design's markers and the router's report must agree.
+log=$work/violations.log
+if ! VIOLATIONS_ODB=$results/6_final.odb \
+     openroad -no_init -no_splash -exit "$flow_dir/violations.tcl" > "$log" 2>&1; then
+  tail -n 20 "$log" >&2
+  fail "the violation count stopped; see $log"
+fi
+line=$(grep -E "^violations = [0-9]+$" "$log" || true)
+[[ -n $line ]] || fail "no violation count in $log"
+violations=${line#violations = }
+drc_report=$reports/5_route_drc.rpt
+[[ -f $drc_report ]] || fail "the router wrote no $drc_report"
+reported=$(grep -c "^violation type" "$drc_report" || true)
+[[ $reported == "$violations" ]] || fail "$violations markers in the design, $reported in $drc_report"
+
+# Slack, one corner at a time
+libraries=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+rules=$PDK_ROOT/sky130A/libs.tech/openlane/rules.openrcx.sky130A
+declare -A liberty=([slow]=ss_100C_1v60 [fast]=ff_n40C_1v95)
+declare -A extraction=([slow]=max [fast]=min)
+figures=()
+for corner in slow fast; do
+  log=$work/slack_$corner.log
+  if ! SLACK_ODB=$results/6_final.odb SLACK_SDC=$flow_dir/constraint.sdc \
+       SLACK_LIBERTY=$libraries/sky130_fd_sc_hd__${liberty[$corner]}.lib \
+       SLACK_RCX_RULES=$rules.${extraction[$corner]}.calibre SLACK_CORNER=$corner \
+       SLACK_SPEF=$work/6_final_$corner.spef \
+       openroad -no_init -no_splash -exit "$flow_dir/slack.tcl" > "$log" 2>&1; then
+    tail -n 20 "$log" >&2
+    fail "the slack report at $corner stopped; see $log"
+  fi
+  for kind in setup hold; do
+    line=$(grep -E "^${kind}_${corner}_ns = -?[0-9]+\.[0-9]+$" "$log" || true)
+    [[ $(wc -l <<< "$line") -eq 1 && -n $line ]] || fail "no $kind slack at $corner in $log"
+    figures+=("$line")
+  done
+done
+
+echo "violations = $violations"
+printf '%s\n' "${figures[@]}"

@@ -6,6 +6,8 @@ hingeramp is a switched-capacitor relaxation oscillator for SKY130 at 1.8 V. It 
 
 and the loop comparator's delay and noise drop out. A gated current I2, timed by a capacitor that tracks C2, lifts OUT back during the active phase. The clock edge is taken where the falling ramp crosses VM, by an output comparator outside the loop.
 
+Beside the transistors the IP has a real-number SystemVerilog model (model/hingeramp.sv), fitted at each corner to simulations of the blocks, and a test-mode controller (rtl/tmc.sv) that counts CLK over 1024 tester reference cycles, compares the count with two limits and shifts the result out, for production test. doc/datasheet.rst is the user guide.
+
 ```
  VTUNE ─►[vtoi]─ I1 ─► X ──┬──[C1 4 pF]── OUT ──►[loopcmp]── CMP ─►[phases]── switches, ACT
                            │                │  └──►[outbuf]── CLK ─► inverter chain
@@ -33,17 +35,20 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file (bias, vtoi, core, lift, loopcmp, phases, outbuf) and the top hingeramp |
-| benches/ | ngspice decks, one per figure group, and fixture.sp with the sources and the CLK load |
-| hingeramp/ | Python measurements (frequency from an edge train, line deviation, tuning gain), post scripts, design-review runner, plot |
+| benches/ | ngspice decks, one per figure group, fixture.sp with the sources and the CLK load, and the model fit's decks (model_level, model_vtoi, model_packet) |
+| hingeramp/ | Python measurements (frequency from an edge train, line deviation, tuning gain), post scripts, design-review runner, model fit and records, datasheet plots and table |
+| model/ | real-number model hingeramp.sv, the fit's bench model_tb.sv and the records bench records_tb.sv |
+| rtl/, tb/ | test-mode controller tmc.sv; its SystemVerilog bench, cocotb bench, reset test and the runner tb/run.py |
+| flow/ | the stock OpenROAD flow for tmc on sky130hd: config.mk, constraint.sdc, run.sh and its slack and violation scripts |
 | layout/ | Magic script of the drawn core, its extraction configuration and the layout plot |
 | signoff/ | sign-off configurations of the oscillator (hingeramp.toml) and the drawn core (core.toml), the specification's locked rows and the pending list |
-| records/ | configurations of the long runs outside CI (`make settle`, `make crossings`) |
-| tests/ | pytest tests of the measurements, and planted faults in tests/faults/ |
-| doc/ | datasheet, design review, design notes, crossings, CPU times |
+| records/ | configurations of the long runs outside CI (`make settle`, `make crossings`) and the model's records (records/model, `make model-records`) |
+| tests/ | pytest tests of the measurements and the model fit, and planted faults in tests/faults/ |
+| doc/ | datasheet and its characteristics table, design review, design notes, crossings, CPU times, plots |
 
 ## Running
 
-You need ngspice 45, Magic 8.3, GNU make, Python 3 with venv, the sky130A kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off and is required. The layout plot alone also needs `$PYTHON_EXE` with the klayout module. The Makefile sets up a Python environment in `.venv` from requirements.txt.
+You need ngspice 45, Magic 8.3, Icarus Verilog 13, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make, Python 3 with venv, the sky130A kit under `$PDK_ROOT`, and the `signoff` command, which is the project's sign-off and is required. The layout plot alone also needs `$PYTHON_EXE` with the klayout module. The Makefile sets up a Python environment in `.venv` from requirements.txt (NumPy, SciPy, Matplotlib, pytest and cocotb).
 
 Run the oscillator at typical, at the 6 MHz setting:
 
@@ -57,7 +62,7 @@ Run the tests and the sign-off:
 
 This runs the pytest tests, the design-review runs (`make review`) and `signoff run` on every configuration in signoff/. CI (`.ci/run`) calls `make check`. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the run ends SIGNOFF OPEN, and CI prints that list.
 
-Two longer records run outside CI. `make settle` runs the oscillator for 24 µs after EN at tt, ss and ff and prints the frequency 1.5 to 3.5 µs after EN and over the last 4 µs. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst).
+Longer records run outside CI. `make settle` runs the oscillator for 24 µs after EN at tt, ss and ff and prints the frequency 1.5 to 3.5 µs after EN and over the last 4 µs. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst). `make model-records` fits the model at tt, ss and ff (about 5 minutes) and runs it over the whole law from 0 to 1.25 V, over supply and temperature, and for 10,000 periods of jitter, into records/model/*.csv. `make plots` then redraws the datasheet's plots, and `make datasheet-table` rewrites doc/characteristics.rst from the last `make check`.
 
 ## Results
 
@@ -88,11 +93,22 @@ Every figure below was made by the `signoff run` of one `make check` on the fina
 | tap_kick (own): vtoi tap move after EN, vtoi alone | at most 0.3 mV | 1.05 mV | 0.90 mV | 1.21 mV | vtoi_enable | missed, in signoff/pending |
 | disabled_current (own): supply current with EN low | at most 1 µA | 0.004 µA | 0.002 µA | 0.80 µA | disabled | met |
 | core_pm (signoff/core.toml): amplifier loop phase margin, drawn core alone | at least 55° | 86.1° | 91.6° | 79.7° | core_loop | met |
-| model_agreement, model_gain, tmc_* | | | | | not built yet | in signoff/pending |
+| model_agreement: model against the transistors, 6 MHz setting | at most 2 % | 0.116 % | 0.066 % | 0.113 % | model | met |
+| model_gain: tuning gain of the fitted model, read as a tester does | 12.6 to 15.4 MHz/V | 13.60 MHz/V | | | model | met |
+| tmc_bench, tmc_cocotb, tmc_reset: failures of the controller's benches, unknown outputs after reset | 0 | 0, 0, 0 | | | tmc | met |
+| tmc_routed: router violations, stock OpenROAD flow | 0 | 0 | | | tmc_flow | met |
+| tmc_setup_slow, tmc_hold_slow: worst slack, slow corner, 5 % derate | at least 0 ns | 11.99 ns, 0.304 ns | | | tmc_flow | met |
+| tmc_setup_fast, tmc_hold_fast: worst slack, fast corner, 5 % derate | at least 0 ns | 14.75 ns, 0.106 ns | | | tmc_flow | met |
 
-tap_kick, drift, law_spread and the ladder figures come from blocks that stay schematic; vtoi_enable runs vtoi alone. law_spread keeps little margin: the same ten seeds read 0.0131 to 0.0148 on the netlists of this build, because a netlist with other devices draws its samples in another order. Every simulation runs with `rshunt=1e12` (design notes, "Operating point lost in one mismatch sample"). The design-review runs of the same `make check` (`make review`) meet all their budgets: on the extracted core the X error at a reversal is 0.29 mV at tt, 0.14 mV at ss and 0.64 mV at ff against 2 mV, and the amplifier's DC gain with its real load on OUT is 52.1 dB or more at every corner. Three planted faults each fail their check in the sign-off's fault check: a C2 short of one unit (function_tt), a phase logic that re-arms without waiting for CMP low (one_toggle), and rows drawn too close to their taps (drc of signoff/core.toml). `signoff run signoff/core.toml` ends SIGNOFF PASS. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 16 minutes on 8 cores.
+tap_kick, drift, law_spread and the ladder figures come from blocks that stay schematic; vtoi_enable runs vtoi alone. law_spread keeps little margin: the same ten seeds read 0.0131 to 0.0148 on the netlists of this build, because a netlist with other devices draws its samples in another order. Every simulation runs with `rshunt=1e12` (design notes, "Operating point lost in one mismatch sample"). The design-review runs of the same `make check` (`make review`) meet all their budgets: on the extracted core the X error at a reversal is 0.29 mV at tt, 0.14 mV at ss and 0.64 mV at ff against 2 mV, and the amplifier's DC gain with its real load on OUT is 52.1 dB or more at every corner. Four planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml). `signoff run signoff/core.toml` ends SIGNOFF PASS. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 16 minutes on 8 cores.
 
-The model, the test-mode controller and its flow are not built yet. Their rows, and every other part not built yet, are listed in signoff/pending.
+The model rows are tt-only for model_gain: the fitted model reads 11.13 MHz/V at ss and 16.71 MHz/V at ff, where resistors and capacitors are off nominal. The controller's rows are judged once, since its logic is simulated once and its timing corners are the flow's.
+
+## The model and the test-mode controller
+
+model/hingeramp.sv gives f = I1(v)/Q with I1 = G1·v + G2·v² + I0 and v the VTUNE tap through its first-order pole, supply and temperature terms, the start-up after EN, and white period jitter from a seeded generator. The bench `model` (hingeramp/model_fit.py) fits it at the corner from the corner's own runs of the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: vtoi's law and tap pole with X held at the amplifier's own level, the extracted core's packet against a held X, the same at ±0.09 V and ±25 °C, the noise estimate, and the whole oscillator at the 6 MHz setting, against which it then compares the model. It reads the gain as the tester does, from counts at VTUNE = 0.3 and 0.7 V after 60 µs. The fit and the records are in doc/datasheet.rst.
+
+rtl/tmc.sv counts CLK while a window of 1024 reference cycles is open, saturates at 65535, compares the count with LIMIT_LO and LIMIT_HI, and shifts the count and a pass flag out on SDO before DONE. Window and token cross into the oscillator domain through two-flop synchronisers, and a result counts only after that domain has acknowledged this measurement's open window and closed it, so a stopped oscillator never passes on a retry. With no answer within 1024 reference cycles the count reads 0 and pass 0. tb/run.py runs its SystemVerilog bench (20 cases), its cocotb bench (13 cases) and its reset test in Icarus. flow/run.sh takes it through the stock OpenROAD flow on sky130hd with the slow and fast corners, a 5 % derate and a hold margin of 0.1 ns, in about 3 minutes on 4 cores: 637 cells, 5,328 µm² of cells in an 11,628 µm² die.
 
 ## The drawn core
 

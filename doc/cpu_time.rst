@@ -4,7 +4,7 @@ CPU time of the benches
 These times were taken on the first build. The circuits and several benches
 have changed since (osc6 now runs to EN + 4 µs, and disabled, spantop and
 vtoi_enable are new), and they have not been timed again. The whole
-``.ci/run`` of this release, on a clean clone, took 16 minutes on 8 cores.
+``.ci/run`` of this release, on a clean clone, took 19 minutes on 8 cores.
 
 The table gives the CPU time of each bench at tt, from one
 ``signoff sim signoff/hingeramp.toml BENCH --corner tt`` each, with four

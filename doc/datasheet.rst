@@ -116,8 +116,8 @@ signoff/core.toml) by ``make datasheet-table``. The Netlist column says where a
 figure comes from: the whole oscillator on transistors with the core as
 extracted from its layout and every other block from its schematic, the
 extracted core alone, the real-number model against the transistors, or the
-test-mode controller's logic. Rows judged at one corner show a dash at the
-others. The corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and
+test-mode controller's logic. The Status column says whether every figure is
+within its limit. Rows judged at one corner show a dash at the others. The corners are tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and
 capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low).
 
 .. include:: characteristics.rst

@@ -100,7 +100,7 @@ Every figure below was made by the `signoff run` of one `make check` on the fina
 | tmc_setup_slow, tmc_hold_slow: worst slack, slow corner, 5 % derate | at least 0 ns | 11.99 ns, 0.304 ns | | | tmc_flow | met |
 | tmc_setup_fast, tmc_hold_fast: worst slack, fast corner, 5 % derate | at least 0 ns | 14.75 ns, 0.106 ns | | | tmc_flow | met |
 
-tap_kick, drift, law_spread and the ladder figures come from blocks that stay schematic; vtoi_enable runs vtoi alone. law_spread keeps little margin: the same ten seeds read 0.0131 to 0.0148 on the netlists of this build, because a netlist with other devices draws its samples in another order. Every simulation runs with `rshunt=1e12` (design notes, "Operating point lost in one mismatch sample"). The design-review runs of the same `make check` (`make review`) meet all their budgets: on the extracted core the X error at a reversal is 0.29 mV at tt, 0.14 mV at ss and 0.64 mV at ff against 2 mV, and the amplifier's DC gain with its real load on OUT is 52.1 dB or more at every corner. Four planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml). `signoff run signoff/core.toml` ends SIGNOFF PASS. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 16 minutes on 8 cores.
+tap_kick, drift, law_spread and the ladder figures come from blocks that stay schematic; vtoi_enable runs vtoi alone. law_spread keeps little margin: the same ten seeds read 0.0131 to 0.0148 on the netlists of this build, because a netlist with other devices draws its samples in another order. Every simulation runs with `rshunt=1e12` (design notes, "Operating point lost in one mismatch sample"). The design-review runs of the same `make check` (`make review`) meet all their budgets: on the extracted core the X error at a reversal is 0.29 mV at tt, 0.14 mV at ss and 0.64 mV at ff against 2 mV, and the amplifier's DC gain with its real load on OUT is 52.1 dB or more at every corner. Four planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml). `signoff run signoff/core.toml` ends SIGNOFF PASS. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 19 minutes on 8 cores.
 
 The model rows are tt-only for model_gain: the fitted model reads 11.13 MHz/V at ss and 16.71 MHz/V at ff, where resistors and capacitors are off nominal. The controller's rows are judged once, since its logic is simulated once and its timing corners are the flow's.
 

@@ -270,29 +270,18 @@ async def stopped_mid_window_and_restarted(dut):
     expected = expected_count(dut, 0.5)
     set_limits(dut, expected - 8, expected + 8)
 
-    # restarted inside the same window
-    await start_measurement(dut)
-    await cycles(dut, 300)
-    dut.EN.value = 0
-    await cycles(dut, 300)
-    dut.EN.value = 1
-    result = await read_result(dut)
-    dut.TEST.value = 0
-    assert 0 < result.count < expected - 20 and not result.passed, f"restarted in window: {result}"
-    result = await measure(dut)
-    assert result.passed, f"next measurement: {result}"
-
-    # restarted after the window, before the timeout
-    await start_measurement(dut)
-    await cycles(dut, 300)
-    dut.EN.value = 0
-    await cycles(dut, NREF)
-    dut.EN.value = 1
-    result = await read_result(dut)
-    dut.TEST.value = 0
-    assert 0 < result.count < expected - 20 and not result.passed, f"restarted late: {result}"
-    result = await measure(dut)
-    assert result.passed, f"next measurement: {result}"
+    # restarted inside the same window, then after it but before the timeout
+    for stopped_cycles, label in [(300, "restarted in window"), (NREF, "restarted late")]:
+        await start_measurement(dut)
+        await cycles(dut, 300)
+        dut.EN.value = 0
+        await cycles(dut, stopped_cycles)
+        dut.EN.value = 1
+        result = await read_result(dut)
+        dut.TEST.value = 0
+        assert 0 < result.count < expected - 20 and not result.passed, f"{label}: {result}"
+        result = await measure(dut)
+        assert result.passed, f"next measurement: {result}"
 
     # restarted after the timeout
     await start_measurement(dut)

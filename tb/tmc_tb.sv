@@ -152,6 +152,21 @@ module tmc_tb;
         cycles(4);
     endtask
 
+    // six retries of a stopped oscillator fail, through the token's wrap; then it restarts
+    task automatic retry_stopped_then_restart;
+        integer count;
+        bit     pass;
+        for (int retry = 1; retry <= 6; retry = retry + 1) begin
+            measure(count, pass);
+            check(pass === 1'b0 && count == 0,
+                  $sformatf("retry %0d: count %0d pass %0b", retry, count, pass));
+        end
+        EN = 1'b1;
+        #(2000.0);
+        measure(count, pass);
+        check(pass === 1'b1, "passes again once restarted");
+    endtask
+
     // oscillator stopped 300 cycles into the window, restarted after stopped_cycles
     task automatic stop_and_restart(input string name, input integer stopped_cycles, input real expected);
         integer count;
@@ -177,7 +192,6 @@ module tmc_tb;
     integer count;
     integer first_count;
     integer second_count;
-    integer retry;
     integer waited;
     bit     pass;
     bit     finished;
@@ -250,15 +264,7 @@ module tmc_tb;
         measure(count, pass);
         check(pass === 1'b1, "good part passes before the stop");
         EN = 1'b0;
-        for (retry = 1; retry <= 6; retry = retry + 1) begin
-            measure(count, pass);
-            check(pass === 1'b0 && count == 0,
-                  $sformatf("retry %0d: count %0d pass %0b", retry, count, pass));
-        end
-        EN = 1'b1;
-        #(2000.0);
-        measure(count, pass);
-        check(pass === 1'b1, "passes again once restarted");
+        retry_stopped_then_restart();
         end_case();
 
         begin_case("stopped_in_window_retry_token_cycle");
@@ -268,15 +274,7 @@ module tmc_tb;
         wait_result(count, pass, finished);
         TEST = 1'b0;
         check(pass === 1'b0 && count == 0, $sformatf("stopped measurement: count %0d pass %0b", count, pass));
-        for (retry = 1; retry <= 6; retry = retry + 1) begin
-            measure(count, pass);
-            check(pass === 1'b0 && count == 0,
-                  $sformatf("retry %0d: count %0d pass %0b", retry, count, pass));
-        end
-        EN = 1'b1;
-        #(2000.0);
-        measure(count, pass);
-        check(pass === 1'b1, "passes again once restarted");
+        retry_stopped_then_restart();
         end_case();
 
         stop_and_restart("stopped_and_restarted_in_window", 300, expected);

@@ -2,12 +2,8 @@ model_packet charge that C2's reversals take from a held X, for the model fit
 * hingeramp/model_fit.py sets vx, the amplifier's level from model_level.sp.
 * FB and OUT are held, so C1 passes no charge and X's source carries only the packets.
 
-* supplies and bench references, as in fixture.sp
-vsup vdd 0 {vdd}
-ven en 0 {vdd}
-vref_src vref 0 0.4
-ibias vdd ibias 5u
-xbias vdd 0 en ibias vref vreff vl vm pbias bias
+* supplies, bench references and bias
+.include benches/model_references.sp
 
 * core with X, FB and OUT held
 vx x 0 {vx}

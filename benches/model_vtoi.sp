@@ -1,12 +1,8 @@
 model_vtoi tuning current over VTUNE and its tap pole, for the model fit
 * hingeramp/model_fit.py sets vx, the amplifier's level from model_level.sp.
 
-* supplies and bench references, as in fixture.sp
-vsup vdd 0 {vdd}
-ven en 0 {vdd}
-vref_src vref 0 0.4
-ibias vdd ibias 5u
-xbias vdd 0 en ibias vref vreff vl vm pbias bias
+* supplies, bench references and bias
+.include benches/model_references.sp
 
 * tuning current into a held X; OUT and the guard node mid-range
 vtune_src vtune 0 dc 0.4286 ac 1

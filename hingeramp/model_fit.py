@@ -174,27 +174,34 @@ def write_fit(path, corner, parameters):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def run_model(folder, fit_path, vdd, temp):
-    """The fitted model in Icarus: its frequency at 6 MHz and the tester's two-level gain."""
+def run_icarus(folder, bench, fit_folder, vdd, temp):
+    """A bench of model/ around the model with a corner's fit.svh; its standard output."""
     folder.mkdir(parents=True, exist_ok=True)
-    binary = folder / "model_tb.vvp"
+    top = Path(bench).stem
+    binary = folder / f"{top}.vvp"
     compile_result = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(binary), "-I", str(fit_path.parent),
-         f"-Pmodel_tb.VDD_V={vdd}", f"-Pmodel_tb.TEMP_C={temp}",
-         str(ROOT / "model/hingeramp.sv"), str(ROOT / "model/model_tb.sv")],
+        ["iverilog", "-g2012", "-o", str(binary), "-I", str(fit_folder), f"-P{top}.VDD_V={vdd}",
+         f"-P{top}.TEMP_C={temp}", str(ROOT / "model/hingeramp.sv"), str(ROOT / bench)],
         cwd=folder, capture_output=True, text=True)
     if compile_result.returncode != 0:
-        raise FitError(f"iverilog failed: {compile_result.stderr.strip()}")
+        raise FitError(f"iverilog failed on {bench}: {compile_result.stderr.strip()}")
     run_result = subprocess.run(["vvp", "-n", str(binary)], cwd=folder, capture_output=True, text=True)
-    (folder / "model.log").write_text(run_result.stdout + run_result.stderr)
+    log = folder / f"{top}.log"
+    log.write_text(run_result.stdout + run_result.stderr)
     if run_result.returncode != 0:
-        raise FitError(f"the model run failed; see {folder / 'model.log'}")
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", run_result.stdout, re.MULTILINE))
+        raise FitError(f"the run of {bench} failed; see {log}")
+    return run_result.stdout
+
+
+def run_model(folder, fit_path, vdd, temp):
+    """The fitted model in Icarus: its frequency at 6 MHz and the tester's two-level gain."""
+    output = run_icarus(folder, "model/model_tb.sv", fit_path.parent, vdd, temp)
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
     try:
         return {name: float(figures[name]) for name in ["f_6mhz_hz", "count_low", "count_high",
                                                         "reference_hz", "window_cycles"]}
     except (KeyError, ValueError) as error:
-        raise FitError(f"the model run printed no {error}; see {folder / 'model.log'}") from error
+        raise FitError(f"the model run printed no {error}; see {folder / 'model_tb.log'}") from error
 
 
 def main():

@@ -35,7 +35,7 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file (bias, vtoi, core, lift, loopcmp, phases, outbuf) and the top hingeramp |
-| benches/ | ngspice decks, one per figure group, fixture.sp with the sources and the CLK load, and the model fit's decks (model_level, model_vtoi, model_packet) |
+| benches/ | ngspice decks, one per figure group, fixture.sp with the sources and the CLK load, and the model fit's decks (model_level, model_vtoi, model_packet, with their shared model_references) |
 | hingeramp/ | Python measurements (frequency from an edge train, line deviation, tuning gain), post scripts, design-review runner, model fit and records, datasheet plots and table |
 | model/ | real-number model hingeramp.sv, the fit's bench model_tb.sv and the records bench records_tb.sv |
 | rtl/, tb/ | test-mode controller tmc.sv; its SystemVerilog bench, cocotb bench, reset test and the runner tb/run.py |

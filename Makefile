@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv layout layout-plot extract sim test check review settle crossings model-records plots datasheet-table clean
+.PHONY: all venv layout layout-plot extract sim test check review settle crossings spread model-records plots datasheet-table clean
 
 all: sim
 
@@ -73,6 +73,11 @@ crossings: venv
 	    --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 || exit 1; \
 	  grep "^$$bench " build/crossings/$$bench.log; \
 	done
+
+# law spread from 30 mismatch samples at tt, outside CI
+spread: venv extract
+	$(SIGNOFF) sim signoff/hingeramp.toml cmpbias --corner tt --samples 30 --seed 31 --out build/spread
+	$(PYTHON) -m hingeramp.spread build/spread/spec/values.csv law_spread 0.010 doc/spread.rst
 
 # fitted model over the whole law, supply, temperature and 10,000 periods, outside CI
 model-records: venv extract

@@ -246,3 +246,103 @@ results table of the README names the sign-off run of each row.
        61.62 fF and B 61.75 fF beside C2, with no metal under the array.
      - own row odd_even on ``osc6`` with the extracted core (0.015 % at tt);
        span rows on the extracted core
+
+Review of the complete build
+----------------------------
+
+The complete build, with the drawn core, the model, the controller and the
+flow, was read as netlists and waveforms: ``review_core`` at tt, ``spantop``
+at ss (−40 and 125 °C), the noise bench at tt and a ``.noise`` of the voltage
+across C2. The plan of the repairs was then read again against the netlists
+(M2 and M5). The table names the run or row that now shows each case; the
+README's results table gives the figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - With EN low OUT was parked at VDD, above the amplifier's range. At EN
+       X fell to 0.16 V, VREFF was pulled 60 mV low, and the first CLK
+       periods at the 12 MHz setting were 33, 58 and 81.4 ns against 83.0 ns.
+     - a runt clock at enable
+     - FIX_R11
+     - own row first_period (``cmpbias``, every corner); the waveform before
+       and after in the design notes
+   * - R12
+     - At ss, −40 °C and VTUNE = 1.25 V the frequency still fell 1 % a period
+       when the span window ended, and the bench reported 14.79 MHz.
+     - a figure that is not the part's
+     - FIX_R12
+     - every frequency is taken from a window whose halves agree (0.1 %, or a
+       tenth of the row's margin for the span ends) or printed as unsettled,
+       with tests on synthetic edge trains; own row model_top (``model``,
+       every corner); ``review_vtoi`` at VTUNE = 1.25 V at ss
+   * - R13
+     - EN drove gates directly from the fixture's supply, so at ss the 1.98 V
+       run had EN at 1.62 V and EN-gated PMOS at a VSG of 0.36 V.
+     - degrades supply; silicon hazard
+     - EN is buffered on the IP's own VDD inside bias, and every block takes
+       the buffered enable. The benches drive EN from a fixed 1.8 V source and
+       the supply bench moves VDD alone.
+     - supply row at every corner and temperature; EN input levels in the
+       datasheet
+   * - R14
+     - The weak-inversion mirror that sets the law moves I1 by about 2.5 % per
+       mV of VT offset, and law_spread met 0.015 by chance.
+     - degrades yield
+     - FIX_R14
+     - own row law_spread at σ/mean 0.010 (``cmpbias``, ten samples);
+       ``make spread`` with 30 samples and its 90 % interval (doc/spread.rst).
+       Drawing vtoi in common centroid with dummies comes with the drawing of
+       the other blocks, after the modes.
+   * - R15
+     - The plan and the datasheet said the X-side switch opens first, and
+       ``review_core`` read X after the ground-side switch's injection step.
+     - X error read at the wrong instant
+     - Bottom-plate sampling is described as built: the ground-side switch
+       opens first and freezes the packet. X is read at that instant, and the
+       model's packet run uses the phase logic's own switch sequence.
+     - ``review_core`` and sink_spread at the ground-side edge;
+       ``model`` packet fit
+   * - R16
+     - The noise estimate dropped the vtoi sink from the X run and treated the
+       sample frozen on C2 as white phase noise.
+     - stretch row; a printed figure that was wrong
+     - Every device that reaches X is counted, and the packet term
+       accumulates as L = f0·σv²/(VREF²·fm²).
+     - ``noise`` prints each term; known-answer tests of the conversions
+   * - R17
+     - Choices left open by the specification set the noise: R at I1/2, an
+       undegenerated mirror, a 2.5 µA vtoi amplifier, a single-unit sink
+       reference and the fold sinks' flicker noise.
+     - stretch row; own row phase_noise_tt
+     - FIX_R17
+     - own row phase_noise_tt (``noise`` at tt); the gain and the power of
+       each change in the design notes
+   * - R18
+     - With EN low the bench currents still flow into the IP's diodes, and
+       VREF referred to another ground moves f by 0.25 % per mV.
+     - unverified at integration
+     - The datasheet tells you to switch IBIAS and ICMP off at their source
+       and to return VREF to the IP's VSS.
+     - datasheet, Integration
+   * - M2
+     - The mirror input clears VR by only 120 mV at ss, −40 °C and 1.62 V,
+       so 0.1 V of degeneration leaves the pass device with no VDS.
+     - blocks the noise row as planned
+     - FIX_M2
+     - ``vtoi_dc`` and ``review_vtoi`` at ss; own row phase_noise_tt
+   * - M5
+     - At VTUNE = 0.04 V the tap is 13 mV, so a 0.3 mV kick is 2.25 % of f,
+       decaying over 6 µs, and span_low never settles to 0.1 %.
+     - blocks span_low under R12
+     - EN moves the tap by at most 0.15 mV at every VTUNE (design target);
+       the span ends settle within a tenth of their row's margin.
+     - own row tap_kick at VTUNE = 0.04, 0.43 and 1.25 V; span rows from
+       settled windows

@@ -11,7 +11,7 @@ ib VDDB IBIAS 5u
 vref VREFS 0 dc 0.4 ac 1
 rref VREFS VREF 100
 
-xdut VDD 0 EN IBIAS VREF VREFF VL VM PBIAS bias
+xdut VDD 0 EN IBIAS VREF VREFF VL VM PBIAS RUN PARK ENI bias
 
 * one NMOS and one PMOS copy, as the blocks take them
 XMNC NCS IBIAS 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -25,7 +25,7 @@ cvm VM 0 20f
 
 .control
 set num_threads=1
-save v(VDD) v(VL) v(VM) v(VREFF) i(vdd) i(vnc) i(vpc)
+save v(VDD) v(VL) v(VM) v(VREFF) v(xdut.enx) i(vdd) i(vnc) i(vpc)
 
 * thresholds, copies and currents on and off
 tran 2n 4u
@@ -51,5 +51,19 @@ ac dec 20 1k 100meg
 meas ac vref_pole find frequency when vdb(VREFF)=-3.0103
 let vref_pole_mhz = vref_pole/1e6
 print vref_pole_mhz
+
+* EN input levels, unity-gain points of the input stage
+dc ven 0 2 1m
+let en_gain = deriv(v(xdut.enx))
+meas dc en_vil_v when en_gain=-1 cross=1
+meas dc en_vih_v when en_gain=-1 cross=2
+meas dc vdd_dc find v(VDD) at=0
+let en_half = vdd_dc/2
+meas dc en_vth_v when v(xdut.enx)=$&en_half
+* buffer current with EN at 1.62 V over that with EN at VDD
+meas dc ien_low find i(vdd) at=1.62
+meas dc ien_full find i(vdd) at=$&vdd_dc
+let en_1v62_extra_ua = 1e6*(ien_full - ien_low)
+print en_vil_v en_vih_v en_vth_v en_1v62_extra_ua
 .endc
 .end

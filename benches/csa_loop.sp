@@ -6,7 +6,7 @@
 
 * supplies and bench references
 vsup vdd 0 {vdd}
-ven en_pin 0 {vdd}
+ven en_pin 0 1.8
 ren en_pin en 1k
 vtune_src vtune_pin 0 0.8571
 rtune vtune_pin vtune 1k
@@ -29,12 +29,12 @@ vactb actb 0 {vdd}
 .include spice/lift.spice
 .include spice/loopcmp.spice
 .include spice/outbuf.spice
-xbias vdd 0 en ibias vref vreff vl vm pbias bias
-xvtoi vdd 0 en vtune vr vr ibias pbias x out iguard vtoi
-xcore vdd 0 en x fb out vreff ibias sxa sxb sga sgb core
+xbias vdd 0 en ibias vref vreff vl vm pbias run park eni bias
+xvtoi vdd 0 eni vtune vr vr ibias pbias x out iguard vtoi
+xcore vdd 0 run x fb out vreff ibias sxa sxb sga sgb park core
 xlift vdd 0 out vreff ibias pbias act actb tend lift
-xloopcmp vdd 0 en vl out icmp cmp loopcmp
-xoutbuf vdd 0 en vm out ibias clk outbuf
+xloopcmp vdd 0 eni vl out icmp cmp loopcmp
+xoutbuf vdd 0 eni vm out ibias clk outbuf
 xload1 clk 0 0 vdd vdd clk1 sky130_fd_sc_hd__inv_2
 cguard iguard 0 0.1p
 rguard iguard 0 100k

@@ -10,7 +10,8 @@ vref_src vref_pin 0 0.4
 rref vref_pin vref 100
 ibias vdd ibias 5u
 icmp vdd icmp {icmp_a}
-ven en_pin 0 pulse(0 {vdd} {enable_s} 1n 1n 1 2)
+* EN from a fixed 1.8 V logic source, whatever the supply
+ven en_pin 0 pulse(0 1.8 {enable_s} 1n 1n 1 2)
 ren en_pin en 1k
 
 * oscillator

@@ -34,7 +34,7 @@ proc cut {layer x y s} {
 # ---------------------------------------------------------------- bus
 # Track order gives A and B mirrored neighbours: X between them, OUT and FB
 # (one node in the oscillator) outside.
-set bus_nets {VDD VSS EN ENB NBIAS VREFF SXA SXB SGA SGB PT CN PC PQ TAIL F1 F2 P7 P8 D2 OUT B X A FB}
+set bus_nets {VDD VSS EN ENB PARK NBIAS VREFF SXA SXB SGA SGB PT CN PC PQ TAIL F1 F2 P7 P8 D2 OUT B X A FB}
 set track_pitch 0.8
 set track_width 0.4
 set bus_x0 1.0
@@ -232,7 +232,7 @@ row VSS {
     {XME2 nfet_01v8 0.5 0.15 1 EN top VSS ENB}
 }
 row VSS {
-    {XME3 nfet_01v8 0.5 0.15 1 ENB top VREFF X}
+    {XME3 nfet_01v8 2 0.15 1 ENB top VREFF X}
 }
 row VSS {
     {XMB1 nfet_01v8 2 1 1 NBIAS top VSS PT}
@@ -284,7 +284,7 @@ row VDD {
 }
 row VDD {
     {XME1 pfet_01v8 1 0.18 1 EN top VDD ENB}
-    {XME4 pfet_01v8 1 0.18 1 EN top VDD OUT}
+    {XME4 pfet_01v8 8 0.18 1 EN top PARK OUT}
 }
 well_gap
 
@@ -451,7 +451,7 @@ proc tracks {} {
 tracks
 
 # ports, labelled on their tracks
-foreach net {VDD VSS EN X FB OUT VREFF NBIAS SXA SXB SGA SGB} {
+foreach net {VDD VSS EN X FB OUT VREFF NBIAS SXA SXB SGA SGB PARK} {
     set y [lindex [lsort -real $span($net)] end]
     set x $track($net)
     box values [U [expr {$x - 0.2}]] [U [expr {$y + 0.1}]] [U [expr {$x + 0.2}]] [U [expr {$y + 0.3}]]

@@ -2,24 +2,27 @@
 
 .subckt hingeramp VDD VSS VTUNE VREF IBIAS ICMP EN CLK
 
-* bias and references
-xbias VDD VSS EN IBIAS VREF VREFF VL VM PBIAS bias
+* bias, references and the EN buffer
+* Every block takes ENI, EN buffered on this VDD, never the pin itself. The core, the
+* phase logic and the output buffer take RUN, which follows ENI about 1 us later, once the
+* amplifier's tail and vtoi's I1 are up; until then OUT is parked at PARK and CLK is low.
+xbias VDD VSS EN IBIAS VREF VREFF VL VM PBIAS RUN PARK ENI bias
 
 * tuning current, loop break VFB/VR joined
-xvtoi VDD VSS EN VTUNE VR VR IBIAS PBIAS X OUT IGUARD vtoi
+xvtoi VDD VSS ENI VTUNE VR VR IBIAS PBIAS X OUT IGUARD vtoi
 
 * charge-sensing amplifier with C1, CL and C2, loop break FB/OUT joined
-xcore VDD VSS EN X OUT OUT VREFF IBIAS SXA SXB SGA SGB core
+xcore VDD VSS RUN X OUT OUT VREFF IBIAS SXA SXB SGA SGB PARK core
 
 * lift current and active-phase timer
 xlift VDD VSS OUT VREFF IBIAS PBIAS ACT ACTB TEND lift
 
 * comparators
-xloopcmp VDD VSS EN VL OUT ICMP CMP loopcmp
-xoutbuf VDD VSS EN VM OUT IBIAS CLK outbuf
+xloopcmp VDD VSS ENI VL OUT ICMP CMP loopcmp
+xoutbuf VDD VSS RUN VM OUT IBIAS CLK outbuf
 
 * phase logic
-xphases VDD VSS EN CMP TEND IGUARD ACT ACTB SXA SXB SGA SGB phases
+xphases VDD VSS RUN CMP TEND IGUARD ACT ACTB SXA SXB SGA SGB phases
 
 * wire loads between blocks
 CW1 X VSS 20f
@@ -39,4 +42,7 @@ CW14 VM VSS 10f
 CW15 IBIAS VSS 30f
 CW16 PBIAS VSS 20f
 CW17 CLK VSS 5f
+CW18 ENI VSS 10f
+CW19 RUN VSS 5f
+CW20 PARK VSS 5f
 .ends hingeramp

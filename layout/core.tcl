@@ -236,10 +236,10 @@ row VSS {
 }
 row VSS {
     {XMB1 nfet_01v8 2 1 1 NBIAS top VSS PT}
-    {XM3A nfet_01v8 5 1 3 NBIAS top VSS F1}
-    {XM4A nfet_01v8 5 1 3 NBIAS top VSS F2}
-    {XM4B nfet_01v8 5 1 3 NBIAS top VSS F2}
-    {XM3B nfet_01v8 5 1 3 NBIAS top VSS F1}
+    {XM3A nfet_01v8 5 2.4 5 NBIAS top VSS F1}
+    {XM4A nfet_01v8 5 2.4 5 NBIAS top VSS F2}
+    {XM4B nfet_01v8 5 2.4 5 NBIAS top VSS F2}
+    {XM3B nfet_01v8 5 2.4 5 NBIAS top VSS F1}
     {XMB5 nfet_01v8 2 1 1 NBIAS top VSS PC}
 }
 row VSS {

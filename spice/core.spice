@@ -38,8 +38,10 @@ XM1 F1 X TAIL TAIL sky130_fd_pr__pfet_01v8 w=480 l=0.35 ad=139.2 as=139.2 pd=960
 XM2 F2 VREFF TAIL TAIL sky130_fd_pr__pfet_01v8 w=480 l=0.35 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ matches XM1
 
 * folding sinks
-XM3 F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ 75 uA, 60 from the pair and 15 for the cascode
-XM4 F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches XM3
+* The sinks have four times the area of w=30 l=1 for less flicker at X. At l=2.4 a unit of W/L
+* carries more than at l=1 (w=60 l=2 took 111 uA, not 81), so W/L is 21 for the same current.
+XM3 F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2.4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 75 uA, 60 from the pair and 15 for the cascode
+XM4 F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2.4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matches XM3
 
 * NMOS cascodes
 XM5 OUT CN F1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output branch on the X side, so OUT falls as X rises

@@ -61,8 +61,24 @@ print toggles
 * nesting steps from one gate fully switched (10% or 90%) to the next at its far level.
 let dead_ns = 100
 let nest_ns = 100
+* sampling instant: ground-side gate to X-side gate of the same C2, both falling through VDD/2
+let sample_lead_min_ns = 100
+let sample_lead_max_ns = 0
 let k = 1
 while k le 6
+  meas tran up_sgb_mid when v(sgb)=$&mid fall=$&k
+  meas tran up_sxa_mid when v(sxa)=$&mid fall=$&k
+  meas tran down_sga_mid when v(sga)=$&mid fall=$&k
+  meas tran down_sxb_mid when v(sxb)=$&mid fall=$&k
+  let lead = vector(2)
+  let lead[0] = up_sxa_mid - up_sgb_mid
+  let lead[1] = down_sxb_mid - down_sga_mid
+  if vecmin(lead) * 1e9 lt sample_lead_min_ns
+    let sample_lead_min_ns = vecmin(lead) * 1e9
+  end
+  if vecmax(lead) * 1e9 gt sample_lead_max_ns
+    let sample_lead_max_ns = vecmax(lead) * 1e9
+  end
   meas tran up_sgb_off when v(sgb)=$&lo fall=$&k
   meas tran up_sxa_leave when v(sxa)=$&hi fall=$&k
   meas tran up_sxa_off when v(sxa)=$&lo fall=$&k
@@ -99,6 +115,8 @@ while k le 6
 end
 print dead_ns
 print nest_ns
+print sample_lead_min_ns
+print sample_lead_max_ns
 
 * fire delay, CMP rising to ACT rising, worst event
 let fire_delay_ns = 0

@@ -236,10 +236,10 @@ row VSS {
 }
 row VSS {
     {XMB1 nfet_01v8 2 1 1 NBIAS top VSS PT}
-    {XM3A nfet_01v8 5 2.4 5 NBIAS top VSS F1}
-    {XM4A nfet_01v8 5 2.4 5 NBIAS top VSS F2}
-    {XM4B nfet_01v8 5 2.4 5 NBIAS top VSS F2}
-    {XM3B nfet_01v8 5 2.4 5 NBIAS top VSS F1}
+    {XM3A nfet_01v8 5.4 2.4 4 NBIAS top VSS F1}
+    {XM4A nfet_01v8 5.4 2.4 4 NBIAS top VSS F2}
+    {XM4B nfet_01v8 5.4 2.4 4 NBIAS top VSS F2}
+    {XM3B nfet_01v8 5.4 2.4 4 NBIAS top VSS F1}
     {XMB5 nfet_01v8 2 1 1 NBIAS top VSS PC}
 }
 row VSS {
@@ -265,7 +265,7 @@ well_gap
 # tail, loads and cascodes, well at VDD
 row VDD {
     {XMB2 pfet_01v8 10 0.5 2 PT top VDD PT}
-    {XMT pfet_01v8 10 0.5 48 PT top VDD TAIL}
+    {XMT pfet_01v8 10 0.5 40 PT top VDD TAIL}
     {XMB3 pfet_01v8 10 0.5 2 PT top VDD CN}
 }
 row VDD {

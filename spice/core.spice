@@ -33,15 +33,15 @@ XMB6 PQ PC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58
 XMB7 PC PC PQ VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ an eighth of a load cascode at a third of its current or less, bulk at VDD like theirs
 
 * input pair, bulk at source
-XMT TAIL PT VDD VDD sky130_fd_pr__pfet_01v8 w=480 l=0.5 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ 120 uA tail: gm near 0.9 mS, as the vtoi sink and the off I2 switch load OUT with 3 to 4 uS
+XMT TAIL PT VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58 $ 100 uA tail: gm near 0.75 mS, as the vtoi sink and the off I2 switch load OUT with 3 to 4 uS
 XM1 F1 X TAIL TAIL sky130_fd_pr__pfet_01v8 w=480 l=0.35 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ wide for weak inversion: more gm per uA, and the 0.4 V common mode fits the 1.62 V rail
 XM2 F2 VREFF TAIL TAIL sky130_fd_pr__pfet_01v8 w=480 l=0.35 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ matches XM1
 
 * folding sinks
-* The sinks have four times the area of w=30 l=1 for less flicker at X. At l=2.4 a unit of W/L
-* carries more than at l=1 (w=60 l=2 took 111 uA, not 81), so W/L is 21 for the same current.
-XM3 F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2.4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 75 uA, 60 from the pair and 15 for the cascode
-XM4 F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=2.4 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matches XM3
+* Long sinks for less flicker at X: 3.5 times the area of the w=30 l=1 pair they replace. At
+* l=2.4 a unit of W/L carries more than at l=1 (w=60 l=2 drew 111 uA, not 81), so W/L is 18.
+XM3 F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=43.2 l=2.4 ad=12.53 as=12.53 pd=87 ps=87 $ 65 uA, 50 from the pair and 15 for the cascode
+XM4 F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=43.2 l=2.4 ad=12.53 as=12.53 pd=87 ps=87 $ matches XM3
 
 * NMOS cascodes
 XM5 OUT CN F1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output branch on the X side, so OUT falls as X rises

@@ -32,7 +32,8 @@ rsga SGAS SGA 200
 ract ACTS ACT 200
 ractb ACTBS ACTB 200
 
-xcore VDD 0 EN X OUT OUT VREFF NBIAS SXA SXB SGA SGB core
+* The park switch is off; PARK at VDD is its leakier case.
+xcore VDD 0 EN X OUT OUT VREFF NBIAS SXA SXB SGA SGB VDD core
 xdut VDD 0 OUT VREFF NBIAS PBIAS ACT ACTB TEND lift
 
 * phase-logic load on TEND

@@ -70,9 +70,10 @@ XMGIP WIN WINB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436
 XMGIN WIN WINB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only
 
 * park divider, on in the window only
-* PARK is 0.65 of VDD, 0.14 of VDD above VM, so that the vtoi sink, which already draws
-* 1.5 times I1 from OUT through the divider, leaves OUT above VM at release. It rests at VDD while EN is low and floats
-* once RUN is high, so the core's off park switch draws nothing from OUT.
+* PARK is 0.65 of VDD, 0.14 of VDD above VM, so that the vtoi sink, where it already draws
+* 1.5 times I1 from OUT through the divider (ff), leaves OUT above VM at release. PARK rests
+* at VDD while EN is low; once RUN is high both ends of the divider are off and PARK floats
+* near VSS, so the core's off park switch draws nothing from OUT.
 XMPT PT1 WINB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, small against the divider
 XRPT PT1 PARK VSS sky130_fd_pr__res_high_po w=0.69 l=5.6 $ 2.8 kohm, 0.35 of the divider
 XRPB PARK PB1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.4 $ 5.2 kohm, 0.65 of the divider; 1.8 kohm at PARK, 225 uA in the window

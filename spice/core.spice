@@ -54,15 +54,15 @@ XM7C D2 PC P7 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps
 XM8C OUT PC P8 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XM7C, drains match so the mirror has no systematic offset
 
 * disabled state
-* EN here is the bias block's RUN, which rises about 0.4 us after the IP's enable, once the
+* EN here is the bias block's RUN, which rises about 0.35 us after the IP's enable, once the
 * tail is up. Until then X is tied to VREFF and OUT to PARK: VDD while the IP is disabled,
 * a little above VM in the start window. X and OUT are then released together, and OUT
 * ramps down from inside the amplifier's range to its first event.
-* X and OUT are tied through wide switches, since I1 and the vtoi sink already flow then.
+* The tie switches are wide, since at ff I1 and the vtoi sink arrive before RUN.
 XME1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only
 XME2 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic only
-XME3 X ENB VREFF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ I1 flows through it in the start window: 15 mV at 19 uA; off, it sees only X - VREFF
-XME4 OUT EN PARK VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: the vtoi sink flows through it in the start window, at a VSG near 1 V
+XME3 X ENB VREFF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries any early I1 in the start window, 15 mV at 19 uA; off, it sees only X - VREFF
+XME4 OUT EN PARK VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide: it may carry the vtoi sink in the start window, at a VSG near 1 V
 
 * packet capacitor, halves of opposite plate orientation
 XC2A A B sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ four 0.5 pF units make C2 = 2 pF

@@ -1,6 +1,7 @@
 * vtoi mirror headroom review
-* The pass device drain is the mirror input at VDD - VSG. At the top of the law it must
-* clear VR by 0.1 V so that the pass device stays out of deep triode.
+* The pass device drain is the mirror input at VDD - VSG. At the top of the range
+* (VTUNE = 1.25 V) it must clear VR by 0.1 V so that the pass device stays saturated
+* and the loop keeps its bandwidth; in triode the loop settled over 1 us at ss.
 
 * supply and enable
 vdd VDD 0 {vdd}
@@ -13,8 +14,8 @@ XMNB NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 ipb PBIAS 0 5u
 XMPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tuning input at VR = 0.35 V
-vt VTS 0 1.05
+* tuning input at the top of the range
+vt VTS 0 1.25
 rt VTS VTUNE 1k
 
 * loads

@@ -1,5 +1,5 @@
 vtoi_enable tap disturbance when EN rises
-* vtoi alone at the 6 MHz setting, fed by the real bias block, with the core's X and OUT
+* vtoi alone at VTUNE = 0.04, 0.4286 and 1.25 V, fed by the real bias block, with the core's X and OUT
 * levels and the phase logic's guard input as loads
 
 * supplies and bench references
@@ -28,13 +28,41 @@ xdut vdd 0 en vtune vr vr ibias pbias x out guard vtoi
 .control
 set num_threads=1
 save v(xdut.tap) v(en)
+* Each tran opens a new plot, so the earlier results are carried as variables.
+
+* bottom of the range, a 13 mV tap
+alter vtune_src dc=0.04
 tran 2n 6u
-meas tran tap_before find v(xdut.tap) at=0.95u
-let kick = abs(v(xdut.tap) - tap_before)
-meas tran kick_max max kick from=1u to=6u
-let tap_before_mv = 1e3*tap_before
-let tap_kick_mv = 1e3*kick_max
+meas tran tap_low find v(xdut.tap) at=0.95u
+let kick = abs(v(xdut.tap) - tap_low)
+meas tran kick_low max kick from=1u to=6u
+set kick_low_v = "$&kick_low"
+
+* 6 MHz setting
+alter vtune_src dc=0.4286
+tran 2n 6u
+meas tran tap_mid find v(xdut.tap) at=0.95u
+let kick = abs(v(xdut.tap) - tap_mid)
+meas tran kick_mid max kick from=1u to=6u
+set kick_mid_v = "$&kick_mid"
+set tap_mid_v = "$&tap_mid"
+
+* top of the range
+alter vtune_src dc=1.25
+tran 2n 6u
+meas tran tap_top find v(xdut.tap) at=0.95u
+let kick = abs(v(xdut.tap) - tap_top)
+meas tran kick_top max kick from=1u to=6u
+
+let tap_before_mv = 1e3*$tap_mid_v
+let tap_kick_low_mv = 1e3*$kick_low_v
+let tap_kick_mid_mv = 1e3*$kick_mid_v
+let tap_kick_top_mv = 1e3*kick_top
+let tap_kick_mv = max(tap_kick_low_mv, max(tap_kick_mid_mv, tap_kick_top_mv))
 print tap_before_mv
+print tap_kick_low_mv
+print tap_kick_mid_mv
+print tap_kick_top_mv
 print tap_kick_mv
 .endc
 .end

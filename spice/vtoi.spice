@@ -13,12 +13,19 @@ XRD2 DIVMID TAP VSS sky130_fd_pr__res_high_po w=0.35 l=451 $ 450 kohm
 XRD3 TAP VSS VSS sky130_fd_pr__res_high_po w=0.35 l=451 $ 450 kohm
 
 * tap filter
-XCT1 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 2.5 pF each, 15 pF with 300 kohm puts the pole near 35 kHz
-XCT2 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
-XCT3 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
-XCT4 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
-XCT5 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
-XCT6 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ tap filter unit
+XCT1 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ 7 pF each, 42 pF with 300 kohm puts the pole at 12.6 kHz, 10.5 kHz at ss
+XCT2 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ tap filter unit
+XCT3 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ tap filter unit
+XCT4 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ tap filter unit
+XCT5 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ tap filter unit
+XCT6 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ tap filter unit
+
+* enable kick cancellation
+* The input device's overlap and channel charge moves the tap at enable, first as
+* the tail node rises and then as the load gate rises. PBIAS falls with the first
+* step and the mirror gate line with the second, so each cap returns its share.
+XCKP TAP PBIAS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.6 fF against the tail step
+XCKM TAP MIRIN sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85 $ 8.2 fF against the load step
 
 * OTA tail
 XMT OTAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2.5 uA copy of PBIAS
@@ -28,8 +35,8 @@ XMIP OTAM TAP OTAS VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58
 XMIN GATE VFB OTAS VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches XMIP
 
 * OTA load mirror
-XMLD OTAM OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain and large, since its offset dominated VR; low VT keeps the input pair saturated near VTUNE = 0
-XMLO GATE OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLD
+XMLD OTAM OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ large, since its offset dominated VR; l=16 lowers its gm against l=8 and cut the OTA noise term 0.9 dB; low VT keeps the input pair saturated near VTUNE = 0
+XMLO GATE OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XMLD
 
 * loop compensation
 XCC GATE VSS sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF dominant pole
@@ -58,8 +65,11 @@ XMSP SEN SGO SPD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XMSI SPD NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.5 uA NBIAS copy limits the pull-down
 
 * cascode bias
-XMBN VCAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1.25 uA copy of NBIAS
-XMBP VCAS VCAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode leaves 0.2 to 0.35 V across the mirror devices
+* VCAS drives about 0.5 pF of cascode gates. On 1.25 uA it slewed for 0.3 us after
+* EN, starving the mirror, and the gate line's swing then lifted it above VDD and cut
+* the cascodes off, so at ss and VTUNE = 1.25 V I1 settled only 1.3 us after EN.
+XMBN VCAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA copy of NBIAS, for the slew of the cascode gates
+XMBP VCAS VCAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak diode leaves 0.2 to 0.35 V across the mirror devices
 
 * PMOS mirror, unit w=24 l=1.05 carries I1/8
 * The units run in weak inversion, where sigma(dI/I) is about sigma(dVT)/(n UT), so

@@ -113,24 +113,28 @@ XMMG1 CSG MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=4
 XMCG1 IGUARD VCAS CSG CSG sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ guard cascode
 
 * sink copy
-XMMS1 CSS MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1 unit feeds the sink mirror
+XMMS1 CSS MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4 units feed the sink mirror with I1/2
+XMMS2 CSS MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
+XMMS3 CSS MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
+XMMS4 CSS MIRIN VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=1.05 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ mirror unit
 XMCS1 NSINK VCAS CSS CSS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink-copy cascode
+XMCS2 NSINK VCAS CSS CSS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMCS3 NSINK VCAS CSS CSS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
+XMCS4 NSINK VCAS CSS CSS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 
-* NMOS sink mirror, 1 to 12.25
-XMND NSINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit takes I1/8
-XMNO1 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 12 units sink 1.5 x I1 for CL
-XMNO2 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNO3 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNO4 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNO5 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNO6 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNO7 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNO8 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNO9 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNO10 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNO11 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNO12 ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink unit
-XMNOQ ISINK NSINK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ quarter unit: OUT carries about 0.14 pF beside CL (extracted core, wires, drains, comparator inputs), so the sink is 1.53 x I1
+* NMOS sink mirror, 1 to 3.06
+* Each unit carries I1/2 over 9.6 kohm, about 0.1 V at the 12 MHz setting, so a unit's
+* VT offset moves its current about a third as much as without degeneration.
+XMND NSINK NSINK SND VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit takes I1/2
+XRND SND VSS VSS sky130_fd_pr__res_high_po w=1.38 l=39.6 $ 9.6 kohm degeneration
+XMNO1 ISINK NSINK SNO1 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3 units sink 1.5 x I1 for CL
+XRNO1 SNO1 VSS VSS sky130_fd_pr__res_high_po w=1.38 l=39.6 $ degeneration
+XMNO2 ISINK NSINK SNO2 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+XRNO2 SNO2 VSS VSS sky130_fd_pr__res_high_po w=1.38 l=39.6 $ degeneration
+XMNO3 ISINK NSINK SNO3 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
+XRNO3 SNO3 VSS VSS sky130_fd_pr__res_high_po w=1.38 l=39.6 $ degeneration
+XMNOQ ISINK NSINK SNOQ VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteenth unit: OUT carries about 0.14 pF beside CL (extracted core, wires, drains, comparator inputs), so the sink is 1.53 x I1
+XRNOQ SNOQ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=155 $ 16 x the unit's degeneration
 XMNK NSINK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the sink off
 
 * wire loads
@@ -145,8 +149,8 @@ Cw_vcas VCAS VSS 5f
 Cw_csin CSIN VSS 4f
 Cw_csi1 CSI1 VSS 6f
 Cw_csg CSG VSS 1f
-Cw_css CSS VSS 1f
-Cw_nsink NSINK VSS 2f
+Cw_css CSS VSS 4f
+Cw_nsink NSINK VSS 6f
 Cw_enb ENB VSS 2f
 Cw_sdly SDLY VSS 2f
 Cw_sgo SGO VSS 1f

@@ -9,11 +9,11 @@ rtune vtune_pin vtune 1k
 vref_src vref_pin 0 0.4
 rref vref_pin vref 100
 ibias vdd ibias 5u
-ven en_pin 0 pulse(0 {vdd} 1u 1n 1n 1 2)
+ven en_pin 0 pulse(0 1.8 1u 1n 1n 1 2)
 ren en_pin en 1k
 
-* bias block ahead of vtoi
-xbias vdd 0 en ibias vref vreff vl vm pbias bias
+* bias block ahead of vtoi, with the EN buffer
+xbias vdd 0 en ibias vref vreff vl vm pbias run park eni bias
 
 * loads: X held by the amplifier, OUT near the ramp, guard into the phase logic
 vx_src x_pin 0 0.4
@@ -23,7 +23,7 @@ rout out_pin out 2k
 vguard_src guard_pin 0 0.6
 rguard guard_pin guard 10k
 
-xdut vdd 0 en vtune vr vr ibias pbias x out guard vtoi
+xdut vdd 0 eni vtune vr vr ibias pbias x out guard vtoi
 
 .control
 set num_threads=1

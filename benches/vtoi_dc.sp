@@ -24,7 +24,7 @@ xdut VDD 0 EN VTUNE VR VR NBIAS PBIAS X OUT G vtoi
 
 .control
 set num_threads=1
-save v(VTUNE) v(VTS) v(VR) v(xdut.mirin) i(vt) i(vx) i(vout) i(vguard) i(vdd)
+save v(VTUNE) v(VTS) v(VR) v(xdut.mirin) v(xdut.tap) i(vt) i(vx) i(vout) i(vguard) i(vdd)
 
 * transfer and best-fit line over 0.11 to 1.05 V
 dc vt 0 1.25 0.01
@@ -43,12 +43,20 @@ let gain_ua_v = slope*1e6
 let nonlin_pct = 100*vecmax(dev)/y[105]
 let offset_na = icept*1e9
 let i1_top_ua = y[125]*1e6
+let i1_12mhz_ua = y[86]*1e6
 let i1_zero_na = y[0]*1e9
 let rin_mohm = v(VTUNE)[125]/(-i(vt)[125])/1e6
 print gain_ua_v
 print nonlin_pct
 print offset_na
 print i1_top_ua
+print i1_12mhz_ua
+
+* VR error split into the OTA offset and the divider ratio at the 12 MHz setting
+let ota_offset_mv = (v(VR)[86] - v(xdut.tap)[86])*1e3
+let tap_ratio = v(xdut.tap)[86]/v(VTUNE)[86]
+print ota_offset_mv
+print tap_ratio
 print i1_zero_na
 print rin_mohm
 

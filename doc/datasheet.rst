@@ -30,8 +30,11 @@ with a low-voltage-cascode load, together with C1 (4 pF) from OUT to X, the
 hold capacitor CL (2 pF) on OUT, C2 (2 pF) and its four reversal switches, so
 that one common-centroid MIM array can hold all three capacitors. OUT ramps
 down at I1/C1. When OUT falls through VL the
-loop comparator fires, and the phase logic reverses C2 between X and VSS. X-side
-switches open before the VSS-side ones move. The active phase ACT starts once
+loop comparator fires, and the phase logic reverses C2 between X and VSS. The
+plate's VSS-side switch opens first, 0.94 to 1.53 ns before its X-side switch
+(``phases_tran`` at ff and ss, schematic). This is bottom-plate sampling: the
+packet is frozen when the VSS-side switch opens, and that switch's charge
+injection does not depend on the signal. The active phase ACT starts once
 the new VSS-side switch has closed. During ACT the lift cell's gated PMOS current I2 of
 165 µA lifts OUT, and a timer that charges a MIM capacitor from a bias copy up
 to VREF ends ACT, so I2·Tact follows the MIM corner and VREF. The phase logic
@@ -43,9 +46,15 @@ also lifts OUT after any start.
 The output comparator (outbuf) compares OUT with VM and drives CLK, which
 rises where the ramp crosses VM.
 
-With EN low every bias is off, the ladder draws no current, X is tied to VREF,
-OUT is parked at VDD, the switches are parked and CLK is low. After EN rises
-OUT ramps down from VDD to its first event.
+EN is buffered on the IP's own VDD, and every block takes the buffered
+enable, so EN may come from any logic rail of 1.62 to 1.98 V. With EN low every
+bias is off, the ladder draws no current, X is tied to VREF, OUT is held at VDD,
+the switches are parked and CLK is low. When EN rises, the biases and the
+amplifier's tail come up for 0.31 to 0.38 µs while X stays tied to VREF and OUT
+is held at 0.65·VDD, inside the amplifier's range and above VM. The reference
+filter is bypassed for that time, so the charge that parks OUT comes from the
+VREF source. X and OUT are then released together and OUT ramps down to its
+first event from there.
 
 Ports
 -----
@@ -73,7 +82,8 @@ Ports
      - 4 µA, loop comparator bias
    * - EN
      - in
-     - 1.8 V logic; low stops the oscillator
+     - logic from any rail of 1.62 to 1.98 V, buffered on VDD; low stops the
+       oscillator
    * - CLK
      - out
      - full-swing clock, rising edge at the VM crossing
@@ -104,7 +114,28 @@ Operating conditions
      - drives the 1.35 MΩ divider; its own resistance adds to the tap pole
 
 Apply VTUNE and VREF before you raise EN. The benches start from an operating
-point with both at their DC values.
+point with both at their DC values, and drive EN from a fixed 1.8 V source
+through 1 kΩ with 1 ns edges.
+
+EN's input buffer switches between 0.63 and 0.76 V over the corners and
+supplies. The levels below hold at every case that ``bias_dc`` was run at
+(tt at 1.8 V; ss and ff at 1.62 and 1.98 V; schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - Value
+     - Note
+   * - VIL
+     - at most 0.52 V
+     - lowest input still read as low (ff, 1.62 V)
+   * - VIH
+     - at least 0.82 V
+     - highest input still read as high (ss, 1.98 V)
+   * - Input current
+     - 0.0016 µA
+     - EN at 1.62 V on a 1.98 V supply, ff, 125 °C
 
 Characteristics
 ---------------
@@ -372,10 +403,26 @@ Integration
 -----------
 
 Supply and bias
-   The oscillator draws 0.57 mW at the 12 MHz setting. Its frequency moves by
-   at most 0.45 % over 1.62 to 1.98 V. VREF sets the packet directly, so take
-   it from a quiet reference; IBIAS and ICMP are 5 µA and 4 µA currents into
-   the IP.
+   The oscillator draws POWER_12 mW at the 12 MHz setting. Its frequency moves
+   by at most SUPPLY_WORST % over 1.62 to 1.98 V. VREF sets the packet
+   directly, so take it from a quiet reference; IBIAS and ICMP are 5 µA and
+   4 µA currents into the IP.
+
+VREF and ground
+   The packet is 2·C2·VREF referred to the IP's VSS, so a voltage between the
+   ground of the VREF source and the IP's VSS enters the law as a VREF error:
+   1 mV moves f by 0.25 %. Return the VREF source to the IP's VSS, and route the
+   two together.
+
+Bench currents with EN low
+   The disabled current below does not include IBIAS and ICMP: with EN low they
+   still flow into the IP's diodes to VSS (9 µA). Switch both off at their
+   source while EN is low.
+
+Enable transient
+   In the 0.31 to 0.38 µs after EN rises, a divider that holds OUT at
+   0.65·VDD draws about 225 µA from VDD. Allow for it in the supply's
+   decoupling if you enable the IP often.
 
 Tuning bandwidth
    VTUNE drives a 1.35 MΩ divider whose tap is filtered with 15 pF, a pole of

@@ -53,26 +53,86 @@ def frequency(edges, skip=2, min_periods=2):
     return periods / (usable[periods] - usable[0])
 
 
-def drift_percent(edges, skip=2):
-    """Frequency over the second half of the measured window against the first, in percent."""
-    usable = np.asarray(edges, dtype=float)[skip:]
+class Unsettled(MeasurementError):
+    """The two halves of the window disagree by more than the tolerance."""
+
+    def __init__(self, first_hz, second_hz, allowed_hz):
+        self.first_hz = first_hz
+        self.second_hz = second_hz
+        self.allowed_hz = allowed_hz
+        super().__init__(
+            f"unsettled: first half {first_hz / 1e6:.6g} MHz, second half {second_hz / 1e6:.6g} MHz, "
+            f"{abs(second_hz - first_hz) / 1e3:.4g} kHz apart against {allowed_hz / 1e3:.4g} kHz allowed")
+
+
+def relative_tolerance(share):
+    """Halves may differ by this share of the frequency."""
+    if not share > 0:
+        raise MeasurementError("a tolerance must be positive")
+    return lambda hz: share * hz
+
+
+def margin_tolerance(limit_hz, share=0.1):
+    """Halves may differ by this share of the distance from the row's limit."""
+    if not share > 0:
+        raise MeasurementError("a tolerance must be positive")
+    return lambda hz: share * abs(hz - limit_hz)
+
+
+def settled_window(edges, skip=2, window_s=None, min_periods=8):
+    """The latest run of edges after skip, spanning at most window_s, in a multiple of four periods."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise MeasurementError("edges must be a one-dimensional list of times")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError("an edge time is not a finite number")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times must increase")
+    usable = edges[skip:]
+    if window_s is not None and usable.size:
+        usable = usable[usable >= usable[-1] - window_s * (1 + 1e-9)]
+    # each half holds an even number of periods, so odd/even asymmetry cancels
     periods = usable.size - 1
     periods -= periods % 4
-    if periods < 4:
-        raise TooFewEdges(f"too few edges for a drift: {len(edges)} found, {skip + 5} needed")
+    if periods < min_periods:
+        raise TooFewEdges(f"too few edges for a settled window: {max(usable.size, 0)} in the window, "
+                          f"{min_periods + 1} needed")
+    return usable[usable.size - 1 - periods:]
+
+
+def settled_frequency(edges, tolerance, skip=2, window_s=None, min_periods=8):
+    """Frequency over the latest window, only if its two halves agree within tolerance(frequency)."""
+    window = settled_window(edges, skip, window_s, min_periods)
+    periods = window.size - 1
     half = periods // 2
-    first = frequency(usable[: half + 1], skip=0)
-    second = frequency(usable[half : periods + 1], skip=0)
+    whole = periods / (window[-1] - window[0])
+    first = half / (window[half] - window[0])
+    second = half / (window[-1] - window[half])
+    allowed = tolerance(whole)
+    if abs(second - first) > allowed:
+        raise Unsettled(first, second, allowed)
+    return whole
+
+
+def drift_percent(edges, skip=2, window_s=None):
+    """Frequency over the second half of the window against the first, in percent."""
+    window = settled_window(edges, skip, window_s, min_periods=4)
+    half = (window.size - 1) // 2
+    first = half / (window[half] - window[0])
+    second = half / (window[-1] - window[half])
     return 100 * (second / first - 1)
 
 
-def odd_even_difference(edges, skip=2):
-    """Mean odd period less mean even period, over an even number of periods after skip edges."""
-    edges = np.asarray(edges, dtype=float)
-    periods = np.diff(edges[skip:])
+def odd_even_difference(edges, skip=2, window_s=None):
+    """Mean odd period less mean even period over the window, counted from the window's first edge."""
+    window = settled_window(edges, skip, window_s, min_periods=4) if window_s is not None else None
+    if window is None:
+        edges = np.asarray(edges, dtype=float)
+        window = edges[skip:]
+    periods = np.diff(window)
     count = periods.size - periods.size % 2
     if count < 2:
-        raise TooFewEdges(f"too few edges for an odd/even comparison: {edges.size} found")
+        raise TooFewEdges(f"too few edges for an odd/even comparison: {len(edges)} found")
     periods = periods[:count]
     return float(np.mean(periods[0::2]) - np.mean(periods[1::2]))
 

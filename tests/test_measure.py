@@ -195,3 +195,92 @@ def test_drift_percent_garbled_edges():
     edges[10] = edges[9]
     with pytest.raises(measure.MeasurementError):
         measure.drift_percent(edges)
+
+
+def falling_period_edges(period, count, ratio):
+    """Edges whose period is multiplied by ratio each period."""
+    periods = period * ratio ** np.arange(count - 1)
+    return np.concatenate(([0.0], np.cumsum(periods)))
+
+
+def test_settled_frequency_known_answer():
+    edges = 1e-6 + np.arange(40) / 6.0e6
+    tolerance = measure.relative_tolerance(0.001)
+    assert measure.settled_frequency(edges, tolerance) == pytest.approx(6.0e6, rel=1e-12)
+
+
+def test_settled_frequency_is_not_off_by_two():
+    # one CLK edge a period: neither the half nor the double frequency
+    edges = np.arange(41) * 100e-9
+    found = measure.settled_frequency(edges, measure.relative_tolerance(0.001), skip=0)
+    assert found == pytest.approx(10e6, rel=1e-12)
+
+
+def test_settled_frequency_refuses_a_chirp():
+    # period falling 1% a period, as at ss and -40 C at the top of the range (R12)
+    edges = falling_period_edges(1 / 14.9e6, 20, 0.99)
+    with pytest.raises(measure.Unsettled) as caught:
+        measure.settled_frequency(edges, measure.relative_tolerance(0.001))
+    assert caught.value.second_hz > caught.value.first_hz
+    assert "unsettled" in str(caught.value)
+
+
+def test_settled_frequency_halves_in_order():
+    slowing = falling_period_edges(1 / 12e6, 20, 1.01)
+    with pytest.raises(measure.Unsettled) as caught:
+        measure.settled_frequency(slowing, measure.relative_tolerance(0.001))
+    assert caught.value.first_hz > caught.value.second_hz
+
+
+def test_settled_frequency_takes_the_latest_window():
+    # 12 periods settling from 20% fast, then 40 steady periods at 12 MHz
+    start = 1 / 12e6 * (1 - 0.2 * np.exp(-np.arange(12) / 3))
+    periods = np.concatenate((start, np.full(40, 1 / 12e6)))
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    tolerance = measure.relative_tolerance(0.001)
+    with pytest.raises(measure.Unsettled):
+        measure.settled_frequency(edges, tolerance)
+    latest = measure.settled_frequency(edges, tolerance, window_s=2e-6)
+    assert latest == pytest.approx(12e6, rel=1e-9)
+
+
+def test_settled_window_has_a_multiple_of_four_periods():
+    edges = np.arange(23) / 6e6
+    window = measure.settled_window(edges, skip=2)
+    assert (window.size - 1) % 4 == 0
+    assert window[-1] == edges[-1]
+
+
+def test_margin_tolerance_scales_with_distance_from_the_limit():
+    tolerance = measure.margin_tolerance(12e6, 0.1)
+    assert tolerance(13e6) == pytest.approx(0.1e6)
+    assert tolerance(11e6) == pytest.approx(0.1e6)
+    # halves 40 kHz apart: settled at 13 MHz, not at 12.2 MHz
+    for centre, settled in [(13e6, True), (12.2e6, False)]:
+        first, second = centre - 20e3, centre + 20e3
+        half = np.concatenate((np.arange(21) / first, 20 / first + np.arange(1, 21) / second))
+        if settled:
+            assert measure.settled_frequency(half, tolerance, skip=0) == pytest.approx(centre, rel=1e-4)
+        else:
+            with pytest.raises(measure.Unsettled):
+                measure.settled_frequency(half, tolerance, skip=0)
+
+
+def test_settled_frequency_refuses_garbled_or_missing_edges():
+    tolerance = measure.relative_tolerance(0.001)
+    with pytest.raises(measure.TooFewEdges):
+        measure.settled_frequency(np.arange(9) / 6e6, tolerance)
+    with pytest.raises(measure.TooFewEdges):
+        measure.settled_frequency([], tolerance)
+    swapped = np.arange(30) / 6e6
+    swapped[[10, 11]] = swapped[[11, 10]]
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_frequency(swapped, tolerance)
+    broken = np.arange(30) / 6e6
+    broken[5] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_frequency(broken, tolerance)
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_frequency(np.ones((5, 6)), tolerance)
+    with pytest.raises(measure.MeasurementError):
+        measure.relative_tolerance(0.0)

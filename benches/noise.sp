@@ -1,7 +1,9 @@
 noise phase-noise estimate at 12 MHz from .noise
-* ngspice has no periodic noise analysis, so the estimate takes the low-frequency noise of the two
-* quantities that set f = I1/(2*C2*VX): the tuning current I1 and the virtual ground VX.
-* Each .noise run covers 99.5 to 100.5 kHz, so its integrated terms divided by 1 kHz are densities at 100 kHz.
+* ngspice has no periodic noise analysis, so the estimate takes the noise of what sets
+* f = I1/(2*C2*VREF): the tuning current I1, the virtual ground X, and the voltage left on C2
+* at each reversal (hingeramp/phase_noise.py has the three conversions).
+* The I1 and X runs cover 99.5 to 100.5 kHz, so their integrated terms divided by 1 kHz are
+* densities at 100 kHz. The packet run integrates the voltage across C2 from f0/2 = 6 MHz up.
 
 * supplies and bench references
 vsup vdd 0 {vdd}
@@ -14,7 +16,7 @@ rref vref_pin vref 100
 ibias vdd ibias 5u
 icmp vdd icmp 4u
 
-* switch phase 0
+* switch phase 0: C2 between X and VSS
 vsxa sxa 0 {vdd}
 vsgb sgb 0 {vdd}
 vsxb sxb 0 0
@@ -32,8 +34,11 @@ vout_i out_i 0 1.0
 vguard_i iguard_i 0 0.5
 
 * virtual ground of the running amplifier, held at mid-ramp by a DC-only servo
+* I1 goes to a held node here: its noise is the I1 run's, and the servo carries X's DC.
+* The sink mirror still drives OUT, so its noise reaches X as in the circuit.
 xbias vdd 0 en ibias vref vreff vl vm pbias bias
-xvtoi vdd 0 en vtune vr vr ibias pbias x out iguard vtoi
+xvtoi vdd 0 en vtune vr vr ibias pbias i1_held out iguard vtoi
+vi1_held i1_held 0 0.4
 xcore vdd 0 en x out out vreff ibias sxa sxb sga sgb core
 xlift vdd 0 out vreff ibias pbias act actb tend lift
 xloopcmp vdd 0 en vl out icmp cmp loopcmp
@@ -50,12 +55,22 @@ option sparse
 set filetype=ascii
 op
 write noise_op.txt i(vx_i)
+
+* I1
 noise v(i1_sense) vtune_src lin 2 99.5k 100.5k 1
 setplot noise2
 write noise_i1.txt all
+
+* X against VREFF
 setplot const
-noise v(x) vtune_src lin 2 99.5k 100.5k 1
+noise v(x,vreff) vtune_src lin 2 99.5k 100.5k 1
 setplot noise4
 write noise_x.txt all
+
+* voltage across C2, above f0/2
+setplot const
+noise v(xcore.a,xcore.b) vtune_src dec 20 6meg 100g 1
+setplot noise6
+write noise_packet.txt all
 .endc
 .end

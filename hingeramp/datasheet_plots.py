@@ -88,8 +88,8 @@ def startup():
 
 
 def noise_terms():
-    terms = post.noise_estimate(FIT / "noise", 27 + 273.15)
-    names = sorted(terms, key=terms.get)
+    terms, _ = post.noise_estimate(FIT / "noise")
+    names = sorted((name for name in terms if terms[name] > 0), key=terms.get)
     levels = [10 * np.log10(terms[name]) for name in names]
     figure, axis = plt.subplots(figsize=(5, 3))
     floor = -160

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hingeramp import measure
+from hingeramp import measure, phase_noise
 
 RECORD = ["clk", "out", "x", "vm", "en", "vtune", "vdd"]
 
@@ -36,8 +36,28 @@ def enable_time(time, en):
     return rises[0]
 
 
-def oscillation(path, label, extra=()):
-    """Figures of one oscillator run; no frequency where it stalled or ended too early."""
+# settling tolerances (R12, M5)
+FUNCTION_SHARE = 0.001
+SPAN_TOP_LIMIT_HZ = 12e6
+SPAN_LOW_LIMIT_HZ = 1e6
+SPAN_MARGIN_SHARE = 0.1
+SETTLED = measure.relative_tolerance(FUNCTION_SHARE)
+SPAN_TOP = measure.margin_tolerance(SPAN_TOP_LIMIT_HZ, SPAN_MARGIN_SHARE)
+SPAN_LOW = measure.margin_tolerance(SPAN_LOW_LIMIT_HZ, SPAN_MARGIN_SHARE)
+
+# windows: the latest part of each run, sized from the runs of today's circuit; None takes
+# every edge after the first two
+OSC6_WINDOW_S = 3.0e-6
+FAST_WINDOW_S = 1.0e-6
+TOP_WINDOW_S = 1.0e-6
+
+
+def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_periods=8):
+    """Figures of one oscillator run over its latest window; a frequency only where that window settled.
+
+    A stall, a run that ended before enough edges and an unsettled window are each said apart,
+    and none of them gives f_mhz.
+    """
     time, vectors = measure.read_wrdata(path, RECORD + list(extra))
     start = enable_time(time, vectors["en"])
     running = time > start
@@ -50,24 +70,30 @@ def oscillation(path, label, extra=()):
         print(f"{label}: stalled, no CLK edge after enable")
         return result
     result["t_first_us"] = (edges[0] - start) * 1e6
+    result["x_min_v"] = float(vectors["x"][running].min())
+    result["out_min_v"] = float(vectors["out"][running].min())
+    if edges.size >= 2:
+        result["shortest_period_s"] = float(np.min(np.diff(edges)))
     try:
-        result["f_mhz"] = measure.frequency(edges) / 1e6
+        window = measure.settled_window(edges, window_s=window_s, min_periods=min_periods)
     except measure.TooFewEdges as error:
         print(f"{label}: {error} (the run ended first; this is not a stall)")
         return result
-    result["x_min_v"] = float(vectors["x"][running].min())
-    result["out_min_v"] = float(vectors["out"][running].min())
-    peaks = []
-    for begin, end in zip(edges[2:-1], edges[3:]):
-        window = (time >= begin) & (time < end)
-        peaks.append(vectors["out"][window].max() - vectors["vm"][window].mean())
-    if peaks:
-        result["peak_margin_mv"] = 1e3 * min(peaks)
+    result["window"] = window
+    result["drift_pct"] = measure.drift_percent(window, skip=0)
     try:
-        period = 1e-6 / result["f_mhz"]
-        result["odd_even_pct"] = 100 * measure.odd_even_difference(edges) / period
-    except measure.TooFewEdges:
-        pass
+        frequency = measure.settled_frequency(window, tolerance, skip=0, min_periods=min_periods)
+    except measure.Unsettled as error:
+        result["unsettled"] = error
+        print(f"{label}: {error}")
+        return result
+    result["f_mhz"] = frequency / 1e6
+    peaks = []
+    for begin, end in zip(window[:-1], window[1:]):
+        inside = (time >= begin) & (time < end)
+        peaks.append(vectors["out"][inside].max() - vectors["vm"][inside].mean())
+    result["peak_margin_mv"] = 1e3 * min(peaks)
+    result["odd_even_pct"] = 100 * measure.odd_even_difference(window, skip=0) * frequency
     return result
 
 
@@ -82,11 +108,7 @@ def required(result, name, label):
 
 
 def osc6():
-    result = oscillation(run_folder() / "osc6.txt", "osc6")
-    try:
-        result["drift_pct"] = measure.drift_percent(result["edges"])
-    except measure.TooFewEdges:
-        pass
+    result = oscillation(run_folder() / "osc6.txt", "osc6", window_s=OSC6_WINDOW_S)
     for name in ["f_mhz", "t_first_us", "peak_margin_mv", "x_min_v", "out_min_v", "odd_even_pct",
                  "drift_pct"]:
         if name in result:
@@ -112,7 +134,7 @@ def settle():
 
 
 def startlow():
-    result = oscillation(run_folder() / "startlow.txt", "startlow")
+    result = oscillation(run_folder() / "startlow.txt", "startlow", tolerance=SPAN_TOP, window_s=TOP_WINDOW_S)
     for name in ["f_mhz", "t_first_us", "out_min_v"]:
         if name in result:
             report(name, result[name])
@@ -120,8 +142,10 @@ def startlow():
 
 def span():
     folder = run_folder()
-    low = oscillation(folder / "span_low.txt", "span at VTUNE = 0.04 V")
-    top = oscillation(folder / "span_top.txt", "span at VTUNE = 1.25 V")
+    # at about 0.5 MHz the run holds only four settled periods; the margin rule is loose there
+    low = oscillation(folder / "span_low.txt", "span at VTUNE 0.04 V", tolerance=SPAN_LOW, min_periods=4)
+    top = oscillation(folder / "span_top.txt", "span at VTUNE 1.25 V", tolerance=SPAN_TOP,
+                      window_s=TOP_WINDOW_S)
     if "f_mhz" in low:
         report("f_low_mhz", low["f_mhz"])
     if "f_mhz" in top:
@@ -131,7 +155,7 @@ def span():
 
 
 def spantop():
-    result = oscillation(run_folder() / "spantop.txt", "spantop")
+    result = oscillation(run_folder() / "spantop.txt", "spantop", tolerance=SPAN_TOP, window_s=TOP_WINDOW_S)
     if "f_mhz" in result:
         report("f_top_mhz", result["f_mhz"])
 
@@ -148,8 +172,8 @@ def supply_sweep():
 
 def cmpbias():
     folder = run_folder()
-    full = oscillation(folder / "cmpbias_full.txt", "cmpbias at 4 uA")
-    half = oscillation(folder / "cmpbias_half.txt", "cmpbias at 2 uA")
+    full = oscillation(folder / "cmpbias_full.txt", "cmpbias at 4 uA", window_s=FAST_WINDOW_S)
+    half = oscillation(folder / "cmpbias_half.txt", "cmpbias at 2 uA", window_s=FAST_WINDOW_S)
     f_full = required(full, "f_mhz", "cmpbias at 4 uA")
     f_half = required(half, "f_mhz", "cmpbias at 2 uA")
     report("f_full_mhz", f_full)
@@ -157,13 +181,22 @@ def cmpbias():
     report("shift_pct", measure.shift_percent([f_full, f_half]))
     if "peak_margin_mv" in half:
         report("peak_margin_half_mv", half["peak_margin_mv"])
+    # shortest period from EN on, both runs, against each run's settled period (R11)
+    ratios = [first_period_ratio(run, label) for run, label in
+              [(full, "cmpbias at 4 uA"), (half, "cmpbias at 2 uA")]]
+    report("first_period_ratio", min(ratios))
+
+
+def first_period_ratio(result, label):
+    """Shortest CLK period after EN over the settled period."""
+    shortest = required(result, "shortest_period_s", label)
+    return shortest * required(result, "f_mhz", label) * 1e6
 
 
 def power():
-    result = oscillation(run_folder() / "power.txt", "power", extra=["isup"])
+    result = oscillation(run_folder() / "power.txt", "power", extra=["isup"], window_s=FAST_WINDOW_S)
     required(result, "f_mhz", "power")
-    edges = result["edges"][2:]
-    edges = edges[: edges.size - (edges.size - 1) % 2]
+    edges = result["window"]
     time = result["time"]
     window = (time >= edges[0]) & (time <= edges[-1])
     current = -result["vectors"]["isup"][window]
@@ -189,21 +222,31 @@ def linearity():
 
 
 def review_core():
-    result = oscillation(run_folder() / "review_core.txt", "review_core", extra=["vreff", "sxa", "sxb"])
+    columns = ["vreff", "sxa", "sxb", "sga", "sgb"]
+    result = oscillation(run_folder() / "review_core.txt", "review_core", extra=columns,
+                         window_s=FAST_WINDOW_S)
     required(result, "f_mhz", "review_core")
-    time, vectors = result["time"], result["vectors"]
-    settled = result["edges"][2]
-    opening = []
-    for name in ("sxa", "sxb"):
-        edges = measure.crossings(time, vectors[name], result["vdd_v"] / 2, rising=False)
-        opening.extend(edges[edges > settled])
-    if len(opening) < 4:
-        raise measure.MeasurementError("review_core: fewer than four reversals after settling")
-    sample = np.array(sorted(opening)) - 0.5e-9
-    error = np.interp(sample, time, vectors["x"] - vectors["vreff"])
+    time, vectors, window = result["time"], result["vectors"], result["window"]
+    level = result["vdd_v"] / 2
+
+    def openings(name):
+        edges = measure.crossings(time, vectors[name], level, rising=False)
+        return edges[(edges > window[0]) & (edges < window[-1])]
+
+    # X is sampled where the ground-side switch opens; the X side opens after it
+    ground = np.sort(np.concatenate([openings("sga"), openings("sgb")]))
+    x_side = np.sort(np.concatenate([openings("sxa"), openings("sxb")]))
+    if ground.size < 4:
+        raise measure.MeasurementError("review_core: fewer than four reversals in the settled window")
+    if x_side.size == 0:
+        raise measure.MeasurementError("review_core: no X-side switch opens in the settled window")
+    # lead of the ground side over the nearest X-side opening; negative if X opens first
+    leads = [x_side[np.argmin(np.abs(x_side - moment))] - moment for moment in ground]
+    error = np.interp(ground, time, vectors["x"] - vectors["vreff"])
     report("f_mhz", result["f_mhz"])
     report("x_error_mv", 1e3 * float(np.max(np.abs(error))))
     report("x_error_spread_mv", 1e3 * float(np.ptp(error)))
+    report("ground_lead_ns", 1e9 * float(np.min(leads)))
     for name in ("x_min_v", "out_min_v"):
         report(name, result[name])
 
@@ -226,69 +269,106 @@ def read_noise(path):
     return dict(zip(names, values))
 
 
-def noise_terms(terms, groups):
-    """Sum of squared device terms by group; each group is (label, test on the instance path)."""
+def device_path(name):
+    """Block and device of one integrated output-noise term, or None for a total or a part.
+
+    A MOSFET reads onoise_total.m.BLOCK.DEVICE.MODEL and its parts add .id, .1overf, ...;
+    a kit resistor reads onoise_total_r.BLOCK.DEVICE.rbody and .rhead, and its parts add
+    _thermal or _1overf; a bench element reads onoise_total_NAME.
+    """
+    if name == "onoise_total" or not name.startswith("onoise_total"):
+        return None
+    rest = name[len("onoise_total"):]
+    parts = rest[1:].split(".")
+    if rest.startswith(".") and len(parts) in (4, 5):
+        return parts[1:3] if len(parts) == 4 else None
+    if rest.startswith("_") and len(parts) == 4:
+        return None if "_" in parts[3] else parts[1:3]
+    if rest.startswith("_") and len(parts) == 1:
+        return None if parts[0].endswith(("_1overf", "_thermal")) else ["bench", parts[0]]
+    raise measure.MeasurementError(f"noise: a term of unknown form, {name}")
+
+
+def noise_terms(terms, groups, catch_all):
+    """Sum of squared device terms by group; each group is (label, test on the instance path).
+
+    A device that no group claims goes to catch_all, so none is dropped.
+    """
     sums = {label: 0.0 for label, _ in groups}
+    sums[catch_all] = 0.0
     for name, value in terms.items():
-        # devices read onoise_total.m.X.Y.model, resistors onoise_total_r.X.Y.rbody; longer names are parts
-        if name.startswith("onoise_total."):
-            parts = name[len("onoise_total."):].split(".")
-        elif name.startswith("onoise_total_"):
-            parts = name[len("onoise_total_"):].split(".")
-        else:
+        path = device_path(name)
+        if path is None:
             continue
-        if len(parts) != 4 or parts[3].endswith(("_1overf", "_thermal")):
-            continue
-        path = parts[1:3]
-        for label, test in groups:
-            if test(path):
-                sums[label] += value * value
-                break
+        label = next((label for label, test in groups if test(path)), catch_all)
+        sums[label] += value * value
     return sums
 
 
 NOISE_BAND_HZ = 1000.0
 OFFSET_HZ = 100e3
 CARRIER_HZ = 12e6
-BOLTZMANN = 1.380649e-23
+REFERENCE_V = 0.4
 
 
-def noise_estimate(folder, temperature):
-    """Phase-noise terms at 100 kHz from 12 MHz, linear, from the records of benches/noise.sp."""
+def instance(block, *prefixes):
+    return lambda path: path[0] == block and path[1].startswith(prefixes)
+
+
+# I1 run: every device of the tuning path and its bias
+I1_GROUPS = [("divider", instance("xvtoi_i", "xrd")), ("resistor", lambda path: path == ["xvtoi_i", "xr"]),
+             ("mirror", instance("xvtoi_i", "xmm", "xmc")),
+             ("ota", instance("xvtoi_i", "xmt", "xmip", "xmin", "xmld", "xmlo", "xmpass")),
+             ("vtoi_bias", instance("xvtoi_i", "xmb")), ("bias", lambda path: path[0] == "xbias_i"),
+             ("bench_i1", lambda path: path[0] == "bench")]
+
+# X run: every device that reaches X; I1 itself is held apart, so its noise is not counted twice
+SINK_DEVICES = ("xmms", "xmcs", "xmnd", "xmno", "xmnk")
+X_GROUPS = [("amplifier", lambda path: path[0] == "xcore"),
+            ("sink", instance("xvtoi", *SINK_DEVICES)),
+            ("sink_drive", lambda path: path[0] == "xvtoi"),
+            ("reference_filter", lambda path: path == ["xbias", "xrf"]),
+            ("reference_bias", lambda path: path[0] == "xbias"),
+            ("output_blocks", lambda path: path[0] in ("xlift", "xloopcmp", "xoutbuf")),
+            ("bench_x", lambda path: path[0] == "bench")]
+
+
+def noise_estimate(folder):
+    """Phase-noise terms at 100 kHz from 12 MHz, linear, from the records of benches/noise.sp.
+
+    Returns the terms by label and the variance of the voltage left on C2.
+    """
     current = read_noise(folder / "noise_i1.txt")
     ground = read_noise(folder / "noise_x.txt")
+    packet = read_noise(folder / "noise_packet.txt")
     operating = read_noise(folder / "noise_op.txt")
     i1 = operating.get("i(vx_i)")
     if not i1 or i1 <= 0:
         raise measure.MeasurementError("noise: I1 is missing from the operating point")
+    variance = packet.get("onoise_total")
+    if variance is None or not variance > 0:
+        raise measure.MeasurementError("noise: the packet run gives no total across C2")
+    variance = variance ** 2
 
-    # I1 terms: L = f0^2 S_I / (2 I1^2 fm^2)
-    def vtoi(*prefixes):
-        return lambda path: path[0] == "xvtoi_i" and path[1].startswith(prefixes)
-    i1_groups = [("divider", vtoi("xrd")), ("resistor", lambda path: path == ["xvtoi_i", "xr"]),
-                 ("mirror", vtoi("xmm", "xmc")), ("ota", vtoi("xmt", "xmip", "xmin", "xmld", "xmlo", "xmpass")),
-                 ("vtoi_bias", vtoi("xmb")), ("bias", lambda path: path[0] == "xbias_i")]
-    scale = CARRIER_HZ ** 2 / (2 * i1 ** 2 * OFFSET_HZ ** 2) / NOISE_BAND_HZ
-    terms = {f"{label}_dbc": power * scale for label, power in noise_terms(current, i1_groups).items()}
-
-    # virtual-ground terms: Q = 2 C2 VX, so L = f0^2 S_X / (2 VX^2 fm^2)
-    x_groups = [("amplifier", lambda path: path[0] == "xcore"),
-                ("reference_filter", lambda path: path == ["xbias", "xrf"])]
-    scale = CARRIER_HZ ** 2 / (2 * 0.4 ** 2 * OFFSET_HZ ** 2) / NOISE_BAND_HZ
-    terms.update({f"{label}_dbc": power * scale for label, power in noise_terms(ground, x_groups).items()})
-
-    # packet kT/C: each sample enters two packets with opposite signs, so it adds a white phase floor
-    jitter = np.sqrt(2 * BOLTZMANN * temperature * 2e-12) / i1
-    terms["packet_dbc"] = (2 * np.pi * CARRIER_HZ) ** 2 * jitter ** 2 / CARRIER_HZ
-    return terms
+    terms = {}
+    for label, power in noise_terms(current, I1_GROUPS, "vtoi_other").items():
+        terms[label] = phase_noise.from_current(power / NOISE_BAND_HZ, i1, CARRIER_HZ, OFFSET_HZ)
+    for label, power in noise_terms(ground, X_GROUPS, "x_other").items():
+        terms[label] = phase_noise.from_ground(power / NOISE_BAND_HZ, REFERENCE_V, CARRIER_HZ, OFFSET_HZ)
+    terms["packet"] = phase_noise.from_packet(variance, REFERENCE_V, CARRIER_HZ, OFFSET_HZ)
+    return terms, variance
 
 
 def noise():
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    terms = noise_estimate(run_folder(), temperature)
+    terms, variance = noise_estimate(run_folder())
+    # poly resistors must make noise in the run, or the divider and R terms are false
+    for label in ("divider", "resistor", "reference_filter"):
+        if not terms[label] > 0:
+            raise measure.MeasurementError(f"noise: the {label} term is zero, so the resistors made no noise")
     for name, value in terms.items():
-        report(name, 10 * np.log10(value) if value > 0 else -300.0)
-    report("l100k_dbc", 10 * np.log10(sum(terms.values())))
+        report(f"{name}_dbc", phase_noise.dbc(value) if value > 0 else -300.0)
+    report("packet_variance_v2", variance)
+    report("l100k_dbc", phase_noise.dbc(sum(terms.values())))
 
 
 BENCHES = {"osc6": osc6, "settle": settle, "span": span, "spantop": spantop, "supply": supply_sweep, "cmpbias": cmpbias,

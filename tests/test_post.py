@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from hingeramp import measure, post
+from hingeramp import measure, phase_noise, post
 
 
 def write_record(path, period, stop, enable=0.2e-6, first_edge=0.6e-6, vdd=1.8):
@@ -72,3 +72,146 @@ def test_supply_shift_uses_middle_run_as_reference(tmp_path, monkeypatch, capsys
     assert post.main(["post", "supply"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(figures["shift_pct"]) == pytest.approx(1.5, rel=0.01)
+
+
+def write_train(path, edges, stop, enable=0.2e-6, vdd=1.8):
+    """An oscillator record whose CLK rises at the given edges, high for a third of each period."""
+    time = np.arange(0.0, stop, 0.25e-9)
+    clk = np.zeros_like(time)
+    periods = np.diff(np.append(edges, edges[-1] + (edges[-1] - edges[-2])))
+    for edge, period in zip(edges, periods):
+        clk[(time >= edge) & (time < edge + period / 3)] = vdd
+    columns = {
+        "clk": clk, "out": np.full_like(time, 1.2), "x": np.full_like(time, 0.4),
+        "vm": np.full_like(time, 0.92), "en": np.where(time >= enable, vdd, 0.0),
+        "vtune": np.full_like(time, 0.8571), "vdd": np.full_like(time, vdd),
+    }
+    data = np.column_stack([array for name in post.RECORD for array in (time, columns[name])])
+    np.savetxt(path, data)
+
+
+def chirp(first_edge, period, count, ratio):
+    return first_edge + np.concatenate(([0.0], np.cumsum(period * ratio ** np.arange(count - 1))))
+
+
+def figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_oscillation_unsettled_gives_no_frequency(tmp_path, capsys):
+    record = tmp_path / "span_top.txt"
+    write_train(record, chirp(0.5e-6, 1 / 14.9e6, 24, 0.99), 2.2e-6)
+    result = post.oscillation(record, "span at VTUNE 1.25 V", tolerance=post.SPAN_TOP)
+    assert "f_mhz" not in result
+    said = capsys.readouterr().out
+    assert said.startswith("span at VTUNE 1.25 V: unsettled")
+    assert "first half" in said and "second half" in said
+
+
+def test_span_prints_no_top_figure_when_unsettled(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_train(tmp_path / "span_low.txt", 1e-6 + np.arange(14) * 1 / 0.6e6, 25e-6)
+    write_train(tmp_path / "span_top.txt", chirp(0.5e-6, 1 / 14.9e6, 24, 0.99), 2.2e-6)
+    assert post.main(["post", "span"]) == 0
+    said = capsys.readouterr().out
+    found = figures(said)
+    assert "f_top_mhz" not in found
+    assert found["f_low_mhz"] == pytest.approx(0.6, rel=1e-3)
+    assert "unsettled" in said
+
+
+def test_cmpbias_first_period_ratio_takes_the_worst_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    period = 1 / 12e6
+    steady = 0.5e-6 + np.arange(30) * period
+    runt = np.concatenate(([0.45e-6], steady))
+    runt[1] = runt[0] + 0.6 * period
+    runt[2:] = runt[1] + period * np.arange(1, runt.size - 1)
+    for order in [(steady, runt), (runt, steady)]:
+        write_train(tmp_path / "cmpbias_full.txt", order[0], 3.2e-6)
+        write_train(tmp_path / "cmpbias_half.txt", order[1], 3.2e-6)
+        assert post.main(["post", "cmpbias"]) == 0
+        found = figures(capsys.readouterr().out)
+        assert found["first_period_ratio"] == pytest.approx(0.6, rel=2e-3)
+        assert found["shift_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_supply_fails_when_a_run_is_unsettled(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for index in (1, 2, 3):
+        edges = 0.5e-6 + np.arange(24) / 6e6
+        if index == 3:
+            edges = chirp(0.5e-6, 1 / 6e6, 24, 0.998)
+        write_train(tmp_path / f"supply_{index}.txt", edges, 4.6e-6)
+    assert post.main(["post", "supply"]) == 1
+    captured = capsys.readouterr()
+    assert "supply run 3: unsettled" in captured.out
+    assert "shift_pct" not in figures(captured.out)
+
+
+def write_raw(path, values):
+    """An ascii ngspice rawfile of one point with the named values."""
+    lines = ["Title: test", "Plotname: Integrated Noise", "Flags: real", f"No. Variables: {len(values)}",
+             "No. Points: 1", "Variables:"]
+    lines += [f"\t{index}\tv({name})\tvoltage" for index, name in enumerate(values)]
+    lines.append("Values:")
+    for index, value in enumerate(values.values()):
+        lines.append(f"{' 0' if index == 0 else ''}\t{value:.15e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+MOSFET = "onoise_total.m.{}.{}.msky130_fd_pr__pfet_01v8"
+
+
+def test_device_path_reads_every_form():
+    assert post.device_path(MOSFET.format("xvtoi_i", "xmmin1")) == ["xvtoi_i", "xmmin1"]
+    assert post.device_path(MOSFET.format("xvtoi_i", "xmmin1") + ".1overf") is None
+    assert post.device_path("onoise_total_r.xvtoi_i.xr.rbody") == ["xvtoi_i", "xr"]
+    assert post.device_path("onoise_total_r.xvtoi_i.xr.rhead") == ["xvtoi_i", "xr"]
+    assert post.device_path("onoise_total_r.xvtoi_i.xr.rbody_thermal") is None
+    assert post.device_path("onoise_total_rtune") == ["bench", "rtune"]
+    assert post.device_path("onoise_total_rtune_1overf") is None
+    assert post.device_path("onoise_total") is None
+    assert post.device_path("inoise_total.m.xcore.x1.msky130_fd_pr__nfet_01v8") is None
+    with pytest.raises(measure.MeasurementError):
+        post.device_path("onoise_total.m.xcore.x1")
+
+
+def test_noise_terms_drop_no_device():
+    terms = {MOSFET.format("xvtoi_i", "xmmin1"): 3.0, MOSFET.format("xvtoi_i", "xmsc"): 4.0,
+             "onoise_total_r.xvtoi_i.xr.rbody": 1.0, "onoise_total_r.xvtoi_i.xr.rhead": 2.0,
+             "onoise_total_r.xvtoi_i.xr.rbody_thermal": 1.0, "onoise_total": 99.0}
+    sums = post.noise_terms(terms, post.I1_GROUPS, "vtoi_other")
+    assert sums["mirror"] == pytest.approx(9.0)
+    assert sums["resistor"] == pytest.approx(5.0)
+    assert sums["vtoi_other"] == pytest.approx(16.0)
+    assert sum(sums.values()) == pytest.approx(30.0)
+
+
+def test_noise_estimate_uses_the_three_conversions(tmp_path):
+    # 1 kHz bands: integrated rms a over the band is a density of a^2 / 1 kHz
+    write_raw(tmp_path / "noise_op.txt", {"v(vdd)": 1.8, "i(vx_i)": 19.2e-6})
+    write_raw(tmp_path / "noise_i1.txt", {"onoise_total": 1.0, MOSFET.format("xvtoi_i", "xmmi11"): 2e-11,
+                                          "onoise_total_r.xvtoi_i.xr.rbody": 1e-11})
+    write_raw(tmp_path / "noise_x.txt", {"onoise_total": 1.0, MOSFET.format("xcore", "x3"): 3e-7,
+                                         MOSFET.format("xvtoi", "xmno1"): 4e-7})
+    write_raw(tmp_path / "noise_packet.txt", {"onoise_total": 1e-4})
+    terms, variance = post.noise_estimate(tmp_path)
+    assert variance == pytest.approx(1e-8)
+    assert terms["mirror"] == pytest.approx(phase_noise.from_current(4e-22 / 1e3, 19.2e-6, 12e6, 100e3))
+    assert terms["resistor"] == pytest.approx(phase_noise.from_current(1e-22 / 1e3, 19.2e-6, 12e6, 100e3))
+    assert terms["amplifier"] == pytest.approx(phase_noise.from_ground(9e-14 / 1e3, 0.4, 12e6, 100e3))
+    assert terms["sink"] == pytest.approx(phase_noise.from_ground(16e-14 / 1e3, 0.4, 12e6, 100e3))
+    assert terms["packet"] == pytest.approx(phase_noise.from_packet(1e-8, 0.4, 12e6, 100e3))
+    assert terms["x_other"] == 0.0
+
+
+def test_noise_fails_where_resistors_make_no_noise(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_raw(tmp_path / "noise_op.txt", {"v(vdd)": 1.8, "i(vx_i)": 19.2e-6})
+    write_raw(tmp_path / "noise_i1.txt", {"onoise_total": 1.0, MOSFET.format("xvtoi_i", "xmmi11"): 2e-11})
+    write_raw(tmp_path / "noise_x.txt", {"onoise_total": 1.0, MOSFET.format("xcore", "x3"): 3e-7})
+    write_raw(tmp_path / "noise_packet.txt", {"onoise_total": 1e-4})
+    assert post.main(["post", "noise"]) == 1
+    assert "no noise" in capsys.readouterr().err

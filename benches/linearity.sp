@@ -17,30 +17,30 @@ meas tran edge_b when v(clk)=$&vhalf rise=9
 let gain = 6/(edge_b - edge_a)/0.6
 set gain = $&gain
 
-* 2, 4 ... 12 MHz of that law; each run lasts 9 periods after the ramp from the parked level
+* 2, 4 ... 12 MHz of that law; each run holds 10 periods or more after its first edge
 let vt = 2e6/$gain
 alter vtune_src dc=$&vt
-tran 1n 5u
+tran 1n 7u
 wrdata linearity_1.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 let vt = 4e6/$gain
 alter vtune_src dc=$&vt
-tran 1n 2.8u
+tran 1n 3.8u
 wrdata linearity_2.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 let vt = 6e6/$gain
 alter vtune_src dc=$&vt
-tran 1n 2.1u
+tran 1n 2.8u
 wrdata linearity_3.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 let vt = 8e6/$gain
 alter vtune_src dc=$&vt
-tran 1n 1.8u
+tran 1n 2.3u
 wrdata linearity_4.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 let vt = 10e6/$gain
 alter vtune_src dc=$&vt
-tran 1n 1.6u
+tran 1n 2.0u
 wrdata linearity_5.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 let vt = 12e6/$gain
 alter vtune_src dc=$&vt
-tran 1n 1.5u
+tran 1n 1.8u
 wrdata linearity_6.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 .endc
 .end

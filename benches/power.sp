@@ -5,7 +5,8 @@ power total supply power at the 12 MHz setting
 .control
 set num_threads=1
 save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) i(vsup)
-tran 1n 1.6u
+* At ss the setting gives 9.5 MHz and the first edge comes 0.65 us after EN; post reads the last 1 us.
+tran 1n 2.4u
 wrdata power.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) i(vsup)
 .endc
 .end

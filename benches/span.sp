@@ -12,8 +12,9 @@ tran 1n 16u
 wrdata span_low.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 
 * top of the range
+* At ss and -40 C the vtoi OTA leaves its rail about 1.1 us after EN; post reads the last 1 us.
 alter vtune_src dc=1.25
-tran 1n 1.2u
+tran 1n 2.4u
 wrdata span_top.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 .endc
 .end

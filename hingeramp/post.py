@@ -52,7 +52,7 @@ FAST_WINDOW_S = 1.0e-6
 TOP_WINDOW_S = 1.0e-6
 
 
-def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_periods=8):
+def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_periods=8, skip=2):
     """Figures of one oscillator run over its latest window; a frequency only where that window settled.
 
     A stall, a run that ended before enough edges and an unsettled window are each said apart,
@@ -75,12 +75,20 @@ def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_per
     if edges.size >= 2:
         result["shortest_period_s"] = float(np.min(np.diff(edges)))
     try:
-        window = measure.settled_window(edges, window_s=window_s, min_periods=min_periods)
+        window = measure.settled_window(edges, skip=skip, window_s=window_s, min_periods=min_periods)
     except measure.TooFewEdges as error:
         print(f"{label}: {error} (the run ended first; this is not a stall)")
         return result
     result["window"] = window
+    # shape figures hold in an unsettled window too; only the frequency is withheld
     result["drift_pct"] = measure.drift_percent(window, skip=0)
+    mean_period = (window[-1] - window[0]) / (window.size - 1)
+    result["odd_even_pct"] = 100 * measure.odd_even_difference(window, skip=0) / mean_period
+    peaks = []
+    for begin, end in zip(window[:-1], window[1:]):
+        inside = (time >= begin) & (time < end)
+        peaks.append(vectors["out"][inside].max() - vectors["vm"][inside].mean())
+    result["peak_margin_mv"] = 1e3 * min(peaks)
     try:
         frequency = measure.settled_frequency(window, tolerance, skip=0, min_periods=min_periods)
     except measure.Unsettled as error:
@@ -88,12 +96,6 @@ def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_per
         print(f"{label}: {error}")
         return result
     result["f_mhz"] = frequency / 1e6
-    peaks = []
-    for begin, end in zip(window[:-1], window[1:]):
-        inside = (time >= begin) & (time < end)
-        peaks.append(vectors["out"][inside].max() - vectors["vm"][inside].mean())
-    result["peak_margin_mv"] = 1e3 * min(peaks)
-    result["odd_even_pct"] = 100 * measure.odd_even_difference(window, skip=0) * frequency
     return result
 
 
@@ -142,8 +144,10 @@ def startlow():
 
 def span():
     folder = run_folder()
-    # at about 0.5 MHz the run holds only four settled periods; the margin rule is loose there
-    low = oscillation(folder / "span_low.txt", "span at VTUNE 0.04 V", tolerance=SPAN_LOW, min_periods=4)
+    # At ss the first edge comes 5.4 us after EN, at the end of OUT's ramp from its parked level,
+    # and the 16 us run holds five more at 0.48 MHz: one edge is dropped and four periods kept.
+    low = oscillation(folder / "span_low.txt", "span at VTUNE 0.04 V", tolerance=SPAN_LOW, min_periods=4,
+                      skip=1)
     top = oscillation(folder / "span_top.txt", "span at VTUNE 1.25 V", tolerance=SPAN_TOP,
                       window_s=TOP_WINDOW_S)
     if "f_mhz" in low:

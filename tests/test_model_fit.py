@@ -64,3 +64,41 @@ def test_model_runs_the_written_fit(tmp_path):
     gain = ((result["count_high"] - result["count_low"]) * result["reference_hz"]
             / (result["window_cycles"] * 0.4))
     assert gain == pytest.approx(10e6, rel=2e-3)
+
+
+def write_packet_record(path, openings, charge=1.65e-12, vdd=1.8):
+    """A model_packet record: the ground side opens at each time, X side 1 ns later, then a packet."""
+    time = np.arange(0.0, 250e-9, 0.05e-9)
+    state = np.zeros_like(time, dtype=int)
+    for moment in openings:
+        state += time >= moment + 1e-9
+    sga = np.zeros_like(time)
+    sgb = np.zeros_like(time)
+    sxa = np.zeros_like(time)
+    sxb = np.zeros_like(time)
+    phase = state % 2
+    sxa[phase == 0] = vdd
+    sxb[phase == 1] = vdd
+    sgb[(phase == 0) & ~np.any([(time >= m) & (time < m + 5e-9) for m in openings], axis=0)] = vdd
+    sga[(phase == 1) & ~np.any([(time >= m) & (time < m + 5e-9) for m in openings], axis=0)] = vdd
+    current = np.zeros_like(time)
+    for moment in openings:
+        inside = (time >= moment + 5e-9) & (time < moment + 7e-9)
+        current[inside] = -charge / 2e-9
+    columns = [time, current, sxa, sxb, sga, sgb, np.zeros_like(time)]
+    header = "time i(vx) v(sxa) v(sxb) v(sga) v(sgb) v(cmp)"
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+
+
+def test_packet_charges_take_the_last_two_reversals(tmp_path):
+    path = tmp_path / "model_packet.txt"
+    write_packet_record(path, [51e-9, 101e-9, 151e-9, 201e-9])
+    charges = model_fit.packet_charges(path)
+    assert charges == pytest.approx([1.65e-12, 1.65e-12], rel=1e-3)
+
+
+def test_packet_charges_refuse_a_missed_reversal(tmp_path):
+    path = tmp_path / "model_packet.txt"
+    write_packet_record(path, [51e-9, 101e-9, 151e-9])
+    with pytest.raises(model_fit.FitError, match="comparator events"):
+        model_fit.packet_charges(path)

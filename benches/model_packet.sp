@@ -1,6 +1,8 @@
 model_packet charge that C2's reversals take from a held X, for the model fit
 * hingeramp/model_fit.py sets vx, the amplifier's level from model_level.sp.
 * FB and OUT are held, so C1 passes no charge and X's source carries only the packets.
+* The phase logic itself drives the switches, so the order and gaps of every reversal are the
+* circuit's: the ground-side switch opens first (bottom-plate sampling), then the X side.
 
 * supplies, bench references and bias
 .include benches/model_references.sp
@@ -11,18 +13,25 @@ vfb fb 0 1.0
 vout out 0 1.0
 xcore vdd 0 en x fb out vreff ibias sxa sxb sga sgb core
 
-* reversals at 50, 100, 150 and 200 ns
-* Break before make with 1.5 ns dead time and 0.3 ns edges, as the phase logic drives.
-vsxa sxa 0 pwl(0 {vdd} 50n {vdd} 50.3n 0 101.5n 0 101.8n {vdd} 150n {vdd} 150.3n 0 201.5n 0 201.8n {vdd})
-vsgb sgb 0 pwl(0 {vdd} 50n {vdd} 50.3n 0 101.5n 0 101.8n {vdd} 150n {vdd} 150.3n 0 201.5n 0 201.8n {vdd})
-vsxb sxb 0 pwl(0 0 51.5n 0 51.8n {vdd} 100n {vdd} 100.3n 0 151.5n 0 151.8n {vdd} 200n {vdd} 200.3n 0)
-vsga sga 0 pwl(0 0 51.5n 0 51.8n {vdd} 100n {vdd} 100.3n 0 151.5n 0 151.8n {vdd} 200n {vdd} 200.3n 0)
+* phase logic, enabled at 10 ns so its latches start from EN low
+ven_phases en_phases 0 pwl(0 0 10n 0 10.2n {vdd})
+xphases vdd 0 en_phases cmp tend iguard act actb sxa sxb sga sgb phases
+* guard current I1/8 at the 6 MHz setting
+iguard 0 iguard 1.2u
+
+* active phase timed by the lift block against the held OUT
+xlift vdd 0 out vreff ibias pbias act actb tend lift
+
+* comparator events at 50, 100, 150 and 200 ns, 20 ns wide, edges squared by kit inverters
+vcmp cmp_source 0 pulse(0 {vdd} 50n 0.2n 0.2n 20n 50n 4)
+xcmp1 cmp_source 0 0 vdd vdd cmp_bar sky130_fd_sc_hd__inv_2
+xcmp2 cmp_bar 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.05n 250n
-wrdata model_packet.txt i(vx)
+wrdata model_packet.txt i(vx) v(sxa) v(sxb) v(sga) v(sgb) v(cmp)
 .endc
 .end

@@ -1,12 +1,14 @@
-"""Model fit: block runs, the fitted real-number model and the transistors at 6 MHz
+"""Model fit: block runs, the fitted real-number model and the transistors
 
 The command bench `model`. At the corner that signoff sets, through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, it simulates the amplifier's virtual-ground level, vtoi's tuning current
 over VTUNE with its tap pole, and the core's packet against X held at that level
 (benches/model_level.sp, model_vtoi.sp and model_packet.sp, at the corner and at shifted
 supply and temperature), the noise estimate (benches/noise.sp) and the whole oscillator at
-the 6 MHz setting (benches/osc6.sp). It fits the model's parameters, writes them as
-fit.svh, runs model/hingeramp.sv in Icarus, and prints f_error_pct and kvco_mhz_v.
+the 6 MHz setting (benches/osc6.sp) and at VTUNE = 1.25 V (benches/spantop.sp). It fits the
+model's parameters, writes them as fit.svh, runs model/hingeramp.sv in Icarus, and prints
+f_error_pct, top_error_pct and kvco_mhz_v. A transistor frequency counts only from a settled
+window (post.oscillation); an unsettled top run gives no top_error_pct.
 Every run has a folder of its own under $SIGNOFF_DIR; any failed run exits non-zero.
 """
 
@@ -33,9 +35,10 @@ FIT_HIGH_V = 1.25
 SUPPLY_STEP_V = 0.09
 TEMP_STEP_C = 25.0
 
-# packet: reversals at 50, 100, 150 and 200 ns in model_packet.sp; the last two, odd and even
-REVERSALS_S = [150e-9, 200e-9]
-REVERSAL_WINDOW_S = (-0.5e-9, 45e-9)
+# packet: comparator events at 50, 100, 150 and 200 ns in model_packet.sp; the last two, odd and
+# even, each integrated from 1 ns before its ground-side switch opens to 44 ns after
+REVERSALS = 4
+REVERSAL_WINDOW_S = (-1e-9, 44e-9)
 
 
 class FitError(RuntimeError):
@@ -120,13 +123,27 @@ def blocks(folder, header, netlist):
     tap_tau = 1 / (2 * np.pi * corner[0])
 
     simulate(folder / "packet", "benches/model_packet.sp", header, netlist, held)
-    time, current = table(folder / "packet/model_packet.txt", ["time", "i(vx)"])
-    packets = []
-    for moment in REVERSALS_S:
-        inside = (time >= moment + REVERSAL_WINDOW_S[0]) & (time <= moment + REVERSAL_WINDOW_S[1])
-        packets.append(abs(post.integrate(current[inside], time[inside])))
+    packets = packet_charges(folder / "packet/model_packet.txt")
     return {"vx": vx, "vtune": vtune, "i1": i1, "tap_tau": tap_tau, "packet": float(np.mean(packets)),
             "odd_even": float(packets[0] - packets[1])}
+
+
+def packet_charges(path):
+    """Charge of the last two reversals, each from the opening of its ground-side switch."""
+    time, current, sga, sgb, sxa = table(path, ["time", "i(vx)", "v(sga)", "v(sgb)", "v(sxa)"])
+    level = 0.5 * max(sga.max(), sgb.max())
+    openings = np.sort(np.concatenate([measure.crossings(time, sga, level, rising=False),
+                                       measure.crossings(time, sgb, level, rising=False)]))
+    changes = measure.crossings(time, sxa, level, rising=True).size + measure.crossings(
+        time, sxa, level, rising=False).size
+    if openings.size != REVERSALS or changes != REVERSALS:
+        raise FitError(f"{path}: the phase logic made {openings.size} ground-side openings and "
+                       f"{changes} X-side changes for {REVERSALS} comparator events")
+    packets = []
+    for moment in openings[-2:]:
+        inside = (time >= moment + REVERSAL_WINDOW_S[0]) & (time <= moment + REVERSAL_WINDOW_S[1])
+        packets.append(abs(post.integrate(current[inside], time[inside])))
+    return packets
 
 
 def fit_law(vtune, i1):
@@ -142,24 +159,35 @@ def law_frequency(run, v):
 
 
 def transistor_oscillator(folder, header, netlist):
-    """The whole oscillator at the 6 MHz setting, as the bench osc6 runs it."""
+    """The whole oscillator at the 6 MHz setting, as the bench osc6 runs it.
+
+    Returns the frequency in MHz from the settled window (None if unsettled), the start-up
+    time and the duty over the window.
+    """
     simulate(folder, "benches/osc6.sp", header, netlist)
-    result = post.oscillation(folder / "osc6.txt", "osc6 in the model fit")
-    for name in ["f_mhz", "t_first_us"]:
-        post.required(result, name, "osc6 in the model fit")
+    result = post.oscillation(folder / "osc6.txt", "osc6 in the model fit", window_s=post.OSC6_WINDOW_S)
+    post.required(result, "t_first_us", "osc6 in the model fit")
+    post.required(result, "window", "osc6 in the model fit")
     time, clk = result["time"], result["vectors"]["clk"]
     level = result["vdd_v"] / 2
-    rises = result["edges"][2:]
+    rises = result["window"]
     falls = measure.crossings(time, clk, level, rising=False)
     highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
-    duty = float(np.mean(highs)) * result["f_mhz"] * 1e6
-    return result["f_mhz"], result["t_first_us"] * 1e-6, duty
+    duty = float(np.mean(highs)) * (rises.size - 1) / (rises[-1] - rises[0])
+    return result.get("f_mhz"), result["t_first_us"] * 1e-6, duty
 
 
-def noise_jitter(folder, header, netlist, temperature):
+def transistor_top(folder, header, netlist):
+    """The whole oscillator at VTUNE = 1.25 V, as the bench spantop runs it; None if unsettled."""
+    simulate(folder, "benches/spantop.sp", header, netlist)
+    result = post.oscillation(folder / "spantop.txt", "spantop in the model fit", window_s=post.TOP_WINDOW_S)
+    return result.get("f_mhz")
+
+
+def noise_jitter(folder, header, netlist):
     """Relative period jitter from the noise estimate at 12 MHz, taken as white FM."""
     simulate(folder, "benches/noise.sp", header, netlist)
-    terms = post.noise_estimate(folder, temperature)
+    terms, _ = post.noise_estimate(folder)
     level = sum(terms.values())
     return float(np.sqrt(level * post.OFFSET_HZ ** 2 / post.CARRIER_HZ)), 10 * np.log10(level)
 
@@ -198,7 +226,7 @@ def run_model(folder, fit_path, vdd, temp):
     output = run_icarus(folder, "model/model_tb.sv", fit_path.parent, vdd, temp)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
     try:
-        return {name: float(figures[name]) for name in ["f_6mhz_hz", "count_low", "count_high",
+        return {name: float(figures[name]) for name in ["f_6mhz_hz", "f_top_hz", "count_low", "count_high",
                                                         "reference_hz", "window_cycles"]}
     except (KeyError, ValueError) as error:
         raise FitError(f"the model run printed no {error}; see {folder / 'model_tb.log'}") from error
@@ -234,7 +262,8 @@ def main():
 
     # start-up, duty and jitter from the transistors
     f_transistor_mhz, startup_s, duty = transistor_oscillator(folder / "osc6", header_text, netlist)
-    jitter, l100k_dbc = noise_jitter(folder / "noise", header_text, netlist, temp + 273.15)
+    f_top_transistor_mhz = transistor_top(folder / "spantop", header_text, netlist)
+    jitter, l100k_dbc = noise_jitter(folder / "noise", header_text, netlist)
 
     parameters = {"I1_GAIN_A_V": gain, "I1_CURVE_A_V2": curve, "I1_OFFSET_A": offset,
                   "PACKET_C": nominal["packet"], "TAP_TAU_S": nominal["tap_tau"],
@@ -247,7 +276,6 @@ def main():
     model = run_model(folder / "model", fit_path, vdd, temp)
 
     f_model_mhz = model["f_6mhz_hz"] / 1e6
-    error_pct = 100 * (f_model_mhz - f_transistor_mhz) / f_transistor_mhz
     kvco = ((model["count_high"] - model["count_low"]) * model["reference_hz"]
             / (model["window_cycles"] * (TESTER_HIGH_V - TESTER_LOW_V)) / 1e6)
 
@@ -266,10 +294,18 @@ def main():
     post.report("l100k_dbc", l100k_dbc)
     post.report("jitter_ppm", jitter * 1e6)
     post.report("f_law_mhz", f_nominal / 1e6)
-    post.report("f_transistor_mhz", f_transistor_mhz)
     post.report("f_model_mhz", f_model_mhz)
-    post.report("f_error_signed_pct", error_pct)
-    post.report("f_error_pct", abs(error_pct))
+    # the model against settled transistors only (R12); no figure if they did not settle
+    if f_transistor_mhz is not None:
+        error_pct = 100 * (f_model_mhz - f_transistor_mhz) / f_transistor_mhz
+        post.report("f_transistor_mhz", f_transistor_mhz)
+        post.report("f_error_signed_pct", error_pct)
+        post.report("f_error_pct", abs(error_pct))
+    f_top_model_mhz = model["f_top_hz"] / 1e6
+    post.report("f_top_model_mhz", f_top_model_mhz)
+    if f_top_transistor_mhz is not None:
+        post.report("f_top_transistor_mhz", f_top_transistor_mhz)
+        post.report("top_error_pct", abs(100 * (f_top_model_mhz - f_top_transistor_mhz) / f_top_transistor_mhz))
     post.report("count_low", model["count_low"])
     post.report("count_high", model["count_high"])
     post.report("kvco_mhz_v", kvco)

@@ -1,7 +1,7 @@
 // hingeramp model bench for the fit
 //
 // Compiled by hingeramp/model_fit.py with the corner's fit.svh on the include path.
-// Prints the frequency at the 6 MHz setting and the counts of the tester's
+// Prints the frequency at the 6 MHz setting and at VTUNE = 1.25 V, and the counts of the tester's
 // two-level procedure: VTUNE 0.3 V, wait 60 us, count over 1024 reference
 // cycles, step to 0.7 V, wait 60 us, count again.
 `timescale 1ns / 1ps
@@ -57,6 +57,13 @@ module model_tb;
         @(posedge clk) first = $realtime;
         repeat (PERIODS) @(posedge clk);
         $display("f_6mhz_hz = %.9g", PERIODS / (($realtime - first) * 1e-9));
+
+        // top of the range, tap settled
+        vtune = 1.25;
+        #60000;
+        @(posedge clk) first = $realtime;
+        repeat (PERIODS) @(posedge clk);
+        $display("f_top_hz = %.9g", PERIODS / (($realtime - first) * 1e-9));
 
         // tester's two levels
         vtune = 0.3;

@@ -22,8 +22,10 @@ iguard 0 iguard 1.2u
 * active phase timed by the lift block against the held OUT
 xlift vdd 0 out vreff ibias pbias act actb tend lift
 
-* comparator events at 50, 100, 150 and 200 ns, 20 ns wide, edges squared by kit inverters
-vcmp cmp_source 0 pulse(0 {vdd} 50n 0.2n 0.2n 20n 50n 4)
+* comparator events at 100, 200, 300 and 400 ns, 20 ns wide, edges squared by kit inverters
+* The phase logic re-arms only after CMP has stayed low for its filter time, about 30 ns at ss,
+* -40 C and 1.53 V (the fit's low supply), so the events are 100 ns apart.
+vcmp cmp_source 0 pulse(0 {vdd} 100n 0.2n 0.2n 20n 100n 4)
 xcmp1 cmp_source 0 0 vdd vdd cmp_bar sky130_fd_sc_hd__inv_2
 xcmp2 cmp_bar 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_2
 
@@ -31,7 +33,7 @@ xcmp2 cmp_bar 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 250n
+tran 0.05n 500n
 wrdata model_packet.txt i(vx) v(sxa) v(sxb) v(sga) v(sgb) v(cmp)
 .endc
 .end

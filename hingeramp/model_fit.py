@@ -35,7 +35,7 @@ FIT_HIGH_V = 1.25
 SUPPLY_STEP_V = 0.09
 TEMP_STEP_C = 25.0
 
-# packet: comparator events at 50, 100, 150 and 200 ns in model_packet.sp; the last two, odd and
+# packet: comparator events at 100, 200, 300 and 400 ns in model_packet.sp; the last two, odd and
 # even, each integrated from 1 ns before its ground-side switch opens to 44 ns after
 REVERSALS = 4
 REVERSAL_WINDOW_S = (-1e-9, 44e-9)

@@ -229,8 +229,8 @@ def review_core():
     columns = ["vreff", "sxa", "sxb", "sga", "sgb"]
     result = oscillation(run_folder() / "review_core.txt", "review_core", extra=columns,
                          window_s=FAST_WINDOW_S)
-    required(result, "f_mhz", "review_core")
-    time, vectors, window = result["time"], result["vectors"], result["window"]
+    window = required(result, "window", "review_core")
+    time, vectors = result["time"], result["vectors"]
     level = result["vdd_v"] / 2
 
     def openings(name):
@@ -247,7 +247,8 @@ def review_core():
     # lead of the ground side over the nearest X-side opening; negative if X opens first
     leads = [x_side[np.argmin(np.abs(x_side - moment))] - moment for moment in ground]
     error = np.interp(ground, time, vectors["x"] - vectors["vreff"])
-    report("f_mhz", result["f_mhz"])
+    if "f_mhz" in result:
+        report("f_mhz", result["f_mhz"])
     report("x_error_mv", 1e3 * float(np.max(np.abs(error))))
     report("x_error_spread_mv", 1e3 * float(np.ptp(error)))
     report("ground_lead_ns", 1e9 * float(np.min(leads)))

@@ -136,7 +136,9 @@ def settle():
 
 
 def startlow():
-    result = oscillation(run_folder() / "startlow.txt", "startlow", tolerance=SPAN_TOP, window_s=TOP_WINDOW_S)
+    # At ff and -40 C the guard needs two long periods, about 0.9 us, before the first fast one,
+    # and the 1.2 us run holds six fast periods: four are kept, under the margin rule.
+    result = oscillation(run_folder() / "startlow.txt", "startlow", tolerance=SPAN_TOP, min_periods=4)
     for name in ["f_mhz", "t_first_us", "out_min_v"]:
         if name in result:
             report(name, result[name])

@@ -48,6 +48,7 @@ SPAN_LOW = measure.margin_tolerance(SPAN_LOW_LIMIT_HZ, SPAN_MARGIN_SHARE)
 # windows: the latest part of each run, sized from the runs of today's circuit; None takes
 # every edge after the first two
 OSC6_WINDOW_S = 3.0e-6
+SUPPLY_WINDOW_S = 2.0e-6
 FAST_WINDOW_S = 1.0e-6
 TOP_WINDOW_S = 1.0e-6
 
@@ -166,13 +167,25 @@ def spantop():
         report("f_top_mhz", result["f_mhz"])
 
 
+def frequencies_of(results):
+    """Each run's settled frequency, reported under its name; fails after all are said if one is missing."""
+    frequencies = []
+    for name, label, result in results:
+        if "f_mhz" in result:
+            report(name, result["f_mhz"])
+        frequencies.append(result.get("f_mhz"))
+    missing = [label for (_, label, _), value in zip(results, frequencies) if value is None]
+    if missing:
+        raise measure.MeasurementError(f"no settled frequency from {', '.join(missing)}")
+    return frequencies
+
+
 def supply_sweep():
     folder = run_folder()
-    frequencies = []
-    for index, name in enumerate(["f_1v62_mhz", "f_1v80_mhz", "f_1v98_mhz"], start=1):
-        result = oscillation(folder / f"supply_{index}.txt", f"supply run {index}")
-        frequencies.append(required(result, "f_mhz", f"supply run {index}"))
-        report(name, frequencies[-1])
+    results = [(name, f"supply run {index}",
+                oscillation(folder / f"supply_{index}.txt", f"supply run {index}", window_s=SUPPLY_WINDOW_S))
+               for index, name in enumerate(["f_1v62_mhz", "f_1v80_mhz", "f_1v98_mhz"], start=1)]
+    frequencies = frequencies_of(results)
     report("shift_pct", measure.shift_percent(frequencies, reference=frequencies[1]))
 
 
@@ -180,10 +193,8 @@ def cmpbias():
     folder = run_folder()
     full = oscillation(folder / "cmpbias_full.txt", "cmpbias at 4 uA", window_s=FAST_WINDOW_S)
     half = oscillation(folder / "cmpbias_half.txt", "cmpbias at 2 uA", window_s=FAST_WINDOW_S)
-    f_full = required(full, "f_mhz", "cmpbias at 4 uA")
-    f_half = required(half, "f_mhz", "cmpbias at 2 uA")
-    report("f_full_mhz", f_full)
-    report("f_half_mhz", f_half)
+    f_full, f_half = frequencies_of([("f_full_mhz", "cmpbias at 4 uA", full),
+                                     ("f_half_mhz", "cmpbias at 2 uA", half)])
     report("shift_pct", measure.shift_percent([f_full, f_half]))
     if "peak_margin_mv" in half:
         report("peak_margin_half_mv", half["peak_margin_mv"])
@@ -215,12 +226,11 @@ def power():
 
 def linearity():
     folder = run_folder()
-    tunes, frequencies = [], []
-    for index in range(1, 7):
-        result = oscillation(folder / f"linearity_{index}.txt", f"linearity run {index}")
-        frequencies.append(required(result, "f_mhz", f"linearity run {index}"))
-        tunes.append(result["vtune_v"])
-        report(f"f{index}_mhz", frequencies[-1])
+    results = [(f"f{index}_mhz", f"linearity run {index}",
+                oscillation(folder / f"linearity_{index}.txt", f"linearity run {index}"))
+               for index in range(1, 7)]
+    frequencies = frequencies_of(results)
+    tunes = [result["vtune_v"] for _, _, result in results]
     deviation, slope, offset = measure.line_deviation(tunes, frequencies)
     report("slope_mhz_v", slope)
     report("offset_mhz", offset)

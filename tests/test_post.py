@@ -215,3 +215,21 @@ def test_noise_fails_where_resistors_make_no_noise(tmp_path, monkeypatch, capsys
     write_raw(tmp_path / "noise_packet.txt", {"onoise_total": 1e-4})
     assert post.main(["post", "noise"]) == 1
     assert "no noise" in capsys.readouterr().err
+
+
+def test_linearity_says_every_unsettled_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for index in range(1, 7):
+        frequency = 2e6 * index
+        edges = 0.5e-6 + np.arange(24) / frequency
+        if index in (2, 5):
+            edges = chirp(0.5e-6, 1 / frequency, 24, 0.995)
+        write_train(tmp_path / f"linearity_{index}.txt", edges, edges[-1] + 0.2e-6)
+    assert post.main(["post", "linearity"]) == 1
+    captured = capsys.readouterr()
+    assert "linearity run 2: unsettled" in captured.out
+    assert "linearity run 5: unsettled" in captured.out
+    found = figures(captured.out)
+    assert found["f1_mhz"] == pytest.approx(2.0, rel=1e-3)
+    assert "dev_mhz" not in found
+    assert "linearity run 2, linearity run 5" in captured.err

@@ -100,14 +100,20 @@ def settled_window(edges, skip=2, window_s=None, min_periods=8):
     return usable[usable.size - 1 - periods:]
 
 
-def settled_frequency(edges, tolerance, skip=2, window_s=None, min_periods=8):
-    """Frequency over the latest window, only if its two halves agree within tolerance(frequency)."""
-    window = settled_window(edges, skip, window_s, min_periods)
+def half_frequencies(window):
+    """Frequencies over the whole window and over its first and second halves."""
     periods = window.size - 1
     half = periods // 2
     whole = periods / (window[-1] - window[0])
     first = half / (window[half] - window[0])
     second = half / (window[-1] - window[half])
+    return whole, first, second
+
+
+def settled_frequency(edges, tolerance, skip=2, window_s=None, min_periods=8):
+    """Frequency over the latest window, only if its two halves agree within tolerance(frequency)."""
+    window = settled_window(edges, skip, window_s, min_periods)
+    whole, first, second = half_frequencies(window)
     allowed = tolerance(whole)
     if abs(second - first) > allowed:
         raise Unsettled(first, second, allowed)

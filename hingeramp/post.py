@@ -44,6 +44,7 @@ SPAN_MARGIN_SHARE = 0.1
 SETTLED = measure.relative_tolerance(FUNCTION_SHARE)
 SPAN_TOP = measure.margin_tolerance(SPAN_TOP_LIMIT_HZ, SPAN_MARGIN_SHARE)
 SPAN_LOW = measure.margin_tolerance(SPAN_LOW_LIMIT_HZ, SPAN_MARGIN_SHARE)
+LINEARITY_LIMIT_HZ = 0.3e6
 
 # windows: the latest part of each run, sized from the runs of today's circuit; None takes
 # every edge after the first two
@@ -51,6 +52,11 @@ OSC6_WINDOW_S = 3.0e-6
 SUPPLY_WINDOW_S = 2.0e-6
 FAST_WINDOW_S = 1.0e-6
 TOP_WINDOW_S = 1.0e-6
+
+
+def unchecked(hz):
+    """No settling test here: the bench judges its runs itself."""
+    return float("inf")
 
 
 def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_periods=8, skip=2):
@@ -225,13 +231,29 @@ def power():
 
 
 def linearity():
+    # Each run counts once its halves agree within a tenth of the row's margin, the distance of
+    # the deviation from its 0.3 MHz limit, as for the span ends: at ss the 2 MHz run still
+    # carries the tap's kick (0.25% between halves) and would need about 15 us to settle to 0.1%.
     folder = run_folder()
-    results = [(f"f{index}_mhz", f"linearity run {index}",
-                oscillation(folder / f"linearity_{index}.txt", f"linearity run {index}"))
+    results = [oscillation(folder / f"linearity_{index}.txt", f"linearity run {index}", tolerance=unchecked)
                for index in range(1, 7)]
-    frequencies = frequencies_of(results)
-    tunes = [result["vtune_v"] for _, _, result in results]
+    missing = [f"linearity run {index}" for index, result in enumerate(results, start=1) if "f_mhz" not in result]
+    if missing:
+        raise measure.MeasurementError(f"no frequency from {', '.join(missing)}")
+    tunes = [result["vtune_v"] for result in results]
+    frequencies = [result["f_mhz"] for result in results]
     deviation, slope, offset = measure.line_deviation(tunes, frequencies)
+    allowed_hz = SPAN_MARGIN_SHARE * abs(LINEARITY_LIMIT_HZ - deviation * 1e6)
+    settled = True
+    for index, result in enumerate(results, start=1):
+        _, first, second = measure.half_frequencies(result["window"])
+        if abs(second - first) > allowed_hz:
+            print(f"linearity run {index}: {measure.Unsettled(first, second, allowed_hz)}")
+            settled = False
+    if not settled:
+        raise measure.MeasurementError("a linearity run did not settle within a tenth of the row's margin")
+    for index, frequency in enumerate(frequencies, start=1):
+        report(f"f{index}_mhz", frequency)
     report("slope_mhz_v", slope)
     report("offset_mhz", offset)
     report("dev_mhz", deviation)

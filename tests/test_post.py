@@ -74,7 +74,7 @@ def test_supply_shift_uses_middle_run_as_reference(tmp_path, monkeypatch, capsys
     assert float(figures["shift_pct"]) == pytest.approx(1.5, rel=0.01)
 
 
-def write_train(path, edges, stop, enable=0.2e-6, vdd=1.8):
+def write_train(path, edges, stop, enable=0.2e-6, vdd=1.8, vtune=0.8571):
     """An oscillator record whose CLK rises at the given edges, high for a third of each period."""
     time = np.arange(0.0, stop, 0.25e-9)
     clk = np.zeros_like(time)
@@ -84,7 +84,7 @@ def write_train(path, edges, stop, enable=0.2e-6, vdd=1.8):
     columns = {
         "clk": clk, "out": np.full_like(time, 1.2), "x": np.full_like(time, 0.4),
         "vm": np.full_like(time, 0.92), "en": np.where(time >= enable, vdd, 0.0),
-        "vtune": np.full_like(time, 0.8571), "vdd": np.full_like(time, vdd),
+        "vtune": np.full_like(time, vtune), "vdd": np.full_like(time, vdd),
     }
     data = np.column_stack([array for name in post.RECORD for array in (time, columns[name])])
     np.savetxt(path, data)
@@ -224,12 +224,22 @@ def test_linearity_says_every_unsettled_run(tmp_path, monkeypatch, capsys):
         edges = 0.5e-6 + np.arange(24) / frequency
         if index in (2, 5):
             edges = chirp(0.5e-6, 1 / frequency, 24, 0.995)
-        write_train(tmp_path / f"linearity_{index}.txt", edges, edges[-1] + 0.2e-6)
+        write_train(tmp_path / f"linearity_{index}.txt", edges, edges[-1] + 0.2e-6, vtune=frequency / 14e6)
     assert post.main(["post", "linearity"]) == 1
     captured = capsys.readouterr()
     assert "linearity run 2: unsettled" in captured.out
     assert "linearity run 5: unsettled" in captured.out
-    found = figures(captured.out)
-    assert found["f1_mhz"] == pytest.approx(2.0, rel=1e-3)
-    assert "dev_mhz" not in found
-    assert "linearity run 2, linearity run 5" in captured.err
+    assert "linearity run 1: unsettled" not in captured.out
+    assert figures(captured.out) == {}
+
+
+def test_linearity_of_a_settled_line(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for index in range(1, 7):
+        frequency = 2e6 * index
+        edges = 0.5e-6 + np.arange(24) / frequency
+        write_train(tmp_path / f"linearity_{index}.txt", edges, edges[-1] + 0.2e-6, vtune=frequency / 14e6)
+    assert post.main(["post", "linearity"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["slope_mhz_v"] == pytest.approx(14.0, rel=1e-3)
+    assert found["dev_mhz"] < 0.005

@@ -123,9 +123,7 @@ def settled_frequency(edges, tolerance, skip=2, window_s=None, min_periods=8):
 def drift_percent(edges, skip=2, window_s=None):
     """Frequency over the second half of the window against the first, in percent."""
     window = settled_window(edges, skip, window_s, min_periods=4)
-    half = (window.size - 1) // 2
-    first = half / (window[half] - window[0])
-    second = half / (window[-1] - window[half])
+    _, first, second = half_frequencies(window)
     return 100 * (second / first - 1)
 
 

@@ -7,15 +7,16 @@ set num_threads=1
 save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 
 * 1.62, 1.8 and 1.98 V
-* Each run holds at least 8 periods after the first two at ss (4.8 MHz, first edge 0.75 us after EN).
+* The last 2 us of each run are read. At ff and 125 C the tap's kick at EN still moves f by 0.1%
+* between the halves of a window ending 3.2 us after EN, so each run ends 4.2 us after EN.
 alter vsup dc=1.62
-tran 1n 3.4u
+tran 1n 4.4u
 wrdata supply_1.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 alter vsup dc=1.8
-tran 1n 3.4u
+tran 1n 4.4u
 wrdata supply_2.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 alter vsup dc=1.98
-tran 1n 3.4u
+tran 1n 4.4u
 wrdata supply_3.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd)
 .endc
 .end

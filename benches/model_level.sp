@@ -5,7 +5,7 @@ model_level virtual ground level of the running amplifier, for the model fit
 .include benches/model_references.sp
 
 * core amplifier closed through C1, switches parked
-xcore vdd 0 en x out out vreff ibias vdd 0 0 vdd core
+xcore vdd 0 run x out out vreff ibias vdd 0 0 vdd park core
 lservo x xservo 1e9
 bservo xservo 0 v = v(vreff) + v(out) - 1.0
 

@@ -11,7 +11,7 @@ model_packet charge that C2's reversals take from a held X, for the model fit
 vx x 0 {vx}
 vfb fb 0 1.0
 vout out 0 1.0
-xcore vdd 0 en x fb out vreff ibias sxa sxb sga sgb core
+xcore vdd 0 run x fb out vreff ibias sxa sxb sga sgb park core
 
 * phase logic, enabled at 10 ns so its latches start from EN low
 ven_phases en_phases 0 pwl(0 0 10n 0 10.2n {vdd})

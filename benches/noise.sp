@@ -7,7 +7,7 @@ noise phase-noise estimate at 12 MHz from .noise
 
 * supplies and bench references
 vsup vdd 0 {vdd}
-ven en_pin 0 {vdd}
+ven en_pin 0 1.8
 ren en_pin en 1k
 vtune_src vtune_pin 0 dc 0.8571 ac 1
 rtune vtune_pin vtune 1k
@@ -25,9 +25,9 @@ vact act 0 0
 vactb actb 0 {vdd}
 
 * tuning current into a held X, sensed as a voltage of 1 V/A
-xbias_i vdd 0 en ibias_i vref vreff_i vl_i vm_i pbias_i bias
+xbias_i vdd 0 en ibias_i vref vreff_i vl_i vm_i pbias_i run_i park_i eni_i bias
 ibias_i vdd ibias_i 5u
-xvtoi_i vdd 0 en vtune vr_i vr_i ibias_i pbias_i x_i out_i iguard_i vtoi
+xvtoi_i vdd 0 eni_i vtune vr_i vr_i ibias_i pbias_i x_i out_i iguard_i vtoi
 vx_i x_i 0 0.4
 hsense i1_sense 0 vx_i 1
 vout_i out_i 0 1.0
@@ -36,13 +36,13 @@ vguard_i iguard_i 0 0.5
 * virtual ground of the running amplifier, held at mid-ramp by a DC-only servo
 * I1 goes to a held node here: its noise is the I1 run's, and the servo carries X's DC.
 * The sink mirror still drives OUT, so its noise reaches X as in the circuit.
-xbias vdd 0 en ibias vref vreff vl vm pbias bias
-xvtoi vdd 0 en vtune vr vr ibias pbias i1_held out iguard vtoi
+xbias vdd 0 en ibias vref vreff vl vm pbias run park eni bias
+xvtoi vdd 0 eni vtune vr vr ibias pbias i1_held out iguard vtoi
 vi1_held i1_held 0 0.4
-xcore vdd 0 en x out out vreff ibias sxa sxb sga sgb core
+xcore vdd 0 run x out out vreff ibias sxa sxb sga sgb park core
 xlift vdd 0 out vreff ibias pbias act actb tend lift
-xloopcmp vdd 0 en vl out icmp cmp loopcmp
-xoutbuf vdd 0 en vm out ibias clk outbuf
+xloopcmp vdd 0 eni vl out icmp cmp loopcmp
+xoutbuf vdd 0 run vm out ibias clk outbuf
 cguard iguard 0 0.1p
 rguard iguard 0 100k
 iramp vdd out dc 28.8u

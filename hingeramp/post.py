@@ -362,7 +362,7 @@ I1_GROUPS = [("divider", instance("xvtoi_i", "xrd")), ("resistor", lambda path: 
              ("bench_i1", lambda path: path[0] == "bench")]
 
 # X run: every device that reaches X; I1 itself is held apart, so its noise is not counted twice
-SINK_DEVICES = ("xmms", "xmcs", "xmnd", "xmno", "xmnk")
+SINK_DEVICES = ("xmms", "xmcs", "xmnd", "xmno", "xmnk", "xrnd", "xrno")
 X_GROUPS = [("amplifier", lambda path: path[0] == "xcore"),
             ("sink", instance("xvtoi", *SINK_DEVICES)),
             ("sink_drive", lambda path: path[0] == "xvtoi"),

@@ -342,3 +342,89 @@ Slow oscillator's window opened before its domain left reset
    reference cycles with count 0 and pass 0 if it never comes. The
    SystemVerilog case slowest_part_right_after_reset fails on the old
    controller.
+
+Repairs of the complete build
+-----------------------------
+
+These notes come from the repairs R11 to R18 (doc/design_review.rst). Every
+figure is from ``signoff sim signoff/hingeramp.toml`` at the corner named, with
+the drawn core extracted in the oscillator runs and every other block from its
+schematic.
+
+Top of the range still moving at ss
+   At ss, −40 °C and VTUNE = 1.25 V the periods after EN read 15.20, 14.59,
+   14.27, 14.00, 13.89 and 13.86 MHz, and the 1.2 µs span run reported a
+   frequency that was still falling. One 6.4 µs run that saved the tap, GATE,
+   VR, MIRIN, the start pulse and the cascode bias VCAS showed the cause. VCAS
+   drove about 0.5 pF of cascode gates from a 1.25 µA weak diode, so at EN it
+   slewed for about 0.3 µs and starved the mirror. The mirror gate line's
+   swing then lifted VCAS above VDD, which cut the cascodes off, and MIRIN
+   and VR fell to about 0.06 V. The vtoi loop, whose pass device sits in
+   triode at that corner, took about 1.1 µs to recover. The cascode bias now
+   carries 5 µA, and the same run settles 0.77 µs after EN at 13.84 MHz. The
+   span and spantop runs at the top now last 2.4 µs and read their last 1 µs.
+   The 4.5 % gap between the model and the transistors at that corner was
+   this unsettled run: the model now reads 0.39 % from the settled figure.
+
+Supply figure read in a moving window
+   The supply row at ss read 0.45 %, against 0.04 % from the model. Read in
+   settled windows (the last 2 µs of runs that end 4.2 µs after EN) it reads
+   0.08 %. The earlier figure was the tap's recovery from the kick at EN, not
+   a supply effect.
+
+Tap kick, fourth attempt
+   Starting from 0.97, 1.05 and 1.27 mV at VTUNE = 0.04, 0.43 and 1.25 V (tt),
+   a 45 pF tap alone gave 0.33, 0.36 and 0.44 mV. Adding a 6.3 fF MIM from
+   PBIAS and an 8.2 fF MIM from MIRIN to the tap, which move the other way as
+   the amplifier starts, gave 0.15, 0.16 and 0.26 mV; PBIAS falls 10 to 15 ns
+   before the tail node rises, which leaves a −0.15 mV spike. Three other
+   schemes were worse: precharging the amplifier's nodes to VDD with timed
+   discharges (0.18 mV at the top), clamping the tail node to the tap while
+   disabled (0.34 mV at ss), and a replica diode fed by a copy of the load
+   (0.45 mV). The tap is now 42 pF with 5.6 fF from PBIAS and 8.2 fF from
+   MIRIN: 0.16, 0.15 and 0.15 mV at tt, 0.18, 0.18 and 0.26 mV at ss, and
+   0.23, 0.23 and 0.25 mV at ff (``vtoi_enable``). This meets the own row
+   (0.3 mV) but not the 0.15 mV design target. A fixed capacitor does not
+   follow the devices' charge across the corners, so ss is over-cancelled
+   and ff under-cancelled. The tap pole moved from 35 to 12.6 kHz at tt.
+
+Park held against a running amplifier
+   A first start window of about 1 µs, which waited for vtoi's I1, let OUT
+   fall to 0.06 V at ss before release. Once I1 and the sink flow, the PMOS
+   park switch cannot carry the sink and the amplifier's output current. The
+   window now ends once the amplifier's tail is up, 0.31 to 0.38 µs after EN,
+   before I1 arrives.
+
+Reference bypass left half on
+   The start window's end, RUNB, falls slowly with its timer's ramp, and at
+   release it left the VREF filter bypass half on, so VREFF sat 28 mV high.
+   A squared copy of the window drives the bypass and the window gate.
+
+Start window too short at ff
+   A 0.6 pF window timer (RUN 0.22 µs after EN at ff) gave a first-period
+   ratio of 0.648 at ff against 0.936 with 1 pF, because at ff I1 arrives
+   0.25 µs after EN and overshoots while the amplifier is still coming up.
+   The timer is 1 pF.
+
+Longer fold sinks carried more current
+   Fold sinks of four times the area at the same W/L (w = 60, l = 2) drew
+   111 µA against 81 µA, because a unit of W/L carries more at l = 2 than at
+   l = 1, and the amplifier's gain fell to 49.9 dB at ss. They are now
+   w = 43.2, l = 2.4, 3.5 times the old area, at 65 µA with a 100 µA tail.
+
+Packet fit lost reversals at ss
+   With comparator events 50 ns apart, the phase logic driving the model's
+   packet run made one reversal for four events at ss, −40 °C and 1.53 V,
+   because its re-arm filter needs about 30 ns of CMP low there. The events
+   are now 100 ns apart.
+
+Level shift latched up
+   A level shift between the pass device's drain and the mirror gate, fed by
+   an I1/32 copy of the mirror's outputs through 310 kΩ, latched up at ss
+   (I1 = 219 µA): once the input cascode entered triode, the copy fed itself.
+   It was dropped.
+
+Noise bookkeeping
+   The noise parser first counted each device's parts as well as its total,
+   and put them in the catch-all group. It now reads every name form that
+   ngspice writes and fails on one it does not know.

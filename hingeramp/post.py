@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hingeramp import measure
+from hingeramp import measure, phase_noise
 
 RECORD = ["clk", "out", "x", "vm", "en", "vtune", "vdd"]
 
@@ -36,8 +36,35 @@ def enable_time(time, en):
     return rises[0]
 
 
-def oscillation(path, label, extra=()):
-    """Figures of one oscillator run; no frequency where it stalled or ended too early."""
+# settling tolerances (R12, M5)
+FUNCTION_SHARE = 0.001
+SPAN_TOP_LIMIT_HZ = 12e6
+SPAN_LOW_LIMIT_HZ = 1e6
+SPAN_MARGIN_SHARE = 0.1
+SETTLED = measure.relative_tolerance(FUNCTION_SHARE)
+SPAN_TOP = measure.margin_tolerance(SPAN_TOP_LIMIT_HZ, SPAN_MARGIN_SHARE)
+SPAN_LOW = measure.margin_tolerance(SPAN_LOW_LIMIT_HZ, SPAN_MARGIN_SHARE)
+LINEARITY_LIMIT_HZ = 0.3e6
+
+# windows: the latest part of each run, sized from the runs of today's circuit; None takes
+# every edge after the first two
+OSC6_WINDOW_S = 3.0e-6
+SUPPLY_WINDOW_S = 2.0e-6
+FAST_WINDOW_S = 1.0e-6
+TOP_WINDOW_S = 1.0e-6
+
+
+def unchecked(hz):
+    """No settling test here: the bench judges its runs itself."""
+    return float("inf")
+
+
+def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_periods=8, skip=2):
+    """Figures of one oscillator run over its latest window; a frequency only where that window settled.
+
+    A stall, a run that ended before enough edges and an unsettled window are each said apart,
+    and none of them gives f_mhz.
+    """
     time, vectors = measure.read_wrdata(path, RECORD + list(extra))
     start = enable_time(time, vectors["en"])
     running = time > start
@@ -50,24 +77,32 @@ def oscillation(path, label, extra=()):
         print(f"{label}: stalled, no CLK edge after enable")
         return result
     result["t_first_us"] = (edges[0] - start) * 1e6
+    result["x_min_v"] = float(vectors["x"][running].min())
+    result["out_min_v"] = float(vectors["out"][running].min())
+    if edges.size >= 2:
+        result["shortest_period_s"] = float(np.min(np.diff(edges)))
     try:
-        result["f_mhz"] = measure.frequency(edges) / 1e6
+        window = measure.settled_window(edges, skip=skip, window_s=window_s, min_periods=min_periods)
     except measure.TooFewEdges as error:
         print(f"{label}: {error} (the run ended first; this is not a stall)")
         return result
-    result["x_min_v"] = float(vectors["x"][running].min())
-    result["out_min_v"] = float(vectors["out"][running].min())
+    result["window"] = window
+    # shape figures hold in an unsettled window too; only the frequency is withheld
+    result["drift_pct"] = measure.drift_percent(window, skip=0)
+    mean_period = (window[-1] - window[0]) / (window.size - 1)
+    result["odd_even_pct"] = 100 * measure.odd_even_difference(window, skip=0) / mean_period
     peaks = []
-    for begin, end in zip(edges[2:-1], edges[3:]):
-        window = (time >= begin) & (time < end)
-        peaks.append(vectors["out"][window].max() - vectors["vm"][window].mean())
-    if peaks:
-        result["peak_margin_mv"] = 1e3 * min(peaks)
+    for begin, end in zip(window[:-1], window[1:]):
+        inside = (time >= begin) & (time < end)
+        peaks.append(vectors["out"][inside].max() - vectors["vm"][inside].mean())
+    result["peak_margin_mv"] = 1e3 * min(peaks)
     try:
-        period = 1e-6 / result["f_mhz"]
-        result["odd_even_pct"] = 100 * measure.odd_even_difference(edges) / period
-    except measure.TooFewEdges:
-        pass
+        frequency = measure.settled_frequency(window, tolerance, skip=0, min_periods=min_periods)
+    except measure.Unsettled as error:
+        result["unsettled"] = error
+        print(f"{label}: {error}")
+        return result
+    result["f_mhz"] = frequency / 1e6
     return result
 
 
@@ -82,11 +117,7 @@ def required(result, name, label):
 
 
 def osc6():
-    result = oscillation(run_folder() / "osc6.txt", "osc6")
-    try:
-        result["drift_pct"] = measure.drift_percent(result["edges"])
-    except measure.TooFewEdges:
-        pass
+    result = oscillation(run_folder() / "osc6.txt", "osc6", window_s=OSC6_WINDOW_S)
     for name in ["f_mhz", "t_first_us", "peak_margin_mv", "x_min_v", "out_min_v", "odd_even_pct",
                  "drift_pct"]:
         if name in result:
@@ -112,7 +143,9 @@ def settle():
 
 
 def startlow():
-    result = oscillation(run_folder() / "startlow.txt", "startlow")
+    # At ff and -40 C the guard needs two long periods, about 0.9 us, before the first fast one,
+    # and the 1.2 us run holds six fast periods: four are kept, under the margin rule.
+    result = oscillation(run_folder() / "startlow.txt", "startlow", tolerance=SPAN_TOP, min_periods=4)
     for name in ["f_mhz", "t_first_us", "out_min_v"]:
         if name in result:
             report(name, result[name])
@@ -120,8 +153,12 @@ def startlow():
 
 def span():
     folder = run_folder()
-    low = oscillation(folder / "span_low.txt", "span at VTUNE = 0.04 V")
-    top = oscillation(folder / "span_top.txt", "span at VTUNE = 1.25 V")
+    # At ss the first edge comes 5.4 us after EN, at the end of OUT's ramp from its parked level,
+    # and the 16 us run holds five more at 0.48 MHz: one edge is dropped and four periods kept.
+    low = oscillation(folder / "span_low.txt", "span at VTUNE 0.04 V", tolerance=SPAN_LOW, min_periods=4,
+                      skip=1)
+    top = oscillation(folder / "span_top.txt", "span at VTUNE 1.25 V", tolerance=SPAN_TOP,
+                      window_s=TOP_WINDOW_S)
     if "f_mhz" in low:
         report("f_low_mhz", low["f_mhz"])
     if "f_mhz" in top:
@@ -131,39 +168,58 @@ def span():
 
 
 def spantop():
-    result = oscillation(run_folder() / "spantop.txt", "spantop")
+    result = oscillation(run_folder() / "spantop.txt", "spantop", tolerance=SPAN_TOP, window_s=TOP_WINDOW_S)
     if "f_mhz" in result:
         report("f_top_mhz", result["f_mhz"])
 
 
+def frequencies_of(results):
+    """Each run's settled frequency, reported under its name; fails after all are said if one is missing."""
+    frequencies = []
+    for name, label, result in results:
+        if "f_mhz" in result:
+            report(name, result["f_mhz"])
+        frequencies.append(result.get("f_mhz"))
+    missing = [label for (_, label, _), value in zip(results, frequencies) if value is None]
+    if missing:
+        raise measure.MeasurementError(f"no settled frequency from {', '.join(missing)}")
+    return frequencies
+
+
 def supply_sweep():
     folder = run_folder()
-    frequencies = []
-    for index, name in enumerate(["f_1v62_mhz", "f_1v80_mhz", "f_1v98_mhz"], start=1):
-        result = oscillation(folder / f"supply_{index}.txt", f"supply run {index}")
-        frequencies.append(required(result, "f_mhz", f"supply run {index}"))
-        report(name, frequencies[-1])
+    results = [(name, f"supply run {index}",
+                oscillation(folder / f"supply_{index}.txt", f"supply run {index}", window_s=SUPPLY_WINDOW_S))
+               for index, name in enumerate(["f_1v62_mhz", "f_1v80_mhz", "f_1v98_mhz"], start=1)]
+    frequencies = frequencies_of(results)
     report("shift_pct", measure.shift_percent(frequencies, reference=frequencies[1]))
 
 
 def cmpbias():
     folder = run_folder()
-    full = oscillation(folder / "cmpbias_full.txt", "cmpbias at 4 uA")
-    half = oscillation(folder / "cmpbias_half.txt", "cmpbias at 2 uA")
-    f_full = required(full, "f_mhz", "cmpbias at 4 uA")
-    f_half = required(half, "f_mhz", "cmpbias at 2 uA")
-    report("f_full_mhz", f_full)
-    report("f_half_mhz", f_half)
+    full = oscillation(folder / "cmpbias_full.txt", "cmpbias at 4 uA", window_s=FAST_WINDOW_S)
+    half = oscillation(folder / "cmpbias_half.txt", "cmpbias at 2 uA", window_s=FAST_WINDOW_S)
+    f_full, f_half = frequencies_of([("f_full_mhz", "cmpbias at 4 uA", full),
+                                     ("f_half_mhz", "cmpbias at 2 uA", half)])
     report("shift_pct", measure.shift_percent([f_full, f_half]))
     if "peak_margin_mv" in half:
         report("peak_margin_half_mv", half["peak_margin_mv"])
+    # shortest period from EN on, both runs, against each run's settled period (R11)
+    ratios = [first_period_ratio(run, label) for run, label in
+              [(full, "cmpbias at 4 uA"), (half, "cmpbias at 2 uA")]]
+    report("first_period_ratio", min(ratios))
+
+
+def first_period_ratio(result, label):
+    """Shortest CLK period after EN over the settled period."""
+    shortest = required(result, "shortest_period_s", label)
+    return shortest * required(result, "f_mhz", label) * 1e6
 
 
 def power():
-    result = oscillation(run_folder() / "power.txt", "power", extra=["isup"])
+    result = oscillation(run_folder() / "power.txt", "power", extra=["isup"], window_s=FAST_WINDOW_S)
     required(result, "f_mhz", "power")
-    edges = result["edges"][2:]
-    edges = edges[: edges.size - (edges.size - 1) % 2]
+    edges = result["window"]
     time = result["time"]
     window = (time >= edges[0]) & (time <= edges[-1])
     current = -result["vectors"]["isup"][window]
@@ -175,35 +231,61 @@ def power():
 
 
 def linearity():
+    # Each run counts once its halves agree within a tenth of the row's margin, the distance of
+    # the deviation from its 0.3 MHz limit, as for the span ends: at ss the 2 MHz run still
+    # carries the tap's kick (0.25% between halves) and would need about 15 us to settle to 0.1%.
     folder = run_folder()
-    tunes, frequencies = [], []
-    for index in range(1, 7):
-        result = oscillation(folder / f"linearity_{index}.txt", f"linearity run {index}")
-        frequencies.append(required(result, "f_mhz", f"linearity run {index}"))
-        tunes.append(result["vtune_v"])
-        report(f"f{index}_mhz", frequencies[-1])
+    results = [oscillation(folder / f"linearity_{index}.txt", f"linearity run {index}", tolerance=unchecked)
+               for index in range(1, 7)]
+    missing = [f"linearity run {index}" for index, result in enumerate(results, start=1) if "f_mhz" not in result]
+    if missing:
+        raise measure.MeasurementError(f"no frequency from {', '.join(missing)}")
+    tunes = [result["vtune_v"] for result in results]
+    frequencies = [result["f_mhz"] for result in results]
     deviation, slope, offset = measure.line_deviation(tunes, frequencies)
+    allowed_hz = SPAN_MARGIN_SHARE * abs(LINEARITY_LIMIT_HZ - deviation * 1e6)
+    settled = True
+    for index, result in enumerate(results, start=1):
+        _, first, second = measure.half_frequencies(result["window"])
+        if abs(second - first) > allowed_hz:
+            print(f"linearity run {index}: {measure.Unsettled(first, second, allowed_hz)}")
+            settled = False
+    if not settled:
+        raise measure.MeasurementError("a linearity run did not settle within a tenth of the row's margin")
+    for index, frequency in enumerate(frequencies, start=1):
+        report(f"f{index}_mhz", frequency)
     report("slope_mhz_v", slope)
     report("offset_mhz", offset)
     report("dev_mhz", deviation)
 
 
 def review_core():
-    result = oscillation(run_folder() / "review_core.txt", "review_core", extra=["vreff", "sxa", "sxb"])
-    required(result, "f_mhz", "review_core")
+    columns = ["vreff", "sxa", "sxb", "sga", "sgb"]
+    result = oscillation(run_folder() / "review_core.txt", "review_core", extra=columns,
+                         window_s=FAST_WINDOW_S)
+    window = required(result, "window", "review_core")
     time, vectors = result["time"], result["vectors"]
-    settled = result["edges"][2]
-    opening = []
-    for name in ("sxa", "sxb"):
-        edges = measure.crossings(time, vectors[name], result["vdd_v"] / 2, rising=False)
-        opening.extend(edges[edges > settled])
-    if len(opening) < 4:
-        raise measure.MeasurementError("review_core: fewer than four reversals after settling")
-    sample = np.array(sorted(opening)) - 0.5e-9
-    error = np.interp(sample, time, vectors["x"] - vectors["vreff"])
-    report("f_mhz", result["f_mhz"])
+    level = result["vdd_v"] / 2
+
+    def openings(name):
+        edges = measure.crossings(time, vectors[name], level, rising=False)
+        return edges[(edges > window[0]) & (edges < window[-1])]
+
+    # X is sampled where the ground-side switch opens; the X side opens after it
+    ground = np.sort(np.concatenate([openings("sga"), openings("sgb")]))
+    x_side = np.sort(np.concatenate([openings("sxa"), openings("sxb")]))
+    if ground.size < 4:
+        raise measure.MeasurementError("review_core: fewer than four reversals in the settled window")
+    if x_side.size == 0:
+        raise measure.MeasurementError("review_core: no X-side switch opens in the settled window")
+    # lead of the ground side over the nearest X-side opening; negative if X opens first
+    leads = [x_side[np.argmin(np.abs(x_side - moment))] - moment for moment in ground]
+    error = np.interp(ground, time, vectors["x"] - vectors["vreff"])
+    if "f_mhz" in result:
+        report("f_mhz", result["f_mhz"])
     report("x_error_mv", 1e3 * float(np.max(np.abs(error))))
     report("x_error_spread_mv", 1e3 * float(np.ptp(error)))
+    report("ground_lead_ns", 1e9 * float(np.min(leads)))
     for name in ("x_min_v", "out_min_v"):
         report(name, result[name])
 
@@ -226,69 +308,106 @@ def read_noise(path):
     return dict(zip(names, values))
 
 
-def noise_terms(terms, groups):
-    """Sum of squared device terms by group; each group is (label, test on the instance path)."""
+def device_path(name):
+    """Block and device of one integrated output-noise term, or None for a total or a part.
+
+    A MOSFET reads onoise_total.m.BLOCK.DEVICE.MODEL and its parts add .id, .1overf, ...;
+    a kit resistor reads onoise_total_r.BLOCK.DEVICE.rbody and .rhead, and its parts add
+    _thermal or _1overf; a bench element reads onoise_total_NAME.
+    """
+    if name == "onoise_total" or not name.startswith("onoise_total"):
+        return None
+    rest = name[len("onoise_total"):]
+    parts = rest[1:].split(".")
+    if rest.startswith(".") and len(parts) in (4, 5):
+        return parts[1:3] if len(parts) == 4 else None
+    if rest.startswith("_") and len(parts) == 4:
+        return None if "_" in parts[3] else parts[1:3]
+    if rest.startswith("_") and len(parts) == 1:
+        return None if parts[0].endswith(("_1overf", "_thermal")) else ["bench", parts[0]]
+    raise measure.MeasurementError(f"noise: a term of unknown form, {name}")
+
+
+def noise_terms(terms, groups, catch_all):
+    """Sum of squared device terms by group; each group is (label, test on the instance path).
+
+    A device that no group claims goes to catch_all, so none is dropped.
+    """
     sums = {label: 0.0 for label, _ in groups}
+    sums[catch_all] = 0.0
     for name, value in terms.items():
-        # devices read onoise_total.m.X.Y.model, resistors onoise_total_r.X.Y.rbody; longer names are parts
-        if name.startswith("onoise_total."):
-            parts = name[len("onoise_total."):].split(".")
-        elif name.startswith("onoise_total_"):
-            parts = name[len("onoise_total_"):].split(".")
-        else:
+        path = device_path(name)
+        if path is None:
             continue
-        if len(parts) != 4 or parts[3].endswith(("_1overf", "_thermal")):
-            continue
-        path = parts[1:3]
-        for label, test in groups:
-            if test(path):
-                sums[label] += value * value
-                break
+        label = next((label for label, test in groups if test(path)), catch_all)
+        sums[label] += value * value
     return sums
 
 
 NOISE_BAND_HZ = 1000.0
 OFFSET_HZ = 100e3
 CARRIER_HZ = 12e6
-BOLTZMANN = 1.380649e-23
+REFERENCE_V = 0.4
 
 
-def noise_estimate(folder, temperature):
-    """Phase-noise terms at 100 kHz from 12 MHz, linear, from the records of benches/noise.sp."""
+def instance(block, *prefixes):
+    return lambda path: path[0] == block and path[1].startswith(prefixes)
+
+
+# I1 run: every device of the tuning path and its bias
+I1_GROUPS = [("divider", instance("xvtoi_i", "xrd")), ("resistor", lambda path: path == ["xvtoi_i", "xr"]),
+             ("mirror", instance("xvtoi_i", "xmm", "xmc")),
+             ("ota", instance("xvtoi_i", "xmt", "xmip", "xmin", "xmld", "xmlo", "xmpass")),
+             ("vtoi_bias", instance("xvtoi_i", "xmb")), ("bias", lambda path: path[0] == "xbias_i"),
+             ("bench_i1", lambda path: path[0] == "bench")]
+
+# X run: every device that reaches X; I1 itself is held apart, so its noise is not counted twice
+SINK_DEVICES = ("xmms", "xmcs", "xmnd", "xmno", "xmnk", "xrnd", "xrno")
+X_GROUPS = [("amplifier", lambda path: path[0] == "xcore"),
+            ("sink", instance("xvtoi", *SINK_DEVICES)),
+            ("sink_drive", lambda path: path[0] == "xvtoi"),
+            ("reference_filter", lambda path: path == ["xbias", "xrf"]),
+            ("reference_bias", lambda path: path[0] == "xbias"),
+            ("output_blocks", lambda path: path[0] in ("xlift", "xloopcmp", "xoutbuf")),
+            ("bench_x", lambda path: path[0] == "bench")]
+
+
+def noise_estimate(folder):
+    """Phase-noise terms at 100 kHz from 12 MHz, linear, from the records of benches/noise.sp.
+
+    Returns the terms by label and the variance of the voltage left on C2.
+    """
     current = read_noise(folder / "noise_i1.txt")
     ground = read_noise(folder / "noise_x.txt")
+    packet = read_noise(folder / "noise_packet.txt")
     operating = read_noise(folder / "noise_op.txt")
     i1 = operating.get("i(vx_i)")
     if not i1 or i1 <= 0:
         raise measure.MeasurementError("noise: I1 is missing from the operating point")
+    variance = packet.get("onoise_total")
+    if variance is None or not variance > 0:
+        raise measure.MeasurementError("noise: the packet run gives no total across C2")
+    variance = variance ** 2
 
-    # I1 terms: L = f0^2 S_I / (2 I1^2 fm^2)
-    def vtoi(*prefixes):
-        return lambda path: path[0] == "xvtoi_i" and path[1].startswith(prefixes)
-    i1_groups = [("divider", vtoi("xrd")), ("resistor", lambda path: path == ["xvtoi_i", "xr"]),
-                 ("mirror", vtoi("xmm", "xmc")), ("ota", vtoi("xmt", "xmip", "xmin", "xmld", "xmlo", "xmpass")),
-                 ("vtoi_bias", vtoi("xmb")), ("bias", lambda path: path[0] == "xbias_i")]
-    scale = CARRIER_HZ ** 2 / (2 * i1 ** 2 * OFFSET_HZ ** 2) / NOISE_BAND_HZ
-    terms = {f"{label}_dbc": power * scale for label, power in noise_terms(current, i1_groups).items()}
-
-    # virtual-ground terms: Q = 2 C2 VX, so L = f0^2 S_X / (2 VX^2 fm^2)
-    x_groups = [("amplifier", lambda path: path[0] == "xcore"),
-                ("reference_filter", lambda path: path == ["xbias", "xrf"])]
-    scale = CARRIER_HZ ** 2 / (2 * 0.4 ** 2 * OFFSET_HZ ** 2) / NOISE_BAND_HZ
-    terms.update({f"{label}_dbc": power * scale for label, power in noise_terms(ground, x_groups).items()})
-
-    # packet kT/C: each sample enters two packets with opposite signs, so it adds a white phase floor
-    jitter = np.sqrt(2 * BOLTZMANN * temperature * 2e-12) / i1
-    terms["packet_dbc"] = (2 * np.pi * CARRIER_HZ) ** 2 * jitter ** 2 / CARRIER_HZ
-    return terms
+    terms = {}
+    for label, power in noise_terms(current, I1_GROUPS, "vtoi_other").items():
+        terms[label] = phase_noise.from_current(power / NOISE_BAND_HZ, i1, CARRIER_HZ, OFFSET_HZ)
+    for label, power in noise_terms(ground, X_GROUPS, "x_other").items():
+        terms[label] = phase_noise.from_ground(power / NOISE_BAND_HZ, REFERENCE_V, CARRIER_HZ, OFFSET_HZ)
+    terms["packet"] = phase_noise.from_packet(variance, REFERENCE_V, CARRIER_HZ, OFFSET_HZ)
+    return terms, variance
 
 
 def noise():
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    terms = noise_estimate(run_folder(), temperature)
+    terms, variance = noise_estimate(run_folder())
+    # poly resistors must make noise in the run, or the divider and R terms are false
+    for label in ("divider", "resistor", "reference_filter"):
+        if not terms[label] > 0:
+            raise measure.MeasurementError(f"noise: the {label} term is zero, so the resistors made no noise")
     for name, value in terms.items():
-        report(name, 10 * np.log10(value) if value > 0 else -300.0)
-    report("l100k_dbc", 10 * np.log10(sum(terms.values())))
+        report(f"{name}_dbc", phase_noise.dbc(value) if value > 0 else -300.0)
+    report("packet_variance_v2", variance)
+    report("l100k_dbc", phase_noise.dbc(sum(terms.values())))
 
 
 BENCHES = {"osc6": osc6, "settle": settle, "span": span, "spantop": spantop, "supply": supply_sweep, "cmpbias": cmpbias,

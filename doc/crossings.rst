@@ -49,8 +49,9 @@ Results
 -------
 
 Every block works at every crossing. The figures are from the one run of
-``make crossings`` made on the circuits of this release, after the core was
-drawn, the OUT sink resized and the short PMOS lengthened.
+``make crossings`` made on the circuits of this release, after the EN buffer,
+the start window, the amplifier's longer fold sinks and 100 µA tail, and the
+vtoi changes of the repairs.
 
 .. list-table::
    :header-rows: 1
@@ -99,16 +100,16 @@ drawn, the OUT sink resized and the short PMOS lengthened.
      - 802 mV
    * - amplifier (``csa_loop``)
      - phase margin, at least 55°
-     - 87.2°
-     - 84.6°
-     - 89.2°
-     - 81.9°
+     - 87.6°
+     - 84.2°
+     - 89.1°
+     - 82.1°
    * - amplifier (``csa_loop``)
      - DC gain with its load, at least 50 dB
-     - 53.3 dB
-     - 51.7 dB
-     - 50.7 dB
-     - 53.7 dB
+     - 59.6 dB
+     - 56.3 dB
+     - 56.3 dB
+     - 58.7 dB
    * - lift (``lift_tran``)
      - Tact, 12.5 ns ± 10 %
      - 13.68 ns
@@ -151,11 +152,16 @@ drawn, the OUT sink resized and the short PMOS lengthened.
      - 12, 1.55 ns
      - 12, 1.92 ns
      - 12, 1.93 ns
+   * - phase logic (``phases_tran``)
+     - VSS-side switch opens before the X-side one (bottom-plate sampling)
+     - 1.14 ns
+     - 1.04 ns
+     - 1.26 ns
+     - 1.19 ns
 
 One budget is missed at the crossings, and it is not new there. Tact runs
 from 11.14 to 13.74 ns, 11 % below and 10 % above its nominal, as at the
 specification's corners (11.19 ns at ff, 13.79 ns at ss), and the lift
 follows the packet (1.21 to 1.32). The amplifier's DC gain with its load is
-50.7 dB or more at every crossing, now that the I2 switch no longer leaks
-into OUT at 125 °C. The vtoi mirror headroom is closest at ss_passives_low,
+56.3 dB or more at every crossing. The vtoi mirror headroom is closest at ss_passives_low,
 where the low resistors ask for the most current, and still clears 100 mV.

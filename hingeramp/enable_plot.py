@@ -1,7 +1,8 @@
 """Enable figure: OUT, X, VREFF and CLK before and after the clean enable
 
 Usage: python -m hingeramp.enable_plot BEFORE AFTER OUTPUT.png
-BEFORE and AFTER are enable.txt records of the enable bench, same corner.
+BEFORE and AFTER are enable.txt records of the enable bench, same corner, each from
+`signoff sim records/enable.toml enable --corner tt` on the circuits to compare.
 """
 
 import sys

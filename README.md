@@ -23,11 +23,11 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 | Pin | Direction | Range |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VTUNE | in | 0 to 1.25 V, at least 1 MΩ, tuning bandwidth 25 to 50 kHz |
-| VREF | in | 0.4 V reference |
+| VTUNE | in | 0 to 1.25 V, at least 1 MΩ, tuning bandwidth TUNE_BW (the tap filter's pole) |
+| VREF | in | 0.4 V reference, returned to the IP's VSS |
 | IBIAS | in | 5 µA into an NMOS diode |
 | ICMP | in | 4 µA, loop comparator bias |
-| EN | in | 1.8 V logic; low stops the oscillator, holds CLK low and parks the switches |
+| EN | in | logic from any rail of 1.62 to 1.98 V, buffered on VDD; low stops the oscillator, holds CLK low and parks the switches |
 | CLK | out | full-swing clock |
 
 ## Files
@@ -36,13 +36,13 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 |---|---|
 | spice/ | one block a file (bias, vtoi, core, lift, loopcmp, phases, outbuf) and the top hingeramp |
 | benches/ | ngspice decks, one per figure group, fixture.sp with the sources and the CLK load, and the model fit's decks (model_level, model_vtoi, model_packet, with their shared model_references) |
-| hingeramp/ | Python measurements (frequency from an edge train, line deviation, tuning gain), post scripts, design-review runner, model fit and records, datasheet plots and table |
+| hingeramp/ | Python measurements (frequency from a settled window of an edge train, line deviation, tuning gain), the phase-noise conversions, post scripts, design-review runner, model fit and records, the law-spread record, datasheet plots and table |
 | model/ | real-number model hingeramp.sv, the fit's bench model_tb.sv and the records bench records_tb.sv |
 | rtl/, tb/ | test-mode controller tmc.sv; its SystemVerilog bench, cocotb bench, reset test and the runner tb/run.py |
 | flow/ | the stock OpenROAD flow for tmc on sky130hd: config.mk, constraint.sdc, run.sh and its slack and violation scripts |
 | layout/ | Magic script of the drawn core, its extraction configuration and the layout plot |
 | signoff/ | sign-off configurations of the oscillator (hingeramp.toml) and the drawn core (core.toml), the specification's locked rows and the pending list |
-| records/ | configurations of the long runs outside CI (`make settle`, `make crossings`) and the model's records (records/model, `make model-records`) |
+| records/ | configurations of the long runs outside CI (`make settle`, `make crossings`, the enable figure) and the model's records (records/model, `make model-records`) |
 | tests/ | pytest tests of the measurements and the model fit, and planted faults in tests/faults/ |
 | doc/ | datasheet and its characteristics table, design review, design notes, crossings, CPU times, plots |
 
@@ -62,7 +62,7 @@ Run the tests and the sign-off:
 
 This runs the pytest tests, the design-review runs (`make review`) and `signoff run` on every configuration in signoff/. CI (`.ci/run`) calls `make check`. Only a last line of SIGNOFF PASS is signed off. While rows or parts stand in signoff/pending the run ends SIGNOFF OPEN, and CI prints that list.
 
-Longer records run outside CI. `make settle` runs the oscillator for 24 µs after EN at tt, ss and ff and prints the frequency 1.5 to 3.5 µs after EN and over the last 4 µs. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst). `make model-records` fits the model at tt, ss and ff (about 5 minutes) and runs it over the whole law from 0 to 1.25 V, over supply and temperature, and for 10,000 periods of jitter, into records/model/*.csv. `make plots` then redraws the datasheet's plots, and `make datasheet-table` rewrites doc/characteristics.rst from the last `make check`.
+Longer records run outside CI. `make settle` runs the oscillator for 24 µs after EN at tt, ss and ff and prints the frequency 1.5 to 3.5 µs after EN and over the last 4 µs. `make spread` runs the 12 MHz setting in 30 mismatch samples at tt and writes σ/mean with its 90 % interval to doc/spread.rst. `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges (doc/crossings.rst). `make model-records` fits the model at tt, ss and ff (about 5 minutes) and runs it over the whole law from 0 to 1.25 V, over supply and temperature, and for 10,000 periods of jitter, into records/model/*.csv. `make plots` then redraws the datasheet's plots, and `make datasheet-table` rewrites doc/characteristics.rst from the last `make check`.
 
 ## Results
 

@@ -26,56 +26,56 @@ XCT6 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=59 l=59 $ tap filter unit
 * the tail node rises and then as the load gate rises. PBIAS falls with the first
 * step and the mirror gate line with the second, so each cap returns its share.
 * The channel charge goes as the tail current times L squared, so the pair at
-* eight times the first build's current is 0.36 long.
+* four times the current is half as long.
 XCKP TAP PBIAS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.6 fF against the tail step
 XCKM TAP MIRIN sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06 $ 10 fF against the load step
 
 * OTA tail
-XMT OTAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA copy of PBIAS: OTA noise term -104 dBc/Hz, and I1 settles before the core runs
+XMT OTAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA copy of PBIAS, for the OTA noise and its start
 
 * OTA input pair, bulk at VDD
-XMIP OTAM TAP OTAS VDD sky130_fd_pr__pfet_01v8 w=64 l=0.36 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ weak inversion keeps VSG low; l=0.36 keeps the channel charge of the first build at 8 x its current; bulk at VDD, since a well at OTAS kicked the tap by 3.8 mV at enable
-XMIN GATE VFB OTAS VDD sky130_fd_pr__pfet_01v8 w=64 l=0.36 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMIP
+XMIP OTAM TAP OTAS VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ weak inversion keeps VSG low; l=0.5 keeps the channel charge of the first build at 4 x its current; bulk at VDD, since a well at OTAS kicked the tap by 3.8 mV at enable
+XMIN GATE VFB OTAS VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMIP
 
 * OTA load mirror
-XMLD OTAM OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for a low gm against the pair; W/L holds VGS at 10 uA; w=8 l=16 charged its gate too slowly at enable, so I1 overshot into the first period at ff; low VT keeps the input pair saturated near VTUNE = 0
-XMLO GATE OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMLD
+XMLD OTAM OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large, since its offset dominated VR; l=16 lowers its gm for noise; w=8 keeps VGS at 5 uA, and low VT keeps the input pair saturated near VTUNE = 0
+XMLO GATE OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMLD
 
 * loop compensation
-XCC GATE VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF dominant pole, 70 deg at 8 x the first build's pair gm
+XCC GATE VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF dominant pole, 65 deg at 4 x the pair's gm
 
 * pass device and R
 XMPASS MIRIN GATE VR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries 2 x I1; low VGS so the gate fits under the OTA swing at ss
 * R carries 2 x I1: 16 mirror input units against 8 output units lower the ratio's
 * spread by 30 % against 4 to 8, and R's noise by 6 dB.
-* One strip of 14.4 kohm has a 1.1 % body mismatch sigma. Five parallel strings of
+* One strip of 14.65 kohm has a 1.1 % body mismatch sigma. Five parallel strings of
 * five strips keep the strip's geometry, and so the gain over the corners, at 25 times
 * the area. A single wide strip moved the corner gain by 1.2 %.
-XR11 VR RS11 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ 14.4 kohm strip, 2 x I1 = VR/R; set 2 % low to take up the OTA systematic offset
-XR12 RS11 RS12 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR13 RS12 RS13 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR14 RS13 RS14 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR15 RS14 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR21 VR RS21 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR22 RS21 RS22 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR23 RS22 RS23 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR24 RS23 RS24 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR25 RS24 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR31 VR RS31 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR32 RS31 RS32 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR33 RS32 RS33 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR34 RS33 RS34 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR35 RS34 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR41 VR RS41 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR42 RS41 RS42 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR43 RS42 RS43 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR44 RS43 RS44 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR45 RS44 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR51 VR RS51 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR52 RS51 RS52 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR53 RS52 RS53 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR54 RS53 RS54 VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
-XR55 RS54 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.21 $ array strip
+XR11 VR RS11 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ 14.65 kohm strip, 2 x I1 = VR/R; set 0.7 % low to take up the OTA systematic offset
+XR12 RS11 RS12 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR13 RS12 RS13 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR14 RS13 RS14 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR15 RS14 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR21 VR RS21 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR22 RS21 RS22 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR23 RS22 RS23 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR24 RS23 RS24 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR25 RS24 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR31 VR RS31 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR32 RS31 RS32 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR33 RS32 RS33 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR34 RS33 RS34 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR35 RS34 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR41 VR RS41 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR42 RS41 RS42 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR43 RS42 RS43 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR44 RS43 RS44 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR45 RS44 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR51 VR RS51 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR52 RS51 RS52 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR53 RS52 RS53 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR54 RS53 RS54 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
+XR55 RS54 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
 
 * disable
 XMOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls the pass gate to VSS

@@ -1,6 +1,7 @@
 """Bench post-processing: figures from the records that the decks write"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -355,7 +356,9 @@ def instance(block, *prefixes):
 
 
 # I1 run: every device of the tuning path and its bias
-I1_GROUPS = [("divider", instance("xvtoi_i", "xrd")), ("resistor", lambda path: path == ["xvtoi_i", "xr"]),
+# R is an array of strips XR11 ... XR55; the sink's degeneration resistors (XRN*) do not reach I1
+I1_GROUPS = [("divider", instance("xvtoi_i", "xrd")),
+             ("resistor", lambda path: path[0] == "xvtoi_i" and re.fullmatch(r"xr\d*", path[1]) is not None),
              ("mirror", instance("xvtoi_i", "xmm", "xmc")),
              ("ota", instance("xvtoi_i", "xmt", "xmip", "xmin", "xmld", "xmlo", "xmpass")),
              ("vtoi_bias", instance("xvtoi_i", "xmb")), ("bias", lambda path: path[0] == "xbias_i"),

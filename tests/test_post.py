@@ -189,6 +189,15 @@ def test_noise_terms_drop_no_device():
     assert sum(sums.values()) == pytest.approx(30.0)
 
 
+
+def test_resistor_array_counts_in_r_and_sink_resistors_do_not():
+    terms = {"onoise_total_r.xvtoi_i.xr11.rbody": 1.0, "onoise_total_r.xvtoi_i.xr55.rbody": 2.0,
+             "onoise_total_r.xvtoi_i.xrd1.rbody": 4.0, "onoise_total_r.xvtoi_i.xrno1.rbody": 8.0}
+    sums = post.noise_terms(terms, post.I1_GROUPS, "vtoi_other")
+    assert sums["resistor"] == pytest.approx(5.0)
+    assert sums["divider"] == pytest.approx(16.0)
+    assert sums["vtoi_other"] == pytest.approx(64.0)
+
 def test_noise_estimate_uses_the_three_conversions(tmp_path):
     # 1 kHz bands: integrated rms a over the band is a density of a^2 / 1 kHz
     write_raw(tmp_path / "noise_op.txt", {"v(vdd)": 1.8, "i(vx_i)": 19.2e-6})

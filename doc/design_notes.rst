@@ -428,3 +428,80 @@ Noise bookkeeping
    The noise parser first counted each device's parts as well as its total,
    and put them in the catch-all group. It now reads every name form that
    ngspice writes and fails on one it does not know.
+
+Law spread from the mirror's unit ratio
+   With R at I1/2 the mirror compared four input units against eight output
+   units, all in weak inversion, and law_spread read 0.0136 (``cmpbias``, ten
+   samples at tt), against the own row's 0.010. R now carries 2·I1, so
+   sixteen input units face the eight output units, and every unit is
+   w = 46, l = 2 (92 µm², 3.7 times the area at about the same W/L).
+   law_spread reads 0.0085, and I1's gain spreads by σ 0.42 % instead of
+   1.23 % (``vtoi_dc``, ten samples).
+
+R as one strip
+   R at 2·I1 first was one strip of w = 0.69, l = 14.53, and the gain spread
+   grew (σ 0.303 against 0.276 µA/V), because so short a strip mismatches by
+   about 1.1 %. R is now a 5 × 5 array of the same strip, 25 times the area.
+
+Cascode bias lifted at ss
+   With 29 cascodes on VCAS, their sources lifted VCAS to 1.2 V at ss and
+   VTUNE = 1.25 V, 0.3 µs after EN. The cascodes cut off, MIRIN fell to 0.27 V
+   and the tap kick rose to 0.324 mV. VCAS now carries 1 pF and the start
+   pulse holds it at VSS.
+
+Runt first periods from vtoi's start
+   The shortest CLK period after EN read 0.45, 0.72 and 0.78 of the settled
+   one at tt, ss and ff (``cmpbias``, 12 MHz setting) once the core's start
+   window was in. The amplifier was released cleanly, but I1 then arrived as
+   a burst: MIRIN was pulled far below its running level, the ramp ran three
+   times faster than normal and OUT fell to 0.52 V, far below VL, so the next
+   period was short. A stronger start pulse (10 µA), the held cascode bias and
+   OTA loads of w = 4, l = 8 (loads of w = 8, l = 16 charged their gate too
+   slowly and let VR overshoot 40 % at ff) bring the ratio to 0.98 or more at
+   every corner.
+
+Kick of a larger vtoi amplifier
+   A vtoi OTA at four times the tail current with its pair at l = 1 kicked the
+   tap by 0.6 to 0.9 mV, and doubling both cancellation capacitors left 0.32 to
+   0.6 mV. The pair's channel charge goes as its current times L squared, so
+   the pair is now w = 64, l = 0.5 at a 10 µA tail.
+
+Noise of the tuning path
+   The estimate at tt is ``noise`` at 12 MHz with the corrected bookkeeping
+   (every device that reaches X, the packet term accumulated). The changes
+   were taken one at a time. The own row phase_noise_tt (−96 dBc/Hz) is
+   missed after three attempts, and the best figure is −95.79 dBc/Hz.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Term moved (dBc/Hz)
+        - Power
+      * - OUT sink from four output units into a degenerated 1:3 NMOS mirror
+        - sink −102.4 to −112.3
+        - +12 µW
+      * - Fold sinks at 3.5 times the area, tail 120 to 100 µA
+        - amplifier −102.7 to −106.9
+        - −36 µW
+      * - Tap filter 15 to 42 pF (pole 35 to 12.6 kHz at tt)
+        - divider −103.2 to −111.7
+        - none
+      * - vtoi OTA loads w = 2, l = 16
+        - OTA −97.3 to −98.2
+        - none
+      * - R carrying 2·I1 from sixteen input units
+        - R −103.6 to −109.6, mirror −95.7 to −99.4
+        - +52 µW
+      * - vtoi OTA tail 2.5 to 10 µA, pair w = 64, l = 0.5
+        - OTA −98.2 to −102.1
+        - +14 µW
+
+   The first attempt (the sink, the fold sinks, the tap and the OTA loads)
+   read −92.6 dBc/Hz, the second (R at 2·I1 and the 10 µA OTA) −95.79. The
+   third, a 20 µA OTA with its pair at l = 0.36 and loads w = 8, l = 8, read
+   −96.16 for 18 µW more, but it raised I1 near VTUNE = 0 at ff by 230 nA, so
+   span_low at ff read 1.013 MHz against its 1 MHz limit, and it was taken
+   back. The mirror's output units are now at their shot-noise floor, about
+   −99.4 dBc/Hz at 19.2 µA, and at ss, −40 °C and 1.62 V only about 7 mV of
+   headroom is spare for degeneration, which is not enough to lower it.

@@ -77,7 +77,7 @@ crossings: venv
 # law spread from 30 mismatch samples at tt, outside CI
 spread: venv extract
 	$(SIGNOFF) sim signoff/hingeramp.toml cmpbias --corner tt --samples 30 --seed 31 --out build/spread
-	$(PYTHON) -m hingeramp.spread build/spread/spec/values.csv law_spread 0.010 doc/spread.rst
+	$(PYTHON) -m hingeramp.spread build/spread/spec/cmpbias f_full_mhz 0.010 doc/spread.rst
 
 # fitted model over the whole law, supply, temperature and 10,000 periods, outside CI
 model-records: venv extract

@@ -1,10 +1,10 @@
 """Law spread record: sigma over mean of the 12 MHz setting under mismatch
 
-Reads the values.csv that `signoff sim ... cmpbias --samples N` writes, takes the samples of one
-row, and writes doc/spread.rst with sigma/mean and its 90 % confidence interval.
+Reads the sample folders that `signoff sim ... cmpbias --samples N` writes, takes one figure of
+each, and writes doc/spread.rst with sigma/mean and its 90 % confidence interval.
 """
 
-import csv
+import re
 import sys
 from pathlib import Path
 
@@ -18,28 +18,31 @@ class SpreadError(ValueError):
     """The record cannot give a spread."""
 
 
-def samples(path, row):
-    """The per-sample values of one row, in the order written."""
-    try:
-        with open(path, newline="") as handle:
-            records = list(csv.DictReader(handle))
-    except OSError as error:
-        raise SpreadError(f"cannot read {path}: {error}") from error
-    if not records or not {"row", "where", "value"} <= set(records[0]):
-        raise SpreadError(f"{path} has no row, where and value columns")
+def samples(folder, figure):
+    """The figure of every mismatch sample of one bench run, in sample order.
+
+    signoff writes only the statistic of a sigma/mean row to values.csv, so each sample's
+    figure is read from the post log of its own run folder (NAME_sample_SEED).
+    """
+    runs = sorted(Path(folder).glob("*_sample_*"))
+    if len(runs) < 3:
+        raise SpreadError(f"{folder}: {len(runs)} sample folders, at least 3 needed")
+    pattern = re.compile(rf"^{re.escape(figure)} = (\S+)$", re.MULTILINE)
     values = []
-    for record in records:
-        if record["row"] != row or "sample" not in record["where"]:
-            continue
+    for run in runs:
         try:
-            values.append(float(record["value"]))
-        except (TypeError, ValueError) as error:
-            raise SpreadError(f"{path}: unreadable value {record['value']!r} of {row}") from error
-    if len(values) < 3:
-        raise SpreadError(f"{path}: {len(values)} samples of {row}, at least 3 needed")
+            found = pattern.findall((run / "post.log").read_text())
+        except OSError as error:
+            raise SpreadError(f"cannot read the post log of {run.name}: {error}") from error
+        if len(found) != 1:
+            raise SpreadError(f"{run.name}: {len(found)} values of {figure} in its post log, 1 expected")
+        try:
+            values.append(float(found[0]))
+        except ValueError as error:
+            raise SpreadError(f"{run.name}: unreadable value {found[0]!r} of {figure}") from error
     values = np.array(values)
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
-        raise SpreadError(f"{path}: a sample of {row} is not a positive finite number")
+        raise SpreadError(f"{folder}: a sample of {figure} is not a positive finite number")
     return values
 
 
@@ -96,16 +99,16 @@ def page(result, limit, run):
 
 def main(argv):
     if len(argv) != 5:
-        print("usage: python3 -m hingeramp.spread VALUES_CSV ROW LIMIT OUTPUT_RST", file=sys.stderr)
+        print("usage: python3 -m hingeramp.spread BENCH_FOLDER FIGURE LIMIT OUTPUT_RST", file=sys.stderr)
         return 2
-    path, row, limit, output = argv[1], argv[2], float(argv[3]), Path(argv[4])
+    folder, figure, limit, output = argv[1], argv[2], float(argv[3]), Path(argv[4])
     try:
-        values = samples(path, row)
+        values = samples(folder, figure)
         result = spread(values)
     except SpreadError as error:
         print(f"spread: {error}", file=sys.stderr)
         return 1
-    print(f"spread: {row}, {result['count']} samples, sigma/mean {result['ratio']:.4f} "
+    print(f"spread: {figure}, {result['count']} samples, sigma/mean {result['ratio']:.4f} "
           f"({round(100 * CONFIDENCE)} % interval {result['low']:.4f} to {result['high']:.4f})")
     run = (f"``signoff sim signoff/hingeramp.toml cmpbias --corner tt --samples {result['count']} "
            "--seed 31`` (figure f_full_mhz, drawn core extracted, other blocks schematic)")

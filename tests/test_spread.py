@@ -6,17 +6,17 @@ import pytest
 from hingeramp import spread
 
 
-def write_values(path, rows):
-    lines = ["row,where,value,unit,netlist"]
-    lines += [f"{row},{where},{value},MHz,schematic" for row, where, value in rows]
-    path.write_text("\n".join(lines) + "\n")
+def write_samples(folder, values, figure="f_full_mhz"):
+    for index, value in enumerate(values):
+        run = folder / f"tt_sample_{310001 + index}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"{figure} = {value}\nshift_pct = 0.001\n")
 
 
 def test_known_spread(tmp_path):
     values = [11.8, 12.0, 12.2, 12.0]
-    record = tmp_path / "values.csv"
-    write_values(record, [("law_spread", f"tt sample {310001 + i}", v) for i, v in enumerate(values)])
-    result = spread.spread(spread.samples(record, "law_spread"))
+    write_samples(tmp_path, values)
+    result = spread.spread(spread.samples(tmp_path, "f_full_mhz"))
     assert result["count"] == 4
     assert result["mean"] == pytest.approx(12.0)
     assert result["sigma"] == pytest.approx(np.sqrt(0.08 / 3))
@@ -39,30 +39,32 @@ def test_chi_square_interval_of_thirty():
     assert result["high"] / result["ratio"] == pytest.approx(1.2797, abs=1e-3)
 
 
-def test_other_rows_and_nominal_are_left_out(tmp_path):
-    record = tmp_path / "values.csv"
-    write_values(record, [("law_spread", "tt", 50.0), ("cmp_bias_mismatch", "tt sample 310001", 0.1),
-                          ("law_spread", "tt sample 310001", 12.0), ("law_spread", "tt sample 310002", 12.1),
-                          ("law_spread", "tt sample 310003", 11.9)])
-    assert list(spread.samples(record, "law_spread")) == [12.0, 12.1, 11.9]
+def test_nominal_run_and_other_figures_are_left_out(tmp_path):
+    write_samples(tmp_path, [12.0, 12.1, 11.9])
+    nominal = tmp_path / "tt"
+    nominal.mkdir()
+    (nominal / "post.log").write_text("f_full_mhz = 50\n")
+    assert list(spread.samples(tmp_path, "f_full_mhz")) == [12.0, 12.1, 11.9]
 
 
-@pytest.mark.parametrize("content", ["", "row,where\nlaw_spread,tt sample 1\n",
-                                     "row,where,value,unit,netlist\nlaw_spread,tt sample 1,twelve,MHz,x\n"])
-def test_garbled_record_fails(tmp_path, content):
-    record = tmp_path / "values.csv"
-    record.write_text(content)
+@pytest.mark.parametrize("content", ["", "f_full_mhz = twelve\n", "f_full_mhz = 12\nf_full_mhz = 13\n",
+                                     "f_full_mhz = -12\n"])
+def test_garbled_sample_fails(tmp_path, content):
+    write_samples(tmp_path, [12.0, 12.1, 11.9])
+    (tmp_path / "tt_sample_310002" / "post.log").write_text(content)
     with pytest.raises(spread.SpreadError):
-        spread.samples(record, "law_spread")
+        spread.samples(tmp_path, "f_full_mhz")
 
 
-def test_missing_record_and_too_few_samples_fail(tmp_path):
+def test_missing_folder_log_and_too_few_samples_fail(tmp_path):
     with pytest.raises(spread.SpreadError):
-        spread.samples(tmp_path / "absent.csv", "law_spread")
-    record = tmp_path / "values.csv"
-    write_values(record, [("law_spread", "tt sample 1", 12.0), ("law_spread", "tt sample 2", 12.1)])
+        spread.samples(tmp_path / "absent", "f_full_mhz")
+    write_samples(tmp_path, [12.0, 12.1])
     with pytest.raises(spread.SpreadError):
-        spread.samples(record, "law_spread")
+        spread.samples(tmp_path, "f_full_mhz")
+    (tmp_path / "tt_sample_310009").mkdir()
+    with pytest.raises(spread.SpreadError):
+        spread.samples(tmp_path, "f_full_mhz")
 
 
 def test_page_names_the_run():

@@ -82,22 +82,22 @@ vtoi changes of the repairs.
      - 0.96 MHz
    * - vtoi (``vtoi_dc``)
      - gain, µA/V
-     - 20.61
-     - 24.31
-     - 27.50
-     - 18.22
+     - 20.56
+     - 24.23
+     - 27.37
+     - 18.27
    * - vtoi (``vtoi_dc``)
      - nonlinearity, at most 0.5 %
-     - 0.045 %
-     - 0.095 %
-     - 0.034 %
-     - 0.104 %
+     - 0.076 %
+     - 0.088 %
+     - 0.059 %
+     - 0.098 %
    * - vtoi (``vtoi_dc``)
      - mirror headroom over VR at 0.35 V, at least 100 mV
-     - 480 mV
-     - 421 mV
-     - 106 mV
-     - 802 mV
+     - 463 mV
+     - 400 mV
+     - 90 mV (missed)
+     - 779 mV
    * - amplifier (``csa_loop``)
      - phase margin, at least 55°
      - 87.6°
@@ -159,9 +159,13 @@ vtoi changes of the repairs.
      - 1.26 ns
      - 1.19 ns
 
-One budget is missed at the crossings, and it is not new there. Tact runs
-from 11.14 to 13.74 ns, 11 % below and 10 % above its nominal, as at the
-specification's corners (11.19 ns at ff, 13.79 ns at ss), and the lift
-follows the packet (1.21 to 1.32). The amplifier's DC gain with its load is
-56.3 dB or more at every crossing. The vtoi mirror headroom is closest at ss_passives_low,
-where the low resistors ask for the most current, and still clears 100 mV.
+Two budgets are missed at the crossings. Tact runs from 11.14 to 13.74 ns,
+11 % below and 10 % above its nominal, as at the specification's corners,
+and the lift follows the packet (1.21 to 1.32); this is not new. The vtoi
+mirror headroom at ss_passives_low is 90 mV against 100 mV. The low
+resistors there ask for the most current (I1 of 33.6 µA at the top), and R
+now carries 2·I1, so the mirror input sits lower than in the first build
+(106 mV there). The pass device is left with about 90 mV, and the gain and
+nonlinearity at that crossing (27.37 µA/V, 0.059 %) show that the loop still
+regulates, but the case is recorded here as missed. The amplifier's DC gain with its load is
+56.3 dB or more at every crossing.

@@ -10,20 +10,23 @@ is set by a current and a charge packet:
 
    f = \frac{I_1}{2 C_2 V_{REF}}, \qquad I_1 = \frac{2\,V_{TUNE}}{3\,R}
 
-with C2 = 2 pF, VREF = 0.4 V and R = 29.5 kΩ, which gives about 14 MHz/V
-through zero at nominal resistors and capacitors. The loop comparator's delay
+with C2 = 2 pF, VREF = 0.4 V and an effective R of 29.5 kΩ (the R of the
+circuit carries 2·I1, so it is a quarter of that), which gives about
+14 MHz/V through zero at nominal resistors and capacitors. The loop comparator's delay
 and noise do not enter the law.
 
 Operation
 ---------
 
 The tuning block (vtoi) divides VTUNE by three with a res_high_po divider,
-filters the tap with 15 pF and forces the tap voltage across R with an OTA and
-an nfet_01v8_lvt pass device. A low-voltage-cascode PMOS mirror with a gain of
-two delivers I1 into the virtual ground X. Two further copies sink 1.53·I1
-from OUT, which carries the ramp current of C1, of the hold capacitor CL and
-of about 0.14 pF of wiring, drains and comparator inputs, and give the phase
-logic its guard current I1/8.
+filters the tap with 42 pF and forces the tap voltage across R with an OTA and
+an nfet_01v8_lvt pass device. R carries 2·I1, which lowers its noise, and a
+low-voltage-cascode PMOS mirror of sixteen input units and eight output units
+delivers I1 into the virtual ground X. Four further output units feed a
+degenerated 1:3 NMOS mirror that sinks 1.53·I1 from OUT, which carries the
+ramp current of C1, of the hold capacitor CL and of about 0.14 pF of wiring,
+drains and comparator inputs, and one more unit gives the phase logic its
+guard current I1/8.
 
 The core holds the charge-sensing amplifier, a PMOS-input folded-cascode OTA
 with a low-voltage-cascode load, together with C1 (4 pF) from OUT to X, the
@@ -70,7 +73,7 @@ Ports
      - 1.62 to 1.98 V
    * - VTUNE
      - in
-     - 0 to 1.25 V, 1.35 MΩ to VSS, tuning bandwidth 29 to 43 kHz
+     - 0 to 1.25 V, 1.35 MΩ to VSS (1.10 to 1.66 MΩ over the resistor corners), tuning bandwidth 10 to 16 kHz
    * - VREF
      - in
      - 0.4 V, filtered on chip by 10 kΩ and 12 pF
@@ -352,13 +355,13 @@ frequency in kHz times 1.024, well below saturation at the top of the range.
 
 1. Hold RST_N low, start REF_CLK, apply VDD, VREF, IBIAS and ICMP, set VTUNE
    to 0.3 V and raise EN. Release RST_N.
-2. Wait at least 60 µs. The VTUNE tap settles with a time constant of up to
-   5.4 µs, so a count started right after a step reads the gain low: with a
-   50 MHz reference (a 20.48 µs window) the controller's benches read it about
-   20 % low with no wait.
+2. Wait at least 150 µs. The VTUNE tap settles with a time constant of up to
+   15 µs (the 10.5 kHz pole at ss), so a count started right after a step
+   reads the gain low, as the controller's benches show with a 50 MHz
+   reference and no wait.
 3. Set LIMIT_LO and LIMIT_HI, raise TEST and wait for DONE. Read the count
    and the pass flag from SDO. Lower TEST.
-4. Step VTUNE to 0.7 V, wait at least 60 µs, raise TEST again and read the
+4. Step VTUNE to 0.7 V, wait at least 150 µs, raise TEST again and read the
    second count.
 5. The tuning gain is
 
@@ -425,15 +428,17 @@ Enable transient
    decoupling if you enable the IP often.
 
 Tuning bandwidth
-   VTUNE drives a 1.35 MΩ divider whose tap is filtered with 15 pF, a pole of
-   29 kHz at ss, 35 kHz at tt and 43 kHz at ff. Place the PLL's loop bandwidth
-   well below it, and count its phase lag in the loop's margin.
+   VTUNE drives a divider of about 1.35 MΩ (1.10 to 1.66 MΩ over the
+   resistor corners) whose tap is filtered with 42 pF, a pole of 10.5 kHz at
+   ss, 12.6 kHz at tt and 15.2 kHz at ff (``vtoi_dc``, schematic). Place the
+   PLL's loop bandwidth well below it, and count its phase lag in the loop's
+   margin.
 
 EN
    With EN low every bias is off, the switches are parked, OUT is held at VDD
    and CLK is low. After EN rises the first CLK edge comes in 0.52 to 0.74 µs,
    and the frequency then settles by about 0.4 % over some 20 µs (see
-   Limitations). Apply VTUNE at least 60 µs before you rely on the frequency.
+   Limitations). Apply VTUNE at least 150 µs before you rely on the frequency.
 
 Disabled current
    With EN low the IP draws under 0.01 µA at tt and ss and 0.80 µA of leakage

@@ -388,6 +388,23 @@ Tap kick, fourth attempt
    follow the devices' charge across the corners, so ss is over-cancelled
    and ff under-cancelled. The tap pole moved from 35 to 12.6 kHz at tt.
 
+Runt clock at enable
+   With EN low OUT was parked at VDD, above the amplifier's output range. At
+   EN (tt, 12 MHz setting) X fell from 0.40 to 0.16 V, VREFF was pulled 60 mV
+   low, OUT stayed at VDD for about 0.5 µs and the amplifier then slewed it
+   down, so the first CLK periods were as short as 0.908 of the settled one.
+   bias now buffers EN and times a start window of 0.31 to 0.38 µs. In it X
+   stays tied to VREFF, OUT is held at PARK (0.65·VDD) and the VREF filter is
+   bypassed, while the amplifier's tail comes up; then X and OUT are released
+   together. The figure below shows the ``enable`` bench (records/enable.toml)
+   at tt before the repairs and on the final circuits.
+
+   .. figure:: enable.png
+
+      OUT, X, VREFF and CLK after EN at the 12 MHz setting, tt, before the
+      repairs (left) and on the final circuits (right); drawn by
+      hingeramp/enable_plot.py from two runs of the ``enable`` bench.
+
 Park held against a running amplifier
    A first start window of about 1 µs, which waited for vtoi's I1, let OUT
    fall to 0.06 V at ss before release. Once I1 and the sink flow, the PMOS

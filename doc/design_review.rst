@@ -271,14 +271,20 @@ README's results table gives the figures.
        X fell to 0.16 V, VREFF was pulled 60 mV low, and the first CLK
        periods at the 12 MHz setting were 33, 58 and 81.4 ns against 83.0 ns.
      - a runt clock at enable
-     - FIX_R11
+     - bias buffers EN and times a start window of 0.31 to 0.38 µs, in which
+       X stays tied to VREFF, OUT is held at 0.65·VDD and the VREF filter is
+       bypassed, while the amplifier's tail comes up. vtoi's start was tamed
+       (held cascode bias, a 10 µA start pulse) so that I1 arrives without a
+       burst.
      - own row first_period (``cmpbias``, every corner); the waveform before
        and after in the design notes
    * - R12
      - At ss, −40 °C and VTUNE = 1.25 V the frequency still fell 1 % a period
        when the span window ended, and the bench reported 14.79 MHz.
      - a figure that is not the part's
-     - FIX_R12
+     - The slow node was vtoi's cascode bias, a 1.25 µA diode that starved
+       the mirror at EN; it now carries 5 µA and holds 1 pF. The same run
+       settles 0.77 µs after EN.
      - every frequency is taken from a window whose halves agree (0.1 %, or a
        tenth of the row's margin for the span ends) or printed as unsettled,
        with tests on synthetic edge trains; own row model_top (``model``,
@@ -296,7 +302,9 @@ README's results table gives the figures.
      - The weak-inversion mirror that sets the law moves I1 by about 2.5 % per
        mV of VT offset, and law_spread met 0.015 by chance.
      - degrades yield
-     - FIX_R14
+     - R carries 2·I1, so sixteen mirror input units face the eight output
+       units, each of 92 µm², and R is a 5 × 5 array of strips. The
+       headroom at ss leaves no room for degeneration.
      - own row law_spread at σ/mean 0.010 (``cmpbias``, ten samples);
        ``make spread`` with 30 samples and its 90 % interval (doc/spread.rst).
        Drawing vtoi in common centroid with dummies comes with the drawing of
@@ -308,8 +316,8 @@ README's results table gives the figures.
      - Bottom-plate sampling is described as built: the ground-side switch
        opens first and freezes the packet. X is read at that instant, and the
        model's packet run uses the phase logic's own switch sequence.
-     - ``review_core`` and sink_spread at the ground-side edge;
-       ``model`` packet fit
+     - ``review_core`` and the own row sink_spread (ten samples at ff) at the
+       ground-side edge; ``model`` packet fit
    * - R16
      - The noise estimate dropped the vtoi sink from the X run and treated the
        sample frozen on C2 as white phase noise.
@@ -322,9 +330,13 @@ README's results table gives the figures.
        undegenerated mirror, a 2.5 µA vtoi amplifier, a single-unit sink
        reference and the fold sinks' flicker noise.
      - stretch row; own row phase_noise_tt
-     - FIX_R17
-     - own row phase_noise_tt (``noise`` at tt); the gain and the power of
-       each change in the design notes
+     - The sink from four output units into a degenerated 1:3 NMOS mirror,
+       fold sinks at 3.5 times the area, a 42 pF tap, R at 2·I1 and a 10 µA
+       vtoi amplifier: −95.79 dBc/Hz at tt for about 0.05 mW more. A 20 µA
+       amplifier read −96.16 but moved span_low at ff past its limit.
+     - own row phase_noise_tt (``noise`` at tt), missed after three attempts
+       and in the pending list; the gain and the power of each change in the
+       design notes
    * - R18
      - With EN low the bench currents still flow into the IP's diodes, and
        VREF referred to another ground moves f by 0.25 % per mV.
@@ -336,13 +348,17 @@ README's results table gives the figures.
      - The mirror input clears VR by only 120 mV at ss, −40 °C and 1.62 V,
        so 0.1 V of degeneration leaves the pass device with no VDS.
      - blocks the noise row as planned
-     - FIX_M2
+     - No degeneration: at ss, −40 °C and 1.62 V the pass device keeps
+       0.107 V at VTUNE = 1.05 V with R at 2·I1, about 7 mV above its budget.
+       A level shift fed from the mirror's outputs latched up and was dropped.
      - ``vtoi_dc`` and ``review_vtoi`` at ss; own row phase_noise_tt
    * - M5
      - At VTUNE = 0.04 V the tap is 13 mV, so a 0.3 mV kick is 2.25 % of f,
        decaying over 6 µs, and span_low never settles to 0.1 %.
      - blocks span_low under R12
-     - EN moves the tap by at most 0.15 mV at every VTUNE (design target);
-       the span ends settle within a tenth of their row's margin.
+     - A 42 pF tap with two cancellation capacitors holds the kick to
+       0.29 mV or less at every VTUNE and corner, against a design target of
+       0.15 mV that is missed; the span ends settle within a tenth of their
+       row's margin.
      - own row tap_kick at VTUNE = 0.04, 0.43 and 1.25 V; span rows from
        settled windows

@@ -18,8 +18,8 @@ module hingeramp_model #(
     parameter real I1_OFFSET_A = 0.0,
     // 2 * 2 pF * 0.4 V
     parameter real PACKET_C = 1.6e-12,
-    // 300 kohm divider source into 15 pF
-    parameter real TAP_TAU_S = 4.5e-6,
+    // 300 kohm divider source into 42 pF
+    parameter real TAP_TAU_S = 12.6e-6,
     parameter real VDD_NOMINAL_V = 1.8,
     parameter real TEMP_NOMINAL_C = 27.0,
     parameter real SUPPLY_PER_V = 0.0,

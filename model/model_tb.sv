@@ -2,8 +2,8 @@
 //
 // Compiled by hingeramp/model_fit.py with the corner's fit.svh on the include path.
 // Prints the frequency at the 6 MHz setting and at VTUNE = 1.25 V, and the counts of the tester's
-// two-level procedure: VTUNE 0.3 V, wait 60 us, count over 1024 reference
-// cycles, step to 0.7 V, wait 60 us, count again.
+// two-level procedure: VTUNE 0.3 V, wait 150 us, count over 1024 reference
+// cycles, step to 0.7 V, wait 150 us, count again.
 `timescale 1ns / 1ps
 `include "fit.svh"
 
@@ -53,23 +53,23 @@ module model_tb;
         // 6 MHz setting, tap settled
         vtune = 0.4286;
         #1000 enable = 1'b1;
-        #60000;
+        #150000;
         @(posedge clk) first = $realtime;
         repeat (PERIODS) @(posedge clk);
         $display("f_6mhz_hz = %.9g", PERIODS / (($realtime - first) * 1e-9));
 
         // top of the range, tap settled
         vtune = 1.25;
-        #60000;
+        #150000;
         @(posedge clk) first = $realtime;
         repeat (PERIODS) @(posedge clk);
         $display("f_top_hz = %.9g", PERIODS / (($realtime - first) * 1e-9));
 
         // tester's two levels
         vtune = 0.3;
-        #60000 count_window(count_low);
+        #150000 count_window(count_low);
         vtune = 0.7;
-        #60000 count_window(count_high);
+        #150000 count_window(count_high);
         $display("count_low = %0d", count_low);
         $display("count_high = %0d", count_high);
         $display("reference_hz = %.9g", REFERENCE_HZ);

@@ -43,16 +43,16 @@ module records_tb;
         enable = 1'b0;
         #1000 enable = 1'b1;
 
-        // law, 60 us after each VTUNE step
+        // law, 150 us after each VTUNE step
         for (step = 0; step <= 50; step = step + 1) begin
             vtune = 0.025 * step;
-            #60000 frequency(LAW_PERIODS, hertz);
+            #150000 frequency(LAW_PERIODS, hertz);
             $display("law,%.4f,%.9g", vtune, hertz);
         end
 
         // supply at the 6 MHz setting
         vtune = 0.4286;
-        #60000;
+        #150000;
         for (step = 0; step <= 4; step = step + 1) begin
             vdd = 1.62 + 0.09 * step;
             frequency(LAW_PERIODS, hertz);

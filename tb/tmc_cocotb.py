@@ -17,8 +17,8 @@ COUNT_FULL = 65535
 FRAME_BITS = 17
 # longest measurement: arm, window, timeout, frame and synchronisers
 RESULT_BOUND_CYCLES = 3300
-# tap pole of about 4.5 us: wait 60 us after a VTUNE step
-SETTLE_US = 60
+# tap pole of up to 15 us: wait 150 us after a VTUNE step
+SETTLE_US = 150
 
 
 class Result:
@@ -212,7 +212,7 @@ async def stopped_oscillator_retried_through_token_cycle(dut):
 
 @cocotb.test()
 async def gain_two_levels_settled(dut):
-    """VTUNE 0.3 V and 0.7 V, 60 us after each step: gain within 3 % of the law."""
+    """VTUNE 0.3 V and 0.7 V, 150 us after each step: gain within 3 % of the law."""
     await power_up(dut, 0.3, 50e6)
     low = await measure(dut)
     await set_vtune(dut, 0.7)

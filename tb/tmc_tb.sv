@@ -13,7 +13,7 @@ module tmc_tb;
     localparam int NREF = 1024;
     // longest measurement: arm, window, timeout, frame and synchronisers
     localparam int RESULT_BOUND_CYCLES = 3300;
-    localparam real SETTLE_NS = 60000.0;
+    localparam real SETTLE_NS = 150000.0;
 
     // stimulus
     reg         REF_CLK = 1'b0;

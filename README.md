@@ -106,7 +106,7 @@ The model rows are tt-only for model_gain: the fitted model reads 11.13 MHz/V at
 
 ## The model and the test-mode controller
 
-model/hingeramp.sv gives f = I1(v)/Q with I1 = G1·v + G2·v² + I0 and v the VTUNE tap through its first-order pole, supply and temperature terms, the start-up after EN, and white period jitter from a seeded generator. The bench `model` (hingeramp/model_fit.py) fits it at the corner from the corner's own runs of the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: vtoi's law and tap pole with X held at the amplifier's own level, the extracted core's packet against a held X, the same at ±0.09 V and ±25 °C, the noise estimate, and the whole oscillator at the 6 MHz setting, against which it then compares the model. It reads the gain as the tester does, from counts at VTUNE = 0.3 and 0.7 V after 60 µs. The fit and the records are in doc/datasheet.rst.
+model/hingeramp.sv gives f = I1(v)/Q with I1 = G1·v + G2·v² + I0 and v the VTUNE tap through its first-order pole, supply and temperature terms, the start-up after EN, and white period jitter from a seeded generator. The bench `model` (hingeramp/model_fit.py) fits it at the corner from the corner's own runs of the blocks through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`: vtoi's law and tap pole with X held at the amplifier's own level, the extracted core's packet against a held X, the same at ±0.09 V and ±25 °C, the noise estimate, and the whole oscillator at the 6 MHz setting, against which it then compares the model. It reads the gain as the tester does, from counts at VTUNE = 0.3 and 0.7 V, each 150 µs after its step. The fit and the records are in doc/datasheet.rst.
 
 rtl/tmc.sv counts CLK while a window of 1024 reference cycles is open, saturates at 65535, compares the count with LIMIT_LO and LIMIT_HI, and shifts the count and a pass flag out on SDO before DONE. Window and token cross into the oscillator domain through two-flop synchronisers, and a result counts only after that domain has acknowledged this measurement's open window and closed it, so a stopped oscillator never passes on a retry. With no answer within 1024 reference cycles the count reads 0 and pass 0. tb/run.py runs its SystemVerilog bench (20 cases), its cocotb bench (13 cases) and its reset test in Icarus. flow/run.sh takes it through the stock OpenROAD flow on sky130hd with the slow and fast corners, a 5 % derate and a hold margin of 0.1 ns, in about 3 minutes on 4 cores: 637 cells, 5,328 µm² of cells in an 11,628 µm² die.
 

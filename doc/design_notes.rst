@@ -522,3 +522,18 @@ Noise of the tuning path
    back. The mirror's output units are now at their shot-noise floor, about
    −99.4 dBc/Hz at 19.2 µA, and at ss, −40 °C and 1.62 V only about 7 mV of
    headroom is spare for degeneration, which is not enough to lower it.
+
+OUT sink under mismatch
+   The X error at a reversal under local mismatch (``review_core``, 12 MHz
+   setting, extracted core, ten samples at ff) reached 4.42 mV with the sink
+   copied from one output unit into a 1:12.25 NMOS mirror. In the first
+   attempt the sink came from four output units into a degenerated 1:3 NMOS
+   mirror, and the worst sample read 2.28 mV (seed 31, read 0.5 ns before the
+   X-side switch opened). In the second, the mirror units grew to 92 µm² with
+   R at 2·I1; read where the ground-side switch opens, the worst sample is
+   1.54 mV with seed 31 but 2.06 mV in signoff's default samples, and under
+   the same default samples tt reaches 2.21 mV and ss 2.66 mV. The sink's
+   ratio spread fell from σ 2.8 % to about 1.4 %, and degenerating it at four
+   times the area took it only to 1.35 %. How the remaining error splits
+   between the amplifier's offset and the sink copy was not measured. The
+   item stays in signoff/pending as sink_spread.

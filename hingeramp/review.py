@@ -30,7 +30,8 @@ FIGURE = re.compile(r"([A-Za-z0-9_]+)=([-+0-9.eE]+)")
 
 def run_bench(bench, corners):
     """Run one bench through signoff at its corners and return the figures of each corner."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)]
+    # nominal runs only: a bench with a mismatch row would otherwise run its samples instead
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0"]
     if bench in SCHEMATIC:
         command.append("--schematic")
     print(f"running {bench} at {', '.join(corners)}", flush=True)

@@ -157,9 +157,11 @@ capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low).
 .. include:: characteristics.rst
 
 Under mismatch (10 samples at tt), halving ICMP moves the 12 MHz frequency by
-at most 0.036 %, the frequency at the 12 MHz setting spreads by σ/mean =
-1.47 % (limit 1.5 %, little margin), and at ss and 125 °C the top of the
-range stays at 12.47 MHz or more in every sample.
+at most 0.0057 %, the frequency at the 12 MHz setting spreads by σ/mean =
+0.76 % (own limit 1.0 %), and at ss and 125 °C the top of the range stays at
+12.52 MHz or more in every sample. Over 30 samples (``make spread``, the same
+bench at tt) the spread is 0.62 %, with a 90 % interval of 0.51 to 0.79 %
+(doc/spread.rst).
 
 .. figure:: law.png
 
@@ -197,7 +199,10 @@ start-up and duty from a run of the whole oscillator at the 6 MHz setting,
 and J from the noise estimate at 12 MHz taken as white frequency noise. It
 then runs the model and compares it with that oscillator run (row
 model_agreement), and reads the model's gain as a tester would (row
-model_gain). The fits of ``make model-records`` (records/model/fit.csv) are:
+model_gain). The packet run drives the reversals with the phase logic itself,
+so the ground-side switch opens first, as in the circuit. The fits below
+(records/model/fit.csv) are those of the final CI's sign-off run, copied to
+build/model and read by ``python3 -m hingeramp.model_records --reuse``:
 
 .. list-table::
    :header-rows: 1
@@ -207,60 +212,63 @@ model_gain). The fits of ``make model-records`` (records/model/fit.csv) are:
      - ss
      - ff
    * - G1, tuning gain of I1
-     - 22.35 µA/V
-     - 20.61 µA/V
-     - 24.20 µA/V
+     - 22.29 µA/V
+     - 20.59 µA/V
+     - 24.25 µA/V
    * - G2, curvature
-     - 0.061 µA/V²
-     - −0.004 µA/V²
-     - 0.109 µA/V²
+     - 0.070 µA/V²
+     - −0.041 µA/V²
+     - 0.073 µA/V²
    * - I0, I1 at VTUNE = 0
-     - 89 nA
-     - 46 nA
-     - 158 nA
+     - 154 nA
+     - 80 nA
+     - 226 nA
    * - Q, packet
-     - 1.647 pC
-     - 1.852 pC
-     - 1.455 pC
+     - 1.650 pC
+     - 1.855 pC
+     - 1.458 pC
    * - τ, tap pole
-     - 4.51 µs
-     - 5.41 µs
-     - 3.74 µs
+     - 12.54 µs
+     - 15.23 µs
+     - 10.25 µs
    * - K_V, supply
+     - 0.18 %/V
+     - −0.18 %/V
      - 0.14 %/V
-     - −0.12 %/V
-     - 0.15 %/V
    * - K_T, temperature
-     - −488 ppm/°C
-     - −340 ppm/°C
-     - −686 ppm/°C
+     - −448 ppm/°C
+     - −307 ppm/°C
+     - −633 ppm/°C
    * - Start-up
-     - 0.63 µs
-     - 0.74 µs
-     - 0.52 µs
+     - 0.57 µs
+     - 0.71 µs
+     - 0.47 µs
    * - CLK duty cycle
      - 0.33
      - 0.31
      - 0.36
    * - J, period jitter
-     - 711 ppm
-     - 671 ppm
-     - 789 ppm
+     - 469 ppm
+     - 440 ppm
+     - 521 ppm
    * - Model against transistors, 6 MHz setting
-     - 5.875 / 5.882 MHz
-     - 4.794 / 4.797 MHz
-     - 7.253 / 7.261 MHz
+     - 5.889 / 5.879 MHz
+     - 4.798 / 4.781 MHz
+     - 7.294 / 7.287 MHz
+   * - Model against transistors, VTUNE = 1.25 V
+     - 17.04 / 16.93 MHz
+     - 13.89 / 13.77 MHz
+     - 21.03 / 21.03 MHz
 
-Over 10,000 periods at the 6 MHz setting the model's period jitter is 121 ps
-rms at tt, 139 ps at ss and 110 ps at ff (records/model/jitter.csv).
+Over 10,000 periods at the 6 MHz setting the model's period jitter is 79 ps
+rms at tt, 91 ps at ss and 72 ps at ff (records/model/jitter.csv).
 
-The model holds to the transistors within 0.12 % at the 6 MHz setting. At the
-ends of the law it was compared only with the span rows, at other
-temperatures: at VTUNE = 1.25 V and ss, −40 °C it reads 13.93 MHz against the
-transistors' 14.59 MHz (4.5 % low), at ff and 125 °C 21.02 against 21.16 MHz;
-at VTUNE = 0.04 V it reads 2 to 4 % low. The cause of the difference at the
-top of the range at ss was not analysed. The model's K_T is a straight line
-fitted ±25 °C around the corner, so its frequencies at the far end of the
+The model holds to the transistors within 0.37 % at the 6 MHz setting (row
+model_agreement) and within 0.87 % at VTUNE = 1.25 V, against the settled
+transistors at the same corner (row model_top). The 4.5 % gap at the top of
+the range at ss that an earlier release listed here was the transistors'
+unsettled run, not the model. The model's K_T is a straight line fitted
+±25 °C around the corner, so its frequencies at the far end of the
 temperature range are an extrapolation.
 
 .. figure:: conditions.png
@@ -369,8 +377,8 @@ frequency in kHz times 1.024, well below saturation at the top of the range.
 
       K = \frac{(N_{0.7} - N_{0.3})\, f_{REF}}{N_{REF} \cdot 0.4\ \mathrm{V}}
 
-The model gives these readings at a 1 MHz reference (bench ``model``, run at
-each corner by ``make model-records``):
+The model gives these readings at a 1 MHz reference (bench ``model`` at each
+corner, in the sign-off run of the final CI):
 
 .. list-table::
    :header-rows: 1
@@ -381,23 +389,23 @@ each corner by ``make model-records``):
      - ff
      - Limits for a good part
    * - Count at VTUNE = 0.3 V
-     - 4226
-     - 3444
-     - 5229
-     - 3290 to 5460
+     - 4248
+     - 3453
+     - 5273
+     - 3370 to 5400
    * - Count at VTUNE = 0.7 V
      - 9797
-     - 8001
-     - 12074
-     - 7650 to 12600
+     - 7992
+     - 12108
+     - 7810 to 12390
    * - Gain K
-     - 13.60 MHz/V
-     - 11.13 MHz/V
-     - 16.71 MHz/V
-     - 10.6 to 17.5 MHz/V
+     - 13.55 MHz/V
+     - 11.08 MHz/V
+     - 16.69 MHz/V
+     - 10.8 to 17.1 MHz/V
 
 The limits for a good part are the model's corner readings widened by three
-times the spread under mismatch of the law_spread row (σ/mean = 1.47 %).
+times the spread under mismatch of the law_spread row (σ/mean = 0.76 %).
 The gain under mismatch was not simulated. Within the tuning gain's own row
 (12.6 to 15.4 MHz/V) only the typical corner is judged, because the law of
 about 14 MHz/V is stated for nominal resistors and capacitors.
@@ -406,8 +414,8 @@ Integration
 -----------
 
 Supply and bias
-   The oscillator draws POWER_12 mW at the 12 MHz setting. Its frequency moves
-   by at most SUPPLY_WORST % over 1.62 to 1.98 V. VREF sets the packet
+   The oscillator draws 0.617 mW at the 12 MHz setting (tt). Its frequency
+   moves by at most 0.18 % over 1.62 to 1.98 V. VREF sets the packet
    directly, so take it from a quiet reference; IBIAS and ICMP are 5 µA and
    4 µA currents into the IP.
 
@@ -436,13 +444,16 @@ Tuning bandwidth
 
 EN
    With EN low every bias is off, the switches are parked, OUT is held at VDD
-   and CLK is low. After EN rises the first CLK edge comes in 0.52 to 0.74 µs,
-   and the frequency then settles by about 0.4 % over some 20 µs (see
-   Limitations). Apply VTUNE at least 150 µs before you rely on the frequency.
+   and CLK is low. After EN rises the first CLK edge comes in 0.47 to 0.71 µs at
+   the 6 MHz setting, no CLK period at the 12 MHz setting is shorter than
+   0.98 of the settled one, and from 1.5 µs after EN the frequency is within
+   0.1 % of its value 20 µs later (see Limitations). Apply VTUNE at least 150 µs before
+   you rely on the frequency.
 
 Disabled current
-   With EN low the IP draws under 0.01 µA at tt and ss and 0.80 µA of leakage
-   at ff and 125 °C (bench ``disabled``, extracted core).
+   With EN low the IP draws under 0.01 µA at tt and ss and 0.84 µA of leakage
+   at ff and 125 °C (bench ``disabled``, extracted core), besides the bench
+   currents (see above).
 
 Clock load
    The benches load CLK with an inv_2 and an inv_4 of sky130_fd_sc_hd and
@@ -451,13 +462,15 @@ Clock load
 Limitations
 -----------
 
-When EN rises, the vtoi OTA's input pair kicks the 15 pF tap by about 1 mV
-(1.05 mV at tt, 0.90 mV at ss, 1.21 mV at ff at the 6 MHz setting,
-``vtoi_enable``, schematic), against the project's own limit of 0.3 mV, which
-three attempts did not meet. The kick then decays with the tap's time
-constant. The frequency follows the tap, so it starts about 0.4 % high and
-settles over some 20 µs. The ``make settle`` runs (24 µs after EN, extracted
-core) give:
+When EN rises, the vtoi OTA's input pair kicks the 42 pF tap. Two
+cancellation capacitors take most of it out, and the largest move is 0.22 mV
+at tt, 0.18 mV at ss and 0.29 mV at ff over VTUNE = 0.04, 0.43 and 1.25 V
+(``vtoi_enable``, schematic), within the project's own limit of 0.3 mV but
+above its design target of 0.15 mV. In the whole oscillator the tap moves a
+little more, up to 0.33 mV at ff (``make settle``), and the kick then decays
+with the tap's time constant of 10 to 15 µs. The frequency follows the tap,
+and the ``make settle`` runs (24 µs after EN at the 6 MHz setting, extracted
+core) show how little is left:
 
 .. list-table::
    :header-rows: 1
@@ -465,27 +478,39 @@ core) give:
    * - Corner
      - 1.5 to 3.5 µs after EN
      - Last 4 µs
+     - Largest tap move
    * - tt
-     - 5.881 MHz
-     - 5.855 MHz
+     - 5.8787 MHz
+     - 5.8774 MHz
+     - 0.22 mV
    * - ss
-     - 4.797 MHz
-     - 4.778 MHz
+     - 4.7808 MHz
+     - 4.7830 MHz
+     - 0.18 mV
    * - ff
-     - 7.259 MHz
-     - 7.226 MHz
+     - 7.2868 MHz
+     - 7.2802 MHz
+     - 0.33 mV
 
-The short benches measure within this settling, so their frequencies read up
-to about 0.5 % high.
+Every frequency figure of the benches is taken from a window whose two halves
+agree within 0.1 % (within a tenth of the row's margin for the span ends and
+the linearity runs), and a window that does not is reported as unsettled.
 
-Under local mismatch the virtual ground X misses VREF by up to 4.4 mV at ff
-(``review_core``, 10 samples, extracted core), a static error that shifts the
-law like a VREF error and enters the law_spread row.
+Under local mismatch the virtual ground X misses VREF at a reversal by up to
+2.06 mV at ff, 2.21 mV at tt and 2.66 mV at ss (``review_core``, the ten
+default samples of ``signoff sim``, extracted core), a static error that
+shifts the law like a VREF error and enters the law_spread row. The project's
+own item sink_spread (2 mV in every sample at ff) is not met.
+
+The phase-noise estimate reads −95.79 dBc/Hz at 100 kHz from 12 MHz at tt
+(``noise``), against the project's own −96 dBc/Hz and the specification's
+goal of −103 dBc/Hz. It is an estimate from ``.noise``, because ngspice has
+no periodic noise analysis.
 
 Layout
 ------
 
-The core is drawn (layout/core.tcl, 148.3 µm by 221.4 µm, 32,833 µm²). Its
+The core is drawn (layout/core.tcl, 149.1 µm by 229.1 µm, 34,155 µm²). Its
 MIM units form one 4 × 4 common-centroid array inside a ring of dummies, and
 the amplifier's input pair is split into four cross-coupled quarters. The
 other blocks are simulated from their schematics.

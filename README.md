@@ -23,7 +23,7 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 | Pin | Direction | Range |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| VTUNE | in | 0 to 1.25 V, at least 1 MΩ, tuning bandwidth TUNE_BW (the tap filter's pole) |
+| VTUNE | in | 0 to 1.25 V, at least 1 MΩ, tuning bandwidth 10 to 16 kHz (the tap filter's pole) |
 | VREF | in | 0.4 V reference, returned to the IP's VSS |
 | IBIAS | in | 5 µA into an NMOS diode |
 | ICMP | in | 4 µA, loop comparator bias |
@@ -66,43 +66,52 @@ Longer records run outside CI. `make settle` runs the oscillator for 24 µs afte
 
 ## Results
 
-Every figure below was made by the `signoff run` of one `make check` on the final circuits; the Bench column names the run of that sign-off that made it. The oscillator's rows are simulated with the drawn core extracted from its layout (Magic's netlist less the MIM overlap that its deck counts twice, see The drawn core) and every other block from its schematic. The corner columns are the specification's tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low); span and supply also run at the temperatures named.
+Every figure below was made by the `signoff run` of one `.ci/run` on a clean clone of the final circuits. The Bench column names the run of that sign-off that made it. The oscillator's rows are simulated with the drawn core extracted from its layout (Magic's netlist less the MIM overlap that its deck counts twice, see The drawn core) and every other block from its schematic; model_* rows compare the fitted model with those transistors, tmc_* rows are the controller's logic, and core_pm is the extracted core alone (signoff/core.toml). The corners are the specification's tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low); span and supply also run at the temperatures of their rows, and each figure is the one nearest its limit. Every frequency is taken from a settled window (its two halves agree within 0.1 %, or within a tenth of the row's margin for the span ends and the linearity runs). Rows marked own are the project's own, in signoff/hingeramp.toml; the others are the specification's, locked.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| function_tt: frequency at the 6 MHz setting | 5.7 to 6.3 MHz | 5.882 MHz | | | osc6 | met |
-| function: the same at every corner | 4 to 9 MHz | 5.882 MHz | 4.797 MHz | 7.261 MHz | osc6 | met |
-| startup: first CLK edge after EN, 6 MHz setting | at most 2 µs | 0.63 µs | 0.74 µs | 0.52 µs | osc6 | met |
-| span_top: frequency at VTUNE = 1.25 V, lower of −40 and 125 °C | at least 12 MHz | 16.02 MHz | 12.71 MHz | 21.16 MHz | span | met |
-| span_low: frequency at VTUNE = 0.04 V, higher of −40 and 125 °C | at most 1 MHz | 0.610 MHz | 0.482 MHz | 0.802 MHz | span | met |
-| linearity: deviation from the best-fit line, 2 to 12 MHz | at most 0.3 MHz | 0.0036 MHz | 0.0441 MHz | 0.0013 MHz | linearity | met |
-| supply: movement at 6 MHz over 1.62 to 1.98 V, worst of −40, 27 and 125 °C | at most 1.5 % | 0.11 % | 0.45 % | 0.11 % | supply | met |
-| cmp_bias: movement at 12 MHz with ICMP halved | at most 0.5 % | 0.0007 % | 0.0007 % | 0.0007 % | cmpbias | met |
-| cmp_bias_mismatch: the same, worst of 10 samples | at most 0.5 % | 0.036 % | | | cmpbias | met |
-| csa_pm: amplifier loop phase margin | at least 55° | 86.1° | 91.6° | 79.7° | csa_loop | met |
-| vi_pm: V-to-I loop phase margin, worst VTUNE | at least 55° | 73.9° | 75.3° | 73.1° | vi_loop | met |
-| power at the 12 MHz setting | at most 0.75 mW | 0.565 mW | | | power | met |
-| phase_noise (stretch): L(100 kHz) at 12 MHz, .noise estimate | at most −103 dBc/Hz | −92.2 dBc/Hz | −92.7 dBc/Hz | −91.3 dBc/Hz | noise | missed, gates nothing |
-| start_from_low (own): VTUNE = 1.25 V, OUT started at VSS, −40 °C | at least 12 MHz | | | 23.1 MHz | startlow | met |
-| one_toggle (own): reversals per event, CMP released 40 ns late | exactly 1 | 1 | 1 | 1 | review_phases | met |
-| glitch_immunity (own): reversals from 1 to 3 ns CMP glitches | 0 | 0 | 0 | 0 | review_phases | met |
-| drift (own): second half of the osc6 window against the first | −0.2 to 0.2 % | −0.138 % | −0.098 % | −0.186 % | osc6 | met |
-| odd_even (own): odd against even periods, extracted core | −0.1 to 0.1 % | 0.012 % | 0.005 % | 0.022 % | osc6 | met |
-| law_spread (own): σ/mean of f at 12 MHz, 10 samples | at most 0.015 | 0.0147 | | | cmpbias | met |
-| span_top_mismatch (own): VTUNE = 1.25 V, 125 °C, least of 10 samples | at least 12 MHz | | 12.47 MHz | | spantop | met |
-| tap_kick (own): vtoi tap move after EN, vtoi alone | at most 0.3 mV | 1.05 mV | 0.90 mV | 1.21 mV | vtoi_enable | missed, in signoff/pending |
-| disabled_current (own): supply current with EN low | at most 1 µA | 0.004 µA | 0.002 µA | 0.80 µA | disabled | met |
-| core_pm (signoff/core.toml): amplifier loop phase margin, drawn core alone | at least 55° | 86.1° | 91.6° | 79.7° | core_loop | met |
-| model_agreement: model against the transistors, 6 MHz setting | at most 2 % | 0.116 % | 0.066 % | 0.113 % | model | met |
-| model_gain: tuning gain of the fitted model, read as a tester does | 12.6 to 15.4 MHz/V | 13.60 MHz/V | | | model | met |
-| tmc_bench, tmc_cocotb, tmc_reset: failures of the controller's benches, unknown outputs after reset | 0 | 0, 0, 0 | | | tmc | met |
-| tmc_routed: router violations, stock OpenROAD flow | 0 | 0 | | | tmc_flow | met |
-| tmc_setup_slow, tmc_hold_slow: worst slack, slow corner, 5 % derate | at least 0 ns | 11.99 ns, 0.304 ns | | | tmc_flow | met |
-| tmc_setup_fast, tmc_hold_fast: worst slack, fast corner, 5 % derate | at least 0 ns | 14.75 ns, 0.106 ns | | | tmc_flow | met |
+| function_tt | 5.7 to 6.3 MHz | 5.879 |  |  | osc6 | met |
+| function | 4 to 9 MHz | 5.879 | 4.781 | 7.287 | osc6 | met |
+| span_top | at least 12 MHz | 15.98 | 12.66 | 21.03 | span | met |
+| span_low | at most 1 MHz | 0.6775 | 0.5489 | 0.8529 | span | met |
+| linearity | at most 0.3 MHz | 0.001559 | 0.004816 | 0.005205 | linearity | met |
+| supply | at most 1.5 % | 0.1442 | 0.1427 | 0.1828 | supply | met |
+| cmp_bias | at most 0.5 % | 0.005314 | 0.002493 | 0.000175 | cmpbias | met |
+| cmp_bias_mismatch | at most 0.5 %, every one of 10 samples | 0.005701 |  |  | cmpbias | met |
+| csa_pm | at least 55 deg | 86.37 | 91.04 | 80.19 | csa_loop | met |
+| vi_pm | at least 55 deg | 75 | 76.66 | 73.91 | vi_loop | met |
+| startup | at most 2 us | 0.571 | 0.7099 | 0.4692 | osc6 | met |
+| power | at most 0.75 mW | 0.6171 |  |  | power | met |
+| model_agreement | at most 2 % | 0.1816 | 0.3621 | 0.1014 | model | met |
+| model_gain | 12.6 to 15.4 MHz/V | 13.55 |  |  | model | met |
+| phase_noise | at most -103 dBc/Hz (goal) | -95.79 | -96.34 | -94.87 | noise | goal, not met |
+| tmc_bench | at most 0 | 0 |  |  | tmc | met |
+| tmc_cocotb | at most 0 | 0 |  |  | tmc | met |
+| tmc_reset | at most 0 | 0 |  |  | tmc | met |
+| tmc_routed | at most 0 | 0 |  |  | tmc_flow | met |
+| tmc_setup_slow | at least 0 ns | 11.99 |  |  | tmc_flow | met |
+| tmc_hold_slow | at least 0 ns | 0.304 |  |  | tmc_flow | met |
+| tmc_setup_fast | at least 0 ns | 14.75 |  |  | tmc_flow | met |
+| tmc_hold_fast | at least 0 ns | 0.106 |  |  | tmc_flow | met |
+| start_from_low (own) | at least 12 MHz |  |  | 22.76 | startlow | met |
+| one_toggle (own) | 1 to 1 | 1 | 1 | 1 | review_phases | met |
+| glitch_immunity (own) | at most 0 | 0 | 0 | 0 | review_phases | met |
+| drift (own) | -0.2 to 0.2 % | -0.001944 | 0.005991 | -0.01478 | osc6 | met |
+| odd_even (own) | -0.1 to 0.1 % | 0.02034 | -0.02721 | -0.04508 | osc6 | met |
+| tap_kick (own) | at most 0.3 mV | 0.2112 | 0.1811 | 0.2791 | vtoi_enable | met |
+| law_spread (own) | at most 0.01, sigma/mean of 10 samples | 0.007623 |  |  | cmpbias | met |
+| first_period (own) | at least 0.95 | 0.982 | 0.9885 | 0.9867 | cmpbias | met |
+| phase_noise_tt (own) | at most -96 dBc/Hz | -95.79 |  |  | noise | missed |
+| span_top_mismatch (own) | at least 12 MHz, every one of 10 samples |  | 12.52 |  | spantop | met |
+| disabled_current (own) | at most 1 uA | 0.003919 | 0.002366 | 0.8364 | disabled | met |
+| model_top (own) | at most 2 % | 0.6343 | 0.8659 | 0.03117 | model | met |
+| core_pm | at least 55 deg | 86.37 | 91.04 | 80.19 | core_loop | met |
 
-tap_kick, drift, law_spread and the ladder figures come from blocks that stay schematic; vtoi_enable runs vtoi alone. law_spread keeps little margin: the same ten seeds read 0.0131 to 0.0148 on the netlists of this build, because a netlist with other devices draws its samples in another order. Every simulation runs with `rshunt=1e12` (design notes, "Operating point lost in one mismatch sample"). The design-review runs of the same `make check` (`make review`) meet all their budgets: on the extracted core the X error at a reversal is 0.29 mV at tt, 0.14 mV at ss and 0.64 mV at ff against 2 mV, and the amplifier's DC gain with its real load on OUT is 52.1 dB or more at every corner. Four planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml). `signoff run signoff/core.toml` ends SIGNOFF PASS. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 19 minutes on 8 cores.
+`signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/hingeramp.toml` ends SIGNOFF OPEN with one row open, phase_noise_tt: the estimate reads −95.79 dBc/Hz at tt against the project's −96 dBc/Hz after three recorded attempts (doc/design_notes.rst, "Noise of the tuning path"). The specification's stretch row phase_noise (−103 dBc/Hz) is printed and gates nothing. signoff/pending also lists sink_spread, the X error under mismatch (2.06 mV at ff in the ten default samples against 2 mV), and the parts of the specification not built yet: the divide-by-two output, the fractional tuning DAC and the drawing of vtoi. Four planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml).
 
-The model rows are tt-only for model_gain: the fitted model reads 11.13 MHz/V at ss and 16.71 MHz/V at ff, where resistors and capacitors are off nominal. The controller's rows are judged once, since its logic is simulated once and its timing corners are the flow's.
+The design-review runs of the same CI (`make review`) meet all their budgets on the extracted core: the X error at a reversal, read where the ground-side switch opens, is 0.52 mV at tt, 0.35 mV at ss and 0.54 mV at ff against 2 mV; the amplifier's DC gain with its real load on OUT is 56.8 dB or more; the vtoi pass device keeps 0.107 V at VTUNE = 1.05 V at ss. `make spread` (30 samples at tt) gives σ/mean = 0.0062 with a 90 % interval of 0.0051 to 0.0079 (doc/spread.rst). `make settle` shows the frequency at the 6 MHz setting 1.5 to 3.5 µs after EN within 0.1 % of its value 20 µs later at every corner. The whole CI run took 33.6 minutes on 8 cores, longer than the 30 minutes that the project aims at (doc/cpu_time.rst).
+
+The model rows are tt-only for model_gain: the fitted model reads 11.08 MHz/V at ss and 16.69 MHz/V at ff, where resistors and capacitors are off nominal. The controller's rows are judged once, since its logic is simulated once and its timing corners are the flow's.
 
 ## The model and the test-mode controller
 
@@ -112,7 +121,7 @@ rtl/tmc.sv counts CLK while a window of 1024 reference cycles is open, saturates
 
 ## The drawn core
 
-layout/core.tcl draws the core in Magic from the kit's device generators and writes build/layout/core.gds (`make layout`). It measures 148.3 µm by 221.4 µm (32,833 µm²). C1, CL and C2 share one 4 × 4 common-centroid array of 0.5 pF MIM units inside a ring of dummies; C2's two plate orientations sit on the two diagonals of the array's centre. The amplifier's input pair is split into four quarters, cross-coupled over two rows, and its matched pairs are split in halves placed ABBA. A vertical bus of metal3 tracks, one per net, joins the rows and the array, and each port is labelled on its track.
+layout/core.tcl draws the core in Magic from the kit's device generators and writes build/layout/core.gds (`make layout`). It measures 149.1 µm by 229.1 µm (34,155 µm²). C1, CL and C2 share one 4 × 4 common-centroid array of 0.5 pF MIM units inside a ring of dummies; C2's two plate orientations sit on the two diagonals of the array's centre. The amplifier's input pair is split into four quarters, cross-coupled over two rows, and its matched pairs are split in halves placed ABBA. A vertical bus of metal3 tracks, one per net, joins the rows and the array, and each port is labelled on its track.
 
 ![core layout](doc/core_layout.png)
 
@@ -120,8 +129,8 @@ layout/core.tcl draws the core in Magic from the kit's device generators and wri
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no error |
 | LVS, Magic and netgen | match |
-| core_pm, drawn core alone, at tt, ss and ff | 86.1°, 91.6°, 79.9° (at least 55°) |
+| core_pm, drawn core alone, at tt, ss and ff | 86.4°, 91.0°, 80.2° (at least 55°) |
 | Extracted C2 plates beside C2 itself (A, B) | 61.62 fF, 61.75 fF |
-| Extracted X error at a reversal, 12 MHz setting (review_core) | 0.29, 0.14, 0.64 mV (at most 2 mV) |
+| Extracted X error where the ground-side switch opens, 12 MHz setting (review_core) | 0.52, 0.35, 0.54 mV (at most 2 mV) |
 
-`make extract` runs `signoff extract` and then hingeramp/extracted.py, which takes 22.34 fF per MIM unit off the coupling between the unit's two plate nets. Magic's sky130A deck counts the metal4-over-metal3 overlap under each top plate, although the capm plate between them shields it and the kit's MIM model already holds it; with Magic's netlist as it is, the frequency reads about 4 % low (osc6 at tt, `signoff sim` on the final layout: 5.64 MHz against 5.88 MHz). Both configurations simulate the corrected netlist through their `extracted` key, and signoff checks that it matches the schematic. `make layout-plot` redraws doc/core_layout.png with the klayout module of `$PYTHON_EXE`.
+`make extract` runs `signoff extract` and then hingeramp/extracted.py, which takes 22.34 fF per MIM unit off the coupling between the unit's two plate nets. Magic's sky130A deck counts the metal4-over-metal3 overlap under each top plate, although the capm plate between them shields it and the kit's MIM model already holds it; with Magic's netlist as it is, the frequency reads about 4 % low (osc6 at tt, `signoff sim` on the layout of the previous release: 5.64 MHz against 5.88 MHz; not run again on this layout). Both configurations simulate the corrected netlist through their `extracted` key, and signoff checks that it matches the schematic. `make layout-plot` redraws doc/core_layout.png with the klayout module of `$PYTHON_EXE`.

@@ -4,8 +4,9 @@
 
 * bias, references and the EN buffer
 * Every block takes ENI, EN buffered on this VDD, never the pin itself. The core, the
-* phase logic and the output buffer take RUN, which follows ENI about 1 us later, once the
-* amplifier's tail and vtoi's I1 are up; until then OUT is parked at PARK and CLK is low.
+* phase logic and the output buffer take RUN, which follows ENI 0.31 to 0.38 us later, once
+* the amplifier's tail is up and before vtoi's I1 arrives; until then OUT is held at PARK
+* and CLK is low.
 xbias VDD VSS EN IBIAS VREF VREFF VL VM PBIAS RUN PARK ENI bias
 
 * tuning current, loop break VFB/VR joined

@@ -38,7 +38,7 @@ XMIP OTAM TAP OTAS VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=1
 XMIN GATE VFB OTAS VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches XMIP
 
 * OTA load mirror
-XMLD OTAM OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large, since its offset dominated VR; l=16 lowers its gm for noise; w=8 keeps VGS at 5 uA, and low VT keeps the input pair saturated near VTUNE = 0
+XMLD OTAM OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large, since its offset dominated VR; long for low gm and noise, but w=8 l=16 charged its gate too slowly at enable; low VT keeps the input pair saturated near VTUNE = 0
 XMLO GATE OTAM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMLD
 
 * loop compensation

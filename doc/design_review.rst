@@ -316,8 +316,8 @@ README's results table gives the figures.
      - Bottom-plate sampling is described as built: the ground-side switch
        opens first and freezes the packet. X is read at that instant, and the
        model's packet run uses the phase logic's own switch sequence.
-     - ``review_core`` and the own row sink_spread (ten samples at ff) at the
-       ground-side edge; ``model`` packet fit
+     - ``review_core`` at the ground-side edge, and sink_spread (ten samples
+       at ff, in the pending list); ``model`` packet fit
    * - R16
      - The noise estimate dropped the vtoi sink from the X run and treated the
        sample frozen on C2 as white phase noise.

@@ -9,13 +9,15 @@ the 6 MHz setting (benches/osc6.sp) and at VTUNE = 1.25 V (benches/spantop.sp). 
 model's parameters, writes them as fit.svh, runs model/hingeramp.sv in Icarus, and prints
 f_error_pct, top_error_pct and kvco_mhz_v. A transistor frequency counts only from a settled
 window (post.oscillation); an unsettled top run gives no top_error_pct.
-Every run has a folder of its own under $SIGNOFF_DIR; any failed run exits non-zero.
+Every run has a folder of its own under $SIGNOFF_DIR and runs side by side with the others, one
+ngspice thread each, at most RUNS_AT_ONCE at a time; any failed run exits non-zero.
 """
 
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +41,9 @@ TEMP_STEP_C = 25.0
 # even, each integrated from 1 ns before its ground-side switch opens to 44 ns after
 REVERSALS = 4
 REVERSAL_WINDOW_S = (-1e-9, 44e-9)
+
+# five block sets, osc6, spantop and the noise estimate
+RUNS_AT_ONCE = min(8, os.cpu_count() or 1)
 
 
 class FitError(RuntimeError):
@@ -241,15 +246,21 @@ def main():
     header_text = Path(env["SIGNOFF_HEADER"]).read_text()
     netlist = env["SIGNOFF_NETLIST"]
 
-    # block runs at the corner and at shifted supply and temperature
-    runs = {}
-    for label, run_vdd, run_temp in [("nominal", vdd, temp),
-                                     ("supply_low", vdd - SUPPLY_STEP_V, temp),
-                                     ("supply_high", vdd + SUPPLY_STEP_V, temp),
-                                     ("temp_low", vdd, temp - TEMP_STEP_C),
-                                     ("temp_high", vdd, temp + TEMP_STEP_C)]:
-        runs[label] = blocks(folder / f"blocks_{label}", shifted_header(header_text, run_vdd, run_temp),
-                             netlist)
+    # block runs at the corner and at shifted supply and temperature, and the transistors
+    shifts = {"nominal": (vdd, temp), "supply_low": (vdd - SUPPLY_STEP_V, temp),
+              "supply_high": (vdd + SUPPLY_STEP_V, temp), "temp_low": (vdd, temp - TEMP_STEP_C),
+              "temp_high": (vdd, temp + TEMP_STEP_C)}
+    with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+        top_run = pool.submit(transistor_top, folder / "spantop", header_text, netlist)
+        oscillator_run = pool.submit(transistor_oscillator, folder / "osc6", header_text, netlist)
+        block_runs = {label: pool.submit(blocks, folder / f"blocks_{label}",
+                                         shifted_header(header_text, *shift), netlist)
+                      for label, shift in shifts.items()}
+        noise_run = pool.submit(noise_jitter, folder / "noise", header_text, netlist)
+    runs = {label: run.result() for label, run in block_runs.items()}
+    f_transistor_mhz, startup_s, duty = oscillator_run.result()
+    f_top_transistor_mhz = top_run.result()
+    jitter, l100k_dbc = noise_run.result()
     nominal = runs["nominal"]
 
     # law, tap and sensitivities
@@ -259,11 +270,6 @@ def main():
                     - law_frequency(runs["supply_low"], VTUNE_6MHZ)) / (2 * SUPPLY_STEP_V * f_nominal)
     temp_per_c = (law_frequency(runs["temp_high"], VTUNE_6MHZ)
                   - law_frequency(runs["temp_low"], VTUNE_6MHZ)) / (2 * TEMP_STEP_C * f_nominal)
-
-    # start-up, duty and jitter from the transistors
-    f_transistor_mhz, startup_s, duty = transistor_oscillator(folder / "osc6", header_text, netlist)
-    f_top_transistor_mhz = transistor_top(folder / "spantop", header_text, netlist)
-    jitter, l100k_dbc = noise_jitter(folder / "noise", header_text, netlist)
 
     parameters = {"I1_GAIN_A_V": gain, "I1_CURVE_A_V2": curve, "I1_OFFSET_A": offset,
                   "PACKET_C": nominal["packet"], "TAP_TAU_S": nominal["tap_tau"],

@@ -534,6 +534,36 @@ OUT sink under mismatch
    1.54 mV with seed 31 but 2.06 mV in signoff's default samples, and under
    the same default samples tt reaches 2.21 mV and ss 2.66 mV. The sink's
    ratio spread fell from σ 2.8 % to about 1.4 %, and degenerating it at four
-   times the area took it only to 1.35 %. How the remaining error splits
-   between the amplifier's offset and the sink copy was not measured. The
-   item stays in signoff/pending as sink_spread.
+   times the area took it only to 1.35 %.
+
+   The third attempt split the error by device before resizing. Replacing the
+   sink by an ideal 1.53·I1 copy in the same ten samples at ff left σ 1.0 mV
+   (0.33 mV came from the sink). Each group's threshold was then moved by 2 mV
+   in the nominal run, and the change of X read: the input pair passes its VT
+   to X at 0.99, the fold sinks at 0.80, the PMOS sink copy at 0.65, the NMOS
+   sink mirror at 0.22, the load mirror at 0.21; cascodes and lift stay below
+   0.03. Weighted by the kit's VT spread for each area, that made σ 0.87 mV:
+   pair 0.63, loads 0.39, fold sinks 0.37 and the vtoi sink 0.35. With every
+   transistor's VT set back to nominal in a mismatch sample, resistors and
+   capacitors moved X by less than 0.05 mV. So the pair doubled in width
+   (w = 960, l = 0.35), the fold sinks went to w = 79.2, l = 4.8 (3.7 times
+   the area), the loads to w = 56, l = 0.7 and the NMOS sink units to
+   w = 11.32, l = 2.83, for a predicted σ near 0.6 mV.
+
+   Three side effects set those sizes. Loads at four times the area lowered
+   the mirror pole and cost 1.2 dB of packet noise, and a pair of w = 1440
+   cost 0.9 dB, so both stayed smaller. Sinks at l = 4.8 and W/L 14.9 drew
+   65 µA at tt but 59 µA at ff and 125 °C, where the pair takes 55 µA; the
+   cascodes starved and X sat 7.9 mV low at ff. At W/L 16.5 they draw 72 µA at
+   tt and leave the cascodes 10 µA at ff. The redrawn OUT then wanted a
+   larger sink: the nominal X error was 0.66, 0.42 and 0.75 mV at tt, ss and
+   ff, and an eighth sink unit in place of the sixteenth (sink 1.56·I1) brings
+   it to 0.09, 0.22 and 0.11 mV (``review_core``, nominal). The core was
+   redrawn (34,379 µm²) and ends SIGNOFF PASS. The amplifier's phase margin
+   at ff fell from 80.2° to 70.4° (``csa_loop``).
+
+   In signoff's ten default samples on the extracted core the worst X error is
+   now 1.26 mV at ff, 1.51 mV at tt and 1.66 mV at ss (``signoff sim
+   signoff/hingeramp.toml review_core --samples 10``), against 2.06, 2.21 and
+   2.66 mV before, so sink_spread is closed. Ten samples a corner is all that
+   was run.

@@ -23,7 +23,7 @@ filters the tap with 42 pF and forces the tap voltage across R with an OTA and
 an nfet_01v8_lvt pass device. R carries 2·I1, which lowers its noise, and a
 low-voltage-cascode PMOS mirror of sixteen input units and eight output units
 delivers I1 into the virtual ground X. Four further output units feed a
-degenerated 1:3.125 NMOS mirror that sinks 1.56·I1 from OUT, which carries the
+degenerated 1:3 NMOS mirror that sinks 1.53·I1 from OUT, which carries the
 ramp current of C1, of the hold capacitor CL and of about 0.14 pF of wiring,
 drains and comparator inputs, and one more unit gives the phase logic its
 guard current I1/8.
@@ -497,10 +497,10 @@ agree within 0.1 % (within a tenth of the row's margin for the span ends and
 the linearity runs), and a window that does not is reported as unsettled.
 
 Under local mismatch the virtual ground X misses VREF at a reversal by up to
-1.26 mV at ff, 1.51 mV at tt and 1.66 mV at ss (``review_core``, the ten
+2.06 mV at ff, 2.21 mV at tt and 2.66 mV at ss (``review_core``, the ten
 default samples of ``signoff sim``, extracted core), a static error that
 shifts the law like a VREF error and enters the law_spread row. The project's
-own item sink_spread (2 mV in every sample) is met in those samples.
+own item sink_spread (2 mV in every sample at ff) is not met.
 
 The phase-noise estimate reads −95.79 dBc/Hz at 100 kHz from 12 MHz at tt
 (``noise``), against the project's own −96 dBc/Hz and the specification's
@@ -510,7 +510,7 @@ no periodic noise analysis.
 Layout
 ------
 
-The core is drawn (layout/core.tcl, 149.1 µm by 230.5 µm, 34,379 µm²). Its
+The core is drawn (layout/core.tcl, 149.1 µm by 229.1 µm, 34,155 µm²). Its
 MIM units form one 4 × 4 common-centroid array inside a ring of dummies, and
 the amplifier's input pair is split into four cross-coupled quarters. The
 other blocks are simulated from their schematics.

@@ -558,12 +558,33 @@ OUT sink under mismatch
    tt and leave the cascodes 10 µA at ff. The redrawn OUT then wanted a
    larger sink: the nominal X error was 0.66, 0.42 and 0.75 mV at tt, ss and
    ff, and an eighth sink unit in place of the sixteenth (sink 1.56·I1) brings
-   it to 0.09, 0.22 and 0.11 mV (``review_core``, nominal). The core was
-   redrawn (34,379 µm²) and ends SIGNOFF PASS. The amplifier's phase margin
-   at ff fell from 80.2° to 70.4° (``csa_loop``).
+   it to 0.09, 0.22 and 0.11 mV (``review_core``, nominal). The redrawn
+   core ended SIGNOFF PASS, the amplifier's phase margin at ff fell from
+   80.2° to 70.4° (``csa_loop``), and the noise at tt read −95.88 dBc/Hz.
 
-   In signoff's ten default samples on the extracted core the worst X error is
-   now 1.26 mV at ff, 1.51 mV at tt and 1.66 mV at ss (``signoff sim
-   signoff/hingeramp.toml review_core --samples 10``), against 2.06, 2.21 and
-   2.66 mV before, so sink_spread is closed. Ten samples a corner is all that
-   was run.
+   With the pair drawn as 96 fingers of w = 10 a side, signoff's ten default
+   samples read at worst 1.26 mV at ff, 1.51 mV at tt and 1.66 mV at ss.
+   Those fingers slowed every bench (next note). Redrawn as 48 fingers of
+   w = 20 a side, the same seeds draw other values: the worst reads 1.62 mV
+   at tt and 2.12 mV at ss, and one sample at ff reads 12.3 mV. In that
+   sample the D2 side of the fold has no current left. At ff and 125 °C the
+   two fold sinks carry about 130 µA against a tail of about 110 µA, and the
+   tail is copied through XMB1 and XMB2, small devices whose mismatch moves it
+   by several µA against the sinks. Over those ten samples σ at ss is about
+   1.2 mV, no better than before, so the split taken at ff does not carry
+   over to ss. The circuit went back to the second attempt's sizes;
+   sink_spread stays in signoff/pending with its three attempts, and the
+   fold's current margin, the same 20 µA at ff in that circuit, stands there
+   as fold_margin.
+
+Twice the pair's fingers slowed every bench
+   The wider input pair of the third sink_spread attempt first doubled its
+   fingers (96 of w = 10 a side). Every finger is a device of the extracted
+   netlist, and osc6 at tt took 140 s instead of 106 s beside one other run. In a CI
+   run each bench took 1.5 to 1.9 times as long, and after 22 minutes the
+   rows' check had got as far as the previous run had in 11; that run was
+   stopped. Fingers of w = 20 kept 48 a side, and osc6 took 100 s again.
+   Fingers that tall put the far end of the p-diffusion more than 15 µm from
+   the row's well tap (LU.3), so the pair's two rows carried a second tap
+   along their top edge. That circuit was taken back (previous note).
+

@@ -237,8 +237,7 @@ results table of the README names the sign-off run of each row.
        extracted core is 0.30, 0.10 and 0.75 mV at tt, ss and ff. Under
        mismatch (ff, ten samples) it reaches 2.96 mV, static within a run.
      - ``review_core`` on the extracted core (``make review``);
-       sink_spread for the mismatch case, met since the third attempt
-       (doc/design_notes.rst, "OUT sink under mismatch")
+       sink_spread in the pending list for the mismatch case
    * - R10
      - The C2 plates' parasitics add to every packet, and a difference between
        them gives an odd/even error.
@@ -318,7 +317,7 @@ README's results table gives the figures.
        opens first and freezes the packet. X is read at that instant, and the
        model's packet run uses the phase logic's own switch sequence.
      - ``review_core`` at the ground-side edge, and sink_spread (ten samples
-       at each corner, met after the third attempt); ``model`` packet fit
+       at ff, in the pending list); ``model`` packet fit
    * - R16
      - The noise estimate dropped the vtoi sink from the X run and treated the
        sample frozen on C2 as white phase noise.

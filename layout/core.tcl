@@ -236,10 +236,10 @@ row VSS {
 }
 row VSS {
     {XMB1 nfet_01v8 2 1 1 NBIAS top VSS PT}
-    {XM3A nfet_01v8 9.9 4.8 4 NBIAS top VSS F1}
-    {XM4A nfet_01v8 9.9 4.8 4 NBIAS top VSS F2}
-    {XM4B nfet_01v8 9.9 4.8 4 NBIAS top VSS F2}
-    {XM3B nfet_01v8 9.9 4.8 4 NBIAS top VSS F1}
+    {XM3A nfet_01v8 5.4 2.4 4 NBIAS top VSS F1}
+    {XM4A nfet_01v8 5.4 2.4 4 NBIAS top VSS F2}
+    {XM4B nfet_01v8 5.4 2.4 4 NBIAS top VSS F2}
+    {XM3B nfet_01v8 5.4 2.4 4 NBIAS top VSS F1}
     {XMB5 nfet_01v8 2 1 1 NBIAS top VSS PC}
 }
 row VSS {
@@ -253,12 +253,12 @@ well_gap
 
 # input pair in its own well at TAIL, split in four and cross-coupled
 row TAIL {
-    {XM1A pfet_01v8 10 0.35 48 X top TAIL F1}
-    {XM2A pfet_01v8 10 0.35 48 VREFF bottom TAIL F2}
+    {XM1A pfet_01v8 10 0.35 24 X top TAIL F1}
+    {XM2A pfet_01v8 10 0.35 24 VREFF bottom TAIL F2}
 }
 row TAIL {
-    {XM2B pfet_01v8 10 0.35 48 VREFF top TAIL F2}
-    {XM1B pfet_01v8 10 0.35 48 X bottom TAIL F1}
+    {XM2B pfet_01v8 10 0.35 24 VREFF top TAIL F2}
+    {XM1B pfet_01v8 10 0.35 24 X bottom TAIL F1}
 }
 well_gap
 
@@ -269,10 +269,10 @@ row VDD {
     {XMB3 pfet_01v8 10 0.5 2 PT top VDD CN}
 }
 row VDD {
-    {XM7A pfet_01v8 7 0.7 4 D2 top VDD P7}
-    {XM8A pfet_01v8 7 0.7 4 D2 top VDD P8}
-    {XM8B pfet_01v8 7 0.7 4 D2 top VDD P8}
-    {XM7B pfet_01v8 7 0.7 4 D2 top VDD P7}
+    {XM7A pfet_01v8 10 0.5 2 D2 top VDD P7}
+    {XM8A pfet_01v8 10 0.5 2 D2 top VDD P8}
+    {XM8B pfet_01v8 10 0.5 2 D2 top VDD P8}
+    {XM7B pfet_01v8 10 0.5 2 D2 top VDD P7}
 }
 row VDD {
     {XMB6 pfet_01v8 0.5 0.5 1 PC top VDD PQ}

@@ -34,23 +34,22 @@ XMB7 PC PC PQ VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=
 
 * input pair, bulk at source
 XMT TAIL PT VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.5 ad=116 as=116 pd=800.58 ps=800.58 $ 100 uA tail: gm near 0.75 mS, as the vtoi sink and the off I2 switch load OUT with 3 to 4 uS
-XM1 F1 X TAIL TAIL sky130_fd_pr__pfet_01v8 w=960 l=0.35 ad=278.4 as=278.4 pd=1920.58 ps=1920.58 $ weak inversion for gm per uA; 336 um2 for 0.45 mV of X offset (sigma); w=1440 read 0.9 dB more packet noise
-XM2 F2 VREFF TAIL TAIL sky130_fd_pr__pfet_01v8 w=960 l=0.35 ad=278.4 as=278.4 pd=1920.58 ps=1920.58 $ matches XM1
+XM1 F1 X TAIL TAIL sky130_fd_pr__pfet_01v8 w=480 l=0.35 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ wide for weak inversion: more gm per uA, and the 0.4 V common mode fits the 1.62 V rail
+XM2 F2 VREFF TAIL TAIL sky130_fd_pr__pfet_01v8 w=480 l=0.35 ad=139.2 as=139.2 pd=960.58 ps=960.58 $ matches XM1
 
 * folding sinks
-* Long sinks: their VT mismatch reaches X at 0.8 of its size, and their flicker too. At
-* l=4.8 the copy of the l=1 reference falls more from tt to ff at 125 C, so W/L is 16.5:
-* 72 uA at tt leaves the cascodes 10 uA at ff, where the pair takes 55 uA.
-XM3 F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=79.2 l=4.8 ad=22.968 as=22.968 pd=158.98 ps=158.98 $ 72 uA at tt, 48 for the pair and 24 for the cascode; 380 um2
-XM4 F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=79.2 l=4.8 ad=22.968 as=22.968 pd=158.98 ps=158.98 $ matches XM3
+* Long sinks for less flicker at X: 3.5 times the area of the w=30 l=1 pair they replace. At
+* l=2.4 a unit of W/L carries more than at l=1 (w=60 l=2 drew 111 uA, not 81), so W/L is 18.
+XM3 F1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=43.2 l=2.4 ad=12.53 as=12.53 pd=87 ps=87 $ 65 uA, 50 from the pair and 15 for the cascode
+XM4 F2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=43.2 l=2.4 ad=12.53 as=12.53 pd=87 ps=87 $ matches XM3
 
 * NMOS cascodes
 XM5 OUT CN F1 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output branch on the X side, so OUT falls as X rises
 XM6 D2 CN F2 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM5
 
 * low-voltage cascode PMOS load
-XM7 P7 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.7 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ wide for a low VSG: XM6 stays saturated and OUT's ceiling near 1.3 V at ss, 1.62 V; more area lowers the mirror pole
-XM8 P8 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=56 l=0.7 ad=16.24 as=16.24 pd=112.58 ps=112.58 $ matches XM7
+XM7 P7 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide and short: low VSG keeps XM6 saturated and OUT's ceiling near 1.3 V at ss, 1.62 V
+XM8 P8 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XM7
 XM7C D2 PC P7 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode lifts the load's output resistance well above the OUT load
 XM8C OUT PC P8 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XM7C, drains match so the mirror has no systematic offset
 

@@ -184,19 +184,19 @@ XMCS2 NSINK VCAS CSS CSS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 XMCS3 NSINK VCAS CSS CSS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 XMCS4 NSINK VCAS CSS CSS sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode unit
 
-* NMOS sink mirror, 1 to 3.125
+* NMOS sink mirror, 1 to 3.06
 * Each unit carries I1/2 over 9.6 kohm, about 0.1 V at the 12 MHz setting, so a unit's
 * VT offset moves its current about a third as much as without degeneration.
-XMND NSINK NSINK SND VSS sky130_fd_pr__nfet_01v8 w=11.32 l=2.83 ad=3.28 as=3.28 pd=23.2 ps=23.2 $ unit takes I1/2; 32 um2, as the sink's mismatch reaches X at a quarter
+XMND NSINK NSINK SND VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit takes I1/2
 XRND SND VSS VSS sky130_fd_pr__res_high_po w=1.38 l=39.6 $ 9.6 kohm degeneration
-XMNO1 ISINK NSINK SNO1 VSS sky130_fd_pr__nfet_01v8 w=11.32 l=2.83 ad=3.28 as=3.28 pd=23.2 ps=23.2 $ 3 units sink 1.5 x I1 for CL
+XMNO1 ISINK NSINK SNO1 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 3 units sink 1.5 x I1 for CL
 XRNO1 SNO1 VSS VSS sky130_fd_pr__res_high_po w=1.38 l=39.6 $ degeneration
-XMNO2 ISINK NSINK SNO2 VSS sky130_fd_pr__nfet_01v8 w=11.32 l=2.83 ad=3.28 as=3.28 pd=23.2 ps=23.2 $ sink unit
+XMNO2 ISINK NSINK SNO2 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
 XRNO2 SNO2 VSS VSS sky130_fd_pr__res_high_po w=1.38 l=39.6 $ degeneration
-XMNO3 ISINK NSINK SNO3 VSS sky130_fd_pr__nfet_01v8 w=11.32 l=2.83 ad=3.28 as=3.28 pd=23.2 ps=23.2 $ sink unit
+XMNO3 ISINK NSINK SNO3 VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink unit
 XRNO3 SNO3 VSS VSS sky130_fd_pr__res_high_po w=1.38 l=39.6 $ degeneration
-XMNOQ ISINK NSINK SNOQ VSS sky130_fd_pr__nfet_01v8 w=1.415 l=2.83 ad=0.41 as=0.41 pd=3.41 ps=3.41 $ eighth unit, so the sink is 1.56 x I1: it centres X at VREFF (0.1 to 0.2 mV at tt, ss and ff) with the redrawn core's OUT load beside CL
-XRNOQ SNOQ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=77.5 $ 8 x the unit's degeneration
+XMNOQ ISINK NSINK SNOQ VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ sixteenth unit: OUT carries about 0.14 pF beside CL (extracted core, wires, drains, comparator inputs), so the sink is 1.53 x I1
+XRNOQ SNOQ VSS VSS sky130_fd_pr__res_high_po w=0.35 l=155 $ 16 x the unit's degeneration
 XMNK NSINK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the sink off
 
 * wire loads

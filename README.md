@@ -121,7 +121,7 @@ rtl/tmc.sv counts CLK while a window of 1024 reference cycles is open, saturates
 
 ## The drawn core
 
-layout/core.tcl draws the core in Magic from the kit's device generators and writes build/layout/core.gds (`make layout`). It measures 149.1 µm by 230.5 µm (34,379 µm²). C1, CL and C2 share one 4 × 4 common-centroid array of 0.5 pF MIM units inside a ring of dummies; C2's two plate orientations sit on the two diagonals of the array's centre. The amplifier's input pair is split into four quarters, cross-coupled over two rows, and its matched pairs are split in halves placed ABBA. A vertical bus of metal3 tracks, one per net, joins the rows and the array, and each port is labelled on its track.
+layout/core.tcl draws the core in Magic from the kit's device generators and writes build/layout/core.gds (`make layout`). It measures 149.1 µm by 229.1 µm (34,155 µm²). C1, CL and C2 share one 4 × 4 common-centroid array of 0.5 pF MIM units inside a ring of dummies; C2's two plate orientations sit on the two diagonals of the array's centre. The amplifier's input pair is split into four quarters, cross-coupled over two rows, and its matched pairs are split in halves placed ABBA. A vertical bus of metal3 tracks, one per net, joins the rows and the array, and each port is labelled on its track.
 
 ![core layout](doc/core_layout.png)
 

@@ -500,7 +500,8 @@ Under local mismatch the virtual ground X misses VREF at a reversal by up to
 2.06 mV at ff, 2.21 mV at tt and 2.66 mV at ss (``review_core``, the ten
 default samples of ``signoff sim``, extracted core), a static error that
 shifts the law like a VREF error and enters the law_spread row. The project's
-own item sink_spread (2 mV in every sample at ff) is not met.
+own item sink_spread (2 mV in every sample) is not met after three recorded
+attempts.
 
 The phase-noise estimate reads −95.79 dBc/Hz at 100 kHz from 12 MHz at tt
 (``noise``), against the project's own −96 dBc/Hz and the specification's

@@ -545,7 +545,8 @@ OUT sink under mismatch
    0.03. Weighted by the kit's VT spread for each area, that made σ 0.87 mV:
    pair 0.63, loads 0.39, fold sinks 0.37 and the vtoi sink 0.35. With every
    transistor's VT set back to nominal in a mismatch sample, resistors and
-   capacitors moved X by less than 0.05 mV. So the pair doubled in width
+   capacitors moved X by less than 0.05 mV. (These runs used one-off decks,
+   not kept in the project.) So the pair doubled in width
    (w = 960, l = 0.35), the fold sinks went to w = 79.2, l = 4.8 (3.7 times
    the area), the loads to w = 56, l = 0.7 and the NMOS sink units to
    w = 11.32, l = 2.83, for a predicted σ near 0.6 mV.

@@ -42,8 +42,10 @@ TEMP_STEP_C = 25.0
 REVERSALS = 4
 REVERSAL_WINDOW_S = (-1e-9, 44e-9)
 
-# five block sets, osc6, spantop and the noise estimate
-RUNS_AT_ONCE = min(8, os.cpu_count() or 1)
+# Three at a time: in the rows' check signoff already keeps every core busy, and eight
+# here made every bench beside them slower; alone, three bring the bench down to
+# its longest run, spantop.
+RUNS_AT_ONCE = 3
 
 
 class FitError(RuntimeError):

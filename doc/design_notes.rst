@@ -581,10 +581,10 @@ OUT sink under mismatch
 Twice the pair's fingers slowed every bench
    The wider input pair of the third sink_spread attempt first doubled its
    fingers (96 of w = 10 a side). Every finger is a device of the extracted
-   netlist, and osc6 at tt took 140 s instead of 106 s beside one other run. In a CI
-   run each bench took 1.5 to 1.9 times as long, and after 22 minutes the
-   rows' check had got as far as the previous run had in 11; that run was
-   stopped. Fingers of w = 20 kept 48 a side, and osc6 took 100 s again.
+   netlist, and osc6 at tt took 140 s instead of 106 s, each beside one other
+   run. In a CI run each bench took 1.5 to 1.9 times as long, and after 22
+   minutes the rows' check had got as far as the previous run had in 11; that
+   run was stopped. Fingers of w = 20 kept 48 a side, and osc6 took 100 s again.
    Fingers that tall put the far end of the p-diffusion more than 15 µm from
    the row's well tap (LU.3), so the pair's two rows carried a second tap
    along their top edge. That circuit was taken back (previous note).

@@ -42,9 +42,9 @@ TEMP_STEP_C = 25.0
 REVERSALS = 4
 REVERSAL_WINDOW_S = (-1e-9, 44e-9)
 
-# Three at a time: in the rows' check signoff already keeps every core busy, and eight
-# here made every bench beside them slower; alone, three bring the bench down to
-# its longest run, spantop.
+# Three at a time: run alone, as the planted fault c2_three_units runs it, three bring
+# the bench near its longest run, spantop. In the rows' check signoff already keeps
+# every core busy, so more would gain nothing there (doc/cpu_time.rst).
 RUNS_AT_ONCE = 3
 
 

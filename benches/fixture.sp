@@ -1,6 +1,10 @@
 * hingeramp oscillator fixture
 .include spice/hingeramp.spice
 
+* KLU ran osc6 at tt 24 % faster than Sparse 1.3 with the same frequency to five digits.
+* benches/noise.sp keeps Sparse, because KLU breaks .noise.
+.option klu
+
 * supplies and bench references
 vsup vdd_pin 0 {vdd}
 rsup vdd_pin vdd 0.5

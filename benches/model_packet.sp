@@ -7,6 +7,9 @@ model_packet charge that C2's reversals take from a held X, for the model fit
 * supplies, bench references and bias
 .include benches/model_references.sp
 
+* KLU, as in fixture.sp
+.option klu
+
 * core with X, FB and OUT held
 vx x 0 {vx}
 vfb fb 0 1.0

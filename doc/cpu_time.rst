@@ -2,8 +2,8 @@ CPU time of the benches
 =======================
 
 The whole ``.ci/run`` of this release, on a clean clone with an empty HOME,
-took 37.9 minutes on 8 cores (257 minutes of CPU), against the 30 minutes
-that the project aims at. The steps of that run took:
+took 23.1 minutes on 8 cores, against the 30 minutes that the project aims
+at. The steps of that run took:
 
 .. list-table::
    :header-rows: 1
@@ -12,47 +12,85 @@ that the project aims at. The steps of that run took:
      - Time
    * - pytest, the layout and its extraction, ``make review`` and
        ``signoff run signoff/core.toml``
-     - about 3 minutes (the total less the two steps below)
+     - about 2.6 minutes (the total less the two steps below)
    * - ``signoff run signoff/hingeramp.toml``, rows
-     - 1840 s
+     - 1075 s
    * - ``signoff run signoff/hingeramp.toml``, planted faults
-     - 246 s
+     - 153 s
 
-Three clean-clone runs of this circuit, which differ only in the model
-bench, took:
+The whole-oscillator benches (every deck that includes benches/fixture.sp)
+and the model fit's packet run solve their matrix with KLU. The noise bench
+keeps Sparse 1.3, because KLU breaks ``.noise``. Two clean-clone runs of
+the same circuit on the same machine, one after the other, took:
 
 .. list-table::
    :header-rows: 1
 
-   * - Model bench
+   * - Solver of the transient benches
      - Rows
      - Faults
      - Total
-     - CPU
-   * - one simulation at a time
-     - 1416 s
-     - 426 s
-     - 33.6 min
-     - 183 min
-   * - eight at a time
-     - 1661 s
-     - 213 s
-     - 34.3 min
-     - 232 min
-   * - three at a time (this release)
-     - 1840 s
-     - 246 s
-     - 37.9 min
-     - 257 min
+     - Bench runs, summed
+   * - Sparse 1.3
+     - 1318 s
+     - 170 s
+     - 27.3 min
+     - 12,177 s
+   * - KLU (this release)
+     - 1075 s
+     - 153 s
+     - 23.1 min
+     - 9,947 s
 
-The planted fault c2_three_units runs the bench ``model`` at tt alone, and
-running the bench's simulations side by side halved that step. The rows'
-check keeps every core busy on its own, so there the side-by-side runs gain
-nothing. The CPU time of the same work rose by 40 % over the three runs, and
-the rows' benches in the last run (linearity 475 to 620 s against 409 to
-435 s in the first) took longer whatever the model bench did, so these
-timings also carry the machine's own drift; no run was repeated to separate
-the two. The rows' check sets the time: its largest parts are the supply
-bench (nine runs of 4 to 9 minutes), the ten law_spread samples of
-``cmpbias``, the span runs and the linearity runs, and cutting CI below 30
-minutes needs less simulated time in those benches.
+The summed time adds the wall time of every ngspice run of ``signoff run
+signoff/hingeramp.toml`` (the controller's benches and flow are left out),
+from the times at which each run folder's deck and log were written. The
+frequencies of the two runs agree to five digits. Figures that are small
+differences of frequencies move by more: odd_even at ss from -0.027 % to
+-0.016 %, drift at tt from -0.002 % to -0.005 %, supply at ss from 0.143 %
+to 0.145 %, linearity at ss from 0.0048 to 0.0051 MHz, and cmp_bias at ff
+from 0.00018 % to 0.00062 %, each far inside its row. Two osc6 runs at
+tt, side by side under the same load, took 68.5 s with KLU and 90.5 s with
+Sparse 1.3, and both gave 5.8786 MHz.
+
+Eight benches hold most of the work. In the KLU run they summed to:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Summed time
+   * - model (block fits, osc6 and spantop at each corner)
+     - 54
+     - 2180 s
+   * - cmpbias (three corners and ten law_spread samples)
+     - 13
+     - 2038 s
+   * - supply (three supplies at three temperatures and each corner)
+     - 9
+     - 1955 s
+   * - span
+     - 6
+     - 999 s
+   * - linearity
+     - 3
+     - 865 s
+   * - spantop (ten samples at ss and 125 °C)
+     - 10
+     - 689 s
+   * - planted faults
+     - 21
+     - 493 s
+   * - osc6
+     - 3
+     - 221 s
+
+A larger maximum time step does not save time. osc6 at tt with a 4 ns
+limit ran only 10 % faster, because the integrator's own error control sets
+most steps, and its odd/even figure rose from 0.020 % to 0.150 %.
+
+Earlier clean-clone runs of the same circuit with Sparse 1.3, on a slower
+machine of the same size, took 33.6 to 37.9 minutes. The records outside CI
+(``make settle`` and ``make spread``) in the docs were run with Sparse 1.3
+and have not been rerun with KLU.

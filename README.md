@@ -74,15 +74,15 @@ Every figure below was made by the `signoff run` of one `.ci/run` on a clean clo
 | function | 4 to 9 MHz | 5.879 | 4.781 | 7.287 | osc6 | met |
 | span_top | at least 12 MHz | 15.98 | 12.66 | 21.03 | span | met |
 | span_low | at most 1 MHz | 0.6775 | 0.5489 | 0.8529 | span | met |
-| linearity | at most 0.3 MHz | 0.001559 | 0.004816 | 0.005205 | linearity | met |
-| supply | at most 1.5 % | 0.1442 | 0.1427 | 0.1828 | supply | met |
-| cmp_bias | at most 0.5 % | 0.005314 | 0.002493 | 0.000175 | cmpbias | met |
-| cmp_bias_mismatch | at most 0.5 %, every one of 10 samples | 0.005701 |  |  | cmpbias | met |
+| linearity | at most 0.3 MHz | 0.001544 | 0.005088 | 0.005219 | linearity | met |
+| supply | at most 1.5 % | 0.1436 | 0.1453 | 0.182 | supply | met |
+| cmp_bias | at most 0.5 % | 0.005603 | 0.001947 | 0.0006172 | cmpbias | met |
+| cmp_bias_mismatch | at most 0.5 %, every one of 10 samples | 0.005489 |  |  | cmpbias | met |
 | csa_pm | at least 55 deg | 86.37 | 91.04 | 80.19 | csa_loop | met |
 | vi_pm | at least 55 deg | 75 | 76.66 | 73.91 | vi_loop | met |
 | startup | at most 2 us | 0.571 | 0.7099 | 0.4692 | osc6 | met |
 | power | at most 0.75 mW | 0.6171 |  |  | power | met |
-| model_agreement | at most 2 % | 0.1816 | 0.3621 | 0.1014 | model | met |
+| model_agreement | at most 2 % | 0.1813 | 0.3612 | 0.1013 | model | met |
 | model_gain | 12.6 to 15.4 MHz/V | 13.55 |  |  | model | met |
 | phase_noise | at most -103 dBc/Hz (goal) | -95.79 | -96.34 | -94.87 | noise | goal, not met |
 | tmc_bench | at most 0 | 0 |  |  | tmc | met |
@@ -96,20 +96,20 @@ Every figure below was made by the `signoff run` of one `.ci/run` on a clean clo
 | start_from_low (own) | at least 12 MHz |  |  | 22.76 | startlow | met |
 | one_toggle (own) | 1 to 1 | 1 | 1 | 1 | review_phases | met |
 | glitch_immunity (own) | at most 0 | 0 | 0 | 0 | review_phases | met |
-| drift (own) | -0.2 to 0.2 % | -0.001944 | 0.005991 | -0.01478 | osc6 | met |
-| odd_even (own) | -0.1 to 0.1 % | 0.02034 | -0.02721 | -0.04508 | osc6 | met |
+| drift (own) | -0.2 to 0.2 % | -0.004603 | 0.004473 | -0.01368 | osc6 | met |
+| odd_even (own) | -0.1 to 0.1 % | 0.01947 | -0.01585 | -0.04069 | osc6 | met |
 | tap_kick (own) | at most 0.3 mV | 0.2112 | 0.1811 | 0.2791 | vtoi_enable | met |
-| law_spread (own) | at most 0.01, sigma/mean of 10 samples | 0.007623 |  |  | cmpbias | met |
-| first_period (own) | at least 0.95 | 0.982 | 0.9885 | 0.9867 | cmpbias | met |
+| law_spread (own) | at most 0.01, sigma/mean of 10 samples | 0.00762 |  |  | cmpbias | met |
+| first_period (own) | at least 0.95 | 0.9818 | 0.9885 | 0.9869 | cmpbias | met |
 | phase_noise_tt (own) | at most -96 dBc/Hz | -95.79 |  |  | noise | missed |
 | span_top_mismatch (own) | at least 12 MHz, every one of 10 samples |  | 12.52 |  | spantop | met |
 | disabled_current (own) | at most 1 uA | 0.003919 | 0.002366 | 0.8364 | disabled | met |
-| model_top (own) | at most 2 % | 0.6343 | 0.8659 | 0.03117 | model | met |
+| model_top (own) | at most 2 % | 0.64 | 0.8654 | 0.03036 | model | met |
 | core_pm | at least 55 deg | 86.37 | 91.04 | 80.19 | core_loop | met |
 
-`signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/hingeramp.toml` ends SIGNOFF OPEN with one row open, phase_noise_tt: the estimate reads −95.79 dBc/Hz at tt against the project's −96 dBc/Hz after three recorded attempts (doc/design_notes.rst, "Noise of the tuning path"). The specification's stretch row phase_noise (−103 dBc/Hz) is printed and gates nothing. signoff/pending also lists sink_spread, the X error under mismatch (2.06 mV at ff, 2.21 mV at tt and 2.66 mV at ss in the ten default samples against 2 mV, after three recorded attempts), fold_margin, the thin current margin of the amplifier's fold at ff that a mismatch sample of the third attempt exposed, and the parts of the specification not built yet: the divide-by-two output, the fractional tuning DAC and the drawing of vtoi. Four planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml).
+`signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/hingeramp.toml` ends SIGNOFF OPEN with one row open, phase_noise_tt: the estimate reads −95.79 dBc/Hz at tt against the project's −96 dBc/Hz after three recorded attempts (doc/design_notes.rst, "Noise of the tuning path"). The specification's stretch row phase_noise (−103 dBc/Hz) is printed and gates nothing. signoff/pending also lists sink_spread, the X error under mismatch (2.06 mV at ff, 2.21 mV at tt and 2.66 mV at ss in the ten default samples against 2 mV, after three recorded attempts), fold_margin, the thin current margin of the amplifier's fold at ff that a mismatch sample of the third attempt exposed, first_period_mismatch, a first period after EN of 0.932 to 0.947 of the settled one in three of the ten cmpbias samples at tt (the own row first_period is judged at the corners), and the parts of the specification not built yet: the divide-by-two output, the fractional tuning DAC and the drawing of vtoi. Four planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml).
 
-The design-review runs of the same CI (`make review`) meet all their budgets on the extracted core: the X error at a reversal, read where the ground-side switch opens, is 0.52 mV at tt, 0.35 mV at ss and 0.54 mV at ff against 2 mV; the amplifier's DC gain with its real load on OUT is 56.8 dB or more; the vtoi pass device keeps 0.107 V at VTUNE = 1.05 V at ss. `make spread` (30 samples at tt) gives σ/mean = 0.0062 with a 90 % interval of 0.0051 to 0.0079 (doc/spread.rst). `make settle` shows the frequency at the 6 MHz setting 1.5 to 3.5 µs after EN within 0.1 % of its value 20 µs later at every corner. The last clean-clone CI run took 37.9 minutes on 8 cores, longer than the 30 minutes that the project aims at; an earlier run of the same circuit took 33.6 minutes (doc/cpu_time.rst).
+The design-review runs of the same CI (`make review`) meet all their budgets on the extracted core: the X error at a reversal, read where the ground-side switch opens, is 0.52 mV at tt, 0.35 mV at ss and 0.54 mV at ff against 2 mV; the amplifier's DC gain with its real load on OUT is 56.8 dB or more; the vtoi pass device keeps 0.107 V at VTUNE = 1.05 V at ss. `make spread` (30 samples at tt) gives σ/mean = 0.0062 with a 90 % interval of 0.0051 to 0.0079 (doc/spread.rst). `make settle` shows the frequency at the 6 MHz setting 1.5 to 3.5 µs after EN within 0.1 % of its value 20 µs later at every corner. The last clean-clone CI run took 23.1 minutes on 8 cores, within the 30 minutes that the project aims at (doc/cpu_time.rst).
 
 The model rows are tt-only for model_gain: the fitted model reads 11.08 MHz/V at ss and 16.69 MHz/V at ff, where resistors and capacitors are off nominal. The controller's rows are judged once, since its logic is simulated once and its timing corners are the flow's.
 

@@ -446,10 +446,8 @@ EN
    With EN low every bias is off, the switches are parked, OUT is held at VDD
    and CLK is low. After EN rises the first CLK edge comes in 0.47 to 0.71 µs at
    the 6 MHz setting, and no CLK period at the 12 MHz setting is shorter than
-   0.98 of the settled one at the three corners (``cmpbias``). Under local
-   mismatch the first period after EN falls to 0.932 of the settled one in
-   one of the ten samples at tt, so a counter downstream must not rely on the
-   first period. From 1.5 µs after EN the frequency is within
+   0.99 of the settled one at the three corners and in ten mismatch samples
+   at tt (``cmpbias``). From 1.5 µs after EN the frequency is within
    0.1 % of its value 20 µs later (see Limitations). Apply VTUNE at least 150 µs before
    you rely on the frequency.
 

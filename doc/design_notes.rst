@@ -477,6 +477,19 @@ Runt first periods from vtoi's start
    slowly and let VR overshoot 40 % at ff) bring the ratio to 0.98 or more at
    every corner.
 
+First period under mismatch
+   With PARK at 0.65 of VDD the amplifier held OUT about 120 mV above VM
+   after release, and the first ramp crossed VM while the amplifier was still
+   answering I1's arrival (X 20 mV above VREFF). That ramp was steeper than a
+   settled one, and the first period read 0.932, 0.944 and 0.947 of the
+   settled one in three of the ten ``cmpbias`` samples at tt, although the
+   corners read 0.98 or more. PARK is now 0.75 of VDD, and OUT waits at
+   about 1.17 V at tt, near where the lift leaves it in a running period. The
+   first period then reads 0.9949 to 0.9995 of the settled one over the ten
+   samples at tt, 0.991 at ss and 0.9905 at ff (``signoff sim`` of
+   ``cmpbias``, schematic blocks and extracted core), and the own row
+   first_period_mismatch holds it at 0.95 in every sample.
+
 Kick of a larger vtoi amplifier
    A vtoi OTA at four times the tail current with its pair at l = 1 kicked the
    tap by 0.6 to 0.9 mV, and doubling both cancellation capacitors left 0.32 to

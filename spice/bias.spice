@@ -44,7 +44,7 @@ XCF3 VREFF VSS sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
 
 * start window
 * From ENI to RUN the amplifier's tail comes up while X is still tied to VREFF and OUT is
-* held at PARK, inside the amplifier's range a little above VM. Moving OUT from VDD to PARK
+* held at PARK, inside the amplifier's range above VM. Moving OUT from VDD to PARK
 * takes C1 times 0.8 V through the X tie, so the VREF filter is bypassed in the window and
 * that charge and the tail's kick come from the VREF source, not from the 12 pF. RUN then
 * releases X and OUT together, before vtoi's I1 arrives, and the amplifier holds OUT there.
@@ -70,13 +70,15 @@ XMGIP WIN WINB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436
 XMGIN WIN WINB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic only
 
 * park divider, on in the window only
-* PARK is 0.65 of VDD, 0.14 of VDD above VM, so that the vtoi sink, where it already draws
-* 1.5 times I1 from OUT through the divider (ff), leaves OUT above VM at release. PARK rests
-* at VDD while EN is low; once RUN is high both ends of the divider are off and PARK floats
-* near VSS, so the core's off park switch draws nothing from OUT.
+* PARK is 0.75 of VDD, near the level from which OUT ramps in a running period, so that
+* the first ramp has settled to its slope before it crosses VM. At 0.65 of VDD the first
+* crossing came while the amplifier still answered I1's arrival, and one mismatch sample's
+* first period was 0.93 of the settled one. PARK rests at VDD while EN is low; once RUN is
+* high both ends of the divider are off and PARK floats near VSS, so the core's off park
+* switch draws nothing from OUT.
 XMPT PT1 WINB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 150 ohm, small against the divider
-XRPT PT1 PARK VSS sky130_fd_pr__res_high_po w=0.69 l=5.6 $ 2.8 kohm, 0.35 of the divider
-XRPB PARK PB1 VSS sky130_fd_pr__res_high_po w=0.69 l=10.4 $ 5.2 kohm, 0.65 of the divider; 1.8 kohm at PARK, 225 uA in the window
+XRPT PT1 PARK VSS sky130_fd_pr__res_high_po w=0.69 l=4.0 $ 2.0 kohm, 0.25 of the divider
+XRPB PARK PB1 VSS sky130_fd_pr__res_high_po w=0.69 l=12.0 $ 6.0 kohm, 0.75 of the divider; 1.5 kohm at PARK, 225 uA in the window
 XMPB PB1 WIN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 150 ohm, small against the divider
 XMPU PARK ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds PARK, and so OUT, at VDD while disabled
 

@@ -56,7 +56,7 @@ XM8C OUT PC P8 VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 p
 * disabled state
 * EN here is the bias block's RUN, which rises about 0.35 us after the IP's enable, once the
 * tail is up. Until then X is tied to VREFF and OUT to PARK: VDD while the IP is disabled,
-* a little above VM in the start window. X and OUT are then released together, and OUT
+* above VM in the start window. X and OUT are then released together, and OUT
 * ramps down from inside the amplifier's range to its first event.
 * The tie switches are wide, since at ff I1 and the vtoi sink arrive before RUN.
 XME1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic only

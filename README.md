@@ -107,7 +107,7 @@ Every figure below was made by the `signoff run` of one `.ci/run` on a clean clo
 | model_top (own) | at most 2 % | 0.64 | 0.8654 | 0.03036 | model | met |
 | core_pm | at least 55 deg | 86.37 | 91.04 | 80.19 | core_loop | met |
 
-`signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/hingeramp.toml` ends SIGNOFF OPEN with one row open, phase_noise_tt: the estimate reads −95.79 dBc/Hz at tt against the project's −96 dBc/Hz after three recorded attempts (doc/design_notes.rst, "Noise of the tuning path"). The specification's stretch row phase_noise (−103 dBc/Hz) is printed and gates nothing. signoff/pending also lists sink_spread, the X error under mismatch (2.06 mV at ff, 2.21 mV at tt and 2.66 mV at ss in the ten default samples against 2 mV, after three recorded attempts), fold_margin, the thin current margin of the amplifier's fold at ff that a mismatch sample of the third attempt exposed, first_period_mismatch, a first period after EN of 0.932 to 0.947 of the settled one in three of the ten cmpbias samples at tt (the own row first_period is judged at the corners), and the parts of the specification not built yet: the divide-by-two output, the fractional tuning DAC and the drawing of vtoi. Four planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml).
+`signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/hingeramp.toml` ends SIGNOFF OPEN with one row open, phase_noise_tt: the estimate reads −95.79 dBc/Hz at tt against the project's −96 dBc/Hz after three recorded attempts (doc/design_notes.rst, "Noise of the tuning path"). The specification's stretch row phase_noise (−103 dBc/Hz) is printed and gates nothing. signoff/pending also lists sink_spread, the X error under mismatch (2.06 mV at ff, 2.21 mV at tt and 2.66 mV at ss in the ten default samples against 2 mV, after three recorded attempts), fold_margin, the thin current margin of the amplifier's fold at ff that a mismatch sample of the third attempt exposed, and the parts of the specification not built yet: the divide-by-two output, the fractional tuning DAC and the drawing of vtoi. Four planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml).
 
 The design-review runs of the same CI (`make review`) meet all their budgets on the extracted core: the X error at a reversal, read where the ground-side switch opens, is 0.52 mV at tt, 0.35 mV at ss and 0.54 mV at ff against 2 mV; the amplifier's DC gain with its real load on OUT is 56.8 dB or more; the vtoi pass device keeps 0.107 V at VTUNE = 1.05 V at ss. `make spread` (30 samples at tt) gives σ/mean = 0.0062 with a 90 % interval of 0.0051 to 0.0079 (doc/spread.rst). `make settle` shows the frequency at the 6 MHz setting 1.5 to 3.5 µs after EN within 0.1 % of its value 20 µs later at every corner. The last clean-clone CI run took 23.1 minutes on 8 cores, within the 30 minutes that the project aims at (doc/cpu_time.rst).
 

@@ -30,7 +30,7 @@ vactb actb 0 {vdd}
 .include spice/loopcmp.spice
 .include spice/outbuf.spice
 xbias vdd 0 en ibias vref vreff vl vm pbias run park eni bias
-xvtoi vdd 0 eni vtune vr vr ibias pbias x out iguard vtoi
+xvtoi vdd 0 eni 0 vtune vr vr ibias pbias x out iguard mirin vtoi
 xcore vdd 0 run x fb out vreff ibias sxa sxb sga sgb park core
 xlift vdd 0 out vreff ibias pbias act actb tend lift
 xloopcmp vdd 0 eni vl out icmp cmp loopcmp

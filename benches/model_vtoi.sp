@@ -6,7 +6,7 @@ model_vtoi tuning current over VTUNE and its tap pole, for the model fit
 
 * tuning current into a held X; OUT and the guard node mid-range
 vtune_src vtune 0 dc 0.4286 ac 1
-xvtoi vdd 0 eni vtune vr vr ibias pbias x out iguard vtoi
+xvtoi vdd 0 eni 0 vtune vr vr ibias pbias x out iguard mirin vtoi
 vx x 0 {vx}
 vout out 0 1.0
 vguard iguard 0 0.5

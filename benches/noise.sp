@@ -27,7 +27,7 @@ vactb actb 0 {vdd}
 * tuning current into a held X, sensed as a voltage of 1 V/A
 xbias_i vdd 0 en ibias_i vref vreff_i vl_i vm_i pbias_i run_i park_i eni_i bias
 ibias_i vdd ibias_i 5u
-xvtoi_i vdd 0 eni_i vtune vr_i vr_i ibias_i pbias_i x_i out_i iguard_i vtoi
+xvtoi_i vdd 0 eni_i 0 vtune vr_i vr_i ibias_i pbias_i x_i out_i iguard_i mirin_i vtoi
 vx_i x_i 0 0.4
 hsense i1_sense 0 vx_i 1
 vout_i out_i 0 1.0
@@ -37,7 +37,7 @@ vguard_i iguard_i 0 0.5
 * I1 goes to a held node here: its noise is the I1 run's, and the servo carries X's DC.
 * The sink mirror still drives OUT, so its noise reaches X as in the circuit.
 xbias vdd 0 en ibias vref vreff vl vm pbias run park eni bias
-xvtoi vdd 0 eni vtune vr vr ibias pbias i1_held out iguard vtoi
+xvtoi vdd 0 eni 0 vtune vr vr ibias pbias i1_held out iguard mirin vtoi
 vi1_held i1_held 0 0.4
 xcore vdd 0 run x out out vreff ibias sxa sxb sga sgb park core
 xlift vdd 0 out vreff ibias pbias act actb tend lift

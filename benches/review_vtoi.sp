@@ -7,6 +7,9 @@
 vdd VDD 0 {vdd}
 ven ENS 0 {vdd}
 ren ENS EN 100
+* VTUNE mode
+vsel SELS 0 0
+rsel SELS TUNESEL 100
 
 * bias lines
 inb VDD NBIAS 5u
@@ -26,7 +29,7 @@ rout OUTS OUT 5k
 vguard GS 0 0.6
 rg GS G 10k
 
-xdut VDD 0 EN VTUNE VR VR NBIAS PBIAS X OUT G vtoi
+xdut VDD 0 EN TUNESEL VTUNE VR VR NBIAS PBIAS X OUT G MIRIN vtoi
 
 .control
 set num_threads=1
@@ -35,10 +38,10 @@ set num_threads=1
 op
 let vr_v = v(VR)
 let i1_ua = i(vx)*1e6
-let vds_pass_v = v(xdut.mirin) - v(VR)
-let mirror_margin_v = v(xdut.mirin) - (v(VR) + 0.1)
+let vds_pass_v = v(MIRIN) - v(VR)
+let mirror_margin_v = v(MIRIN) - (v(VR) + 0.1)
 let vsd_mirror_v = v(VDD) - v(xdut.csin)
-let vsd_cascode_v = v(xdut.csin) - v(xdut.mirin)
+let vsd_cascode_v = v(xdut.csin) - v(MIRIN)
 let vsd_out_cascode_v = v(xdut.csi1) - v(X)
 let ota_tail_vsd_v = v(VDD) - v(xdut.otas)
 print vr_v
@@ -54,7 +57,7 @@ print ota_tail_vsd_v
 alter vt dc=1.25
 op
 let i1_top_ua = i(vx)*1e6
-let vds_pass_top_v = v(xdut.mirin) - v(VR)
+let vds_pass_top_v = v(MIRIN) - v(VR)
 let ota_tail_vsd_top_v = v(VDD) - v(xdut.otas)
 print i1_top_ua
 print vds_pass_top_v

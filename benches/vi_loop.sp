@@ -36,7 +36,7 @@ cg G 0 0.1p
 vinj VFB VR dc 0 ac 1
 iinj 0 VFB dc 0 ac 0
 
-xdut VDD 0 EN VTUNE VFB VR NBIAS PBIAS X OUT G vtoi
+xdut VDD 0 EN 0 VTUNE VFB VR NBIAS PBIAS X OUT G MIRIN vtoi
 
 .control
 set num_threads=1

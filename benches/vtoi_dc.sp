@@ -4,6 +4,9 @@
 vdd VDD 0 {vdd}
 ven ENS 0 {vdd}
 ren ENS EN 100
+* VTUNE mode
+vsel SELS 0 0
+rsel SELS TUNESEL 100
 
 * bias lines
 inb VDD NBIAS 5u
@@ -20,11 +23,11 @@ vx X 0 0.4
 vout OUT 0 1.0
 vguard G 0 0.6
 
-xdut VDD 0 EN VTUNE VR VR NBIAS PBIAS X OUT G vtoi
+xdut VDD 0 EN TUNESEL VTUNE VR VR NBIAS PBIAS X OUT G MIRIN vtoi
 
 .control
 set num_threads=1
-save v(VTUNE) v(VTS) v(VR) v(xdut.mirin) v(xdut.tap) i(vt) i(vx) i(vout) i(vguard) i(vdd)
+save v(VTUNE) v(VTS) v(VR) v(MIRIN) v(xdut.tap) i(vt) i(vx) i(vout) i(vguard) i(vdd)
 
 * transfer and best-fit line over 0.11 to 1.05 V
 dc vt 0 1.25 0.01
@@ -61,7 +64,7 @@ print i1_zero_na
 print rin_mohm
 
 * mirror input headroom over the pass device, up to VR = 0.35 V
-let hr = (v(VR) le 0.35)*(v(xdut.mirin) - v(VR)) + (v(VR) gt 0.35)*1
+let hr = (v(VR) le 0.35)*(v(MIRIN) - v(VR)) + (v(VR) gt 0.35)*1
 let headroom_mv = vecmin(hr)*1e3
 let vr_top_mv = v(VR)[125]*1e3
 print headroom_mv

@@ -23,7 +23,7 @@ rout out_pin out 2k
 vguard_src guard_pin 0 0.6
 rguard guard_pin guard 10k
 
-xdut vdd 0 eni vtune vr vr ibias pbias x out guard vtoi
+xdut vdd 0 eni 0 vtune vr vr ibias pbias x out guard mirin vtoi
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hingeramp import measure, phase_noise
+from hingeramp import dac, measure, phase_noise
 
 RECORD = ["clk", "out", "x", "vm", "en", "vtune", "vdd"]
 
@@ -413,8 +413,24 @@ def noise():
     report("l100k_dbc", phase_noise.dbc(sum(terms.values())))
 
 
+def tdac_dc():
+    folder = run_folder()
+    try:
+        thermometer = dac.read_printed(folder / "tdac_therm.txt")
+        binary = dac.read_printed(folder / "tdac_binary.txt")
+        figures = dac.linearity(thermometer, binary)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"unit currents: {error}") from error
+    report("dnl_lsb", figures["dnl_lsb"])
+    report("dnl_code", figures["dnl_code"])
+    report("inl_lsb", figures["inl_lsb"])
+    report("inl_code", figures["inl_code"])
+    report("monotonic", figures["monotonic"])
+    report("lsb_na", figures["lsb_current"] * 1e9)
+
+
 BENCHES = {"osc6": osc6, "settle": settle, "span": span, "spantop": spantop, "supply": supply_sweep, "cmpbias": cmpbias,
-           "power": power, "linearity": linearity, "review_core": review_core, "noise": noise, "startlow": startlow}
+           "power": power, "linearity": linearity, "review_core": review_core, "noise": noise, "startlow": startlow, "tdac_dc": tdac_dc}
 
 
 def main(argv):

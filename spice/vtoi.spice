@@ -1,5 +1,7 @@
 * hingeramp tuning V-to-I
-.subckt vtoi VDD VSS EN VTUNE VFB VR NBIAS PBIAS I1 ISINK IGUARD
+.subckt vtoi VDD VSS EN TUNESEL VTUNE VFB VR NBIAS PBIAS I1 ISINK IGUARD MIRIN
+* TUNESEL high is DAC mode: the DAC's current enters MIRIN, the pass gate is held low
+* and the OTA tail is cut, so VTUNE adds nothing and the OTA draws nothing.
 * Logic PMOS are l=0.18: off at l=0.15 they leak about 0.27 uA/um at ff and 125 C.
 
 * enable inverter
@@ -31,7 +33,8 @@ XCKP TAP PBIAS sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ 5.6 fF against the tail 
 XCKM TAP MIRIN sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06 $ 10 fF against the load step
 
 * OTA tail
-XMT OTAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA copy of PBIAS, for the OTA noise and its start
+XMT OTAT PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA copy of PBIAS, for the OTA noise and its start
+XMTS OTAS TUNESEL OTAT VDD sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch, about 10 mV at 10 uA; opens in DAC mode
 
 * OTA input pair, bulk at VDD
 XMIP OTAM TAP OTAS VDD sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ weak inversion keeps VSG low; l=0.5 keeps the channel charge of the first build at 4 x its current; bulk at VDD, since a well at OTAS kicked the tap by 3.8 mV at enable
@@ -79,6 +82,7 @@ XR55 RS54 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
 
 * disable
 XMOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls the pass gate to VSS
+XMSEL GATE TUNESEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the pass gate low in DAC mode
 XMPU MIRIN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the PMOS mirror off
 
 * mirror start-up
@@ -203,6 +207,7 @@ XMNK NSINK ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 Cw_tap TAP VSS 5f
 Cw_divmid DIVMID VSS 5f
 Cw_otas OTAS VSS 2f
+Cw_otat OTAT VSS 1f
 Cw_otam OTAM VSS 2f
 Cw_gate GATE VSS 3f
 Cw_vr VR VSS 3f

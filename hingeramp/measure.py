@@ -194,3 +194,79 @@ def read_wrdata(path, columns):
         raise MeasurementError(f"{path} holds fewer than two samples")
     time = data[:, 0]
     return time, {name: data[:, 2 * i + 1] for i, name in enumerate(columns)}
+
+
+def pulses(rises, falls):
+    """High and low times of a clock, from its rising and falling crossings.
+
+    Returns (highs, lows): each high runs from a rise to the next fall, each low from a fall
+    to the next rise. Crossings must alternate.
+    """
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.ndim != 1 or falls.ndim != 1:
+        raise MeasurementError("edges must be one-dimensional lists of times")
+    if not (np.all(np.isfinite(rises)) and np.all(np.isfinite(falls))):
+        raise MeasurementError("an edge time is not a finite number")
+    falls = falls[falls > rises[0]] if rises.size else falls
+    count = min(rises.size, falls.size)
+    if count < 2:
+        raise TooFewEdges(f"too few edges for pulse times: {rises.size} rises, {falls.size} falls")
+    rises, falls = rises[:count], falls[:count]
+    if np.any(falls <= rises) or np.any(rises[1:] <= falls[:-1]):
+        raise MeasurementError("rising and falling crossings do not alternate")
+    return falls - rises, rises[1:] - falls[:-1]
+
+
+def duty_percent(rises, falls):
+    """High time over the period in percent, over the whole periods between the first and last rise."""
+    highs, _ = pulses(rises, falls)
+    rises = np.asarray(rises, dtype=float)
+    periods = min(highs.size, rises.size - 1)
+    if periods < 2:
+        raise TooFewEdges("too few periods for a duty cycle")
+    return float(100 * np.sum(highs[:periods]) / (rises[periods] - rises[0]))
+
+
+def follows_every(clock_rises, raw_rises, step, tolerance):
+    """Which raw rising edges a clock follows, as a boolean array over raw_rises.
+
+    A raw edge is followed when the clock rises within tolerance after it. step is 1 for the
+    raw clock passed through, 2 for the divided clock.
+    """
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    raw_rises = np.asarray(raw_rises, dtype=float)
+    if step not in (1, 2):
+        raise MeasurementError("step must be 1 (undivided) or 2 (divided)")
+    if clock_rises.size == 0:
+        return np.zeros(raw_rises.shape, dtype=bool)
+    index = np.searchsorted(clock_rises, raw_rises)
+    later = clock_rises[np.clip(index, 0, clock_rises.size - 1)] - raw_rises
+    return (index < clock_rises.size) & (later >= 0) & (later <= tolerance)
+
+
+def periods_to_follow(clock_rises, raw_rises, change, until, step, tolerance):
+    """Raw periods from a DIV2 change until the clock follows its new mode to the next change.
+
+    The mode holds from the first raw edge after change from which, up to until, the clock
+    rises on every raw edge (step 1) or on every other one and on none between (step 2).
+    Raises Unfollowed when it never does.
+    """
+    raw_rises = np.asarray(raw_rises, dtype=float)
+    window = raw_rises[(raw_rises > change) & (raw_rises < until)]
+    followed = follows_every(clock_rises, window, step, tolerance)
+    for start in range(window.size):
+        tail = followed[start:]
+        if step == 1:
+            good = bool(np.all(tail))
+        else:
+            good = tail.size >= 2 and any(
+                bool(np.all(tail[phase::2]) and not np.any(tail[1 - phase::2])) for phase in (0, 1))
+        if good and tail.size >= 2 * step:
+            return start + 1
+    raise Unfollowed(f"the clock never settles to the {'divided' if step == 2 else 'undivided'} "
+                     f"mode between {change * 1e6:.4g} and {until * 1e6:.4g} us")
+
+
+class Unfollowed(MeasurementError):
+    """The clock does not take the mode asked for."""

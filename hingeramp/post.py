@@ -260,6 +260,87 @@ def linearity():
     report("dev_mhz", deviation)
 
 
+# divided clock (DIV2)
+DUTY_WINDOW_S = 3.0e-6
+SWITCH_CASES = 16
+# a clock edge follows a raw one when it comes within this share of a raw period
+FOLLOW_SHARE = 0.2
+
+
+def clock_edges(time, vectors, name, start):
+    level = float(np.mean(vectors["vdd"][time > start])) / 2
+    rises = measure.crossings(time, vectors[name], level)
+    falls = measure.crossings(time, vectors[name], level, rising=False)
+    return rises[rises > start], falls[falls > start]
+
+
+def divided(path, label, window_s, tolerance):
+    """Duty of the divided CLK over the raw clock's latest settled window, and the first edge."""
+    time, vectors = measure.read_wrdata(path, RECORD + ["clkr"])
+    start = enable_time(time, vectors["en"])
+    raw, _ = clock_edges(time, vectors, "clkr", start)
+    rises, falls = clock_edges(time, vectors, "clk", start)
+    if rises.size == 0:
+        raise measure.MeasurementError(f"{label}: stalled, no CLK edge after enable")
+    window = measure.settled_window(raw, skip=2, window_s=window_s)
+    whole, first, second = measure.half_frequencies(window)
+    if abs(second - first) > tolerance(whole):
+        raise measure.Unsettled(first, second, tolerance(whole))
+    inside = rises[(rises >= window[0]) & (rises <= window[-1] + 0.5 / whole)]
+    return {"duty_pct": measure.duty_percent(inside, falls), "f_raw_mhz": whole / 1e6,
+            "f_divided_mhz": measure.frequency(inside, skip=0) / 1e6,
+            "t_first_us": (rises[0] - start) * 1e6}
+
+
+def div2():
+    folder = run_folder()
+    try:
+        middle = divided(folder / "div2_mid.txt", "div2 at the 6 MHz setting", DUTY_WINDOW_S, SETTLED)
+        top = divided(folder / "div2_top.txt", "div2 at VTUNE 1.25 V", TOP_WINDOW_S, SPAN_TOP)
+    except measure.Unsettled as error:
+        raise measure.MeasurementError(f"div2: {error}") from error
+    for name, result in (("mid", middle), ("top", top)):
+        report(f"duty_{name}_pct", result["duty_pct"])
+        report(f"f_raw_{name}_mhz", result["f_raw_mhz"])
+        report(f"f_divided_{name}_mhz", result["f_divided_mhz"])
+    worst = max((middle, top), key=lambda result: abs(result["duty_pct"] - 50))
+    report("duty_pct", worst["duty_pct"])
+    report("t_first_us", middle["t_first_us"])
+
+
+def div2_switch():
+    time, vectors = measure.read_wrdata(run_folder() / "div2_switch.txt", RECORD + ["clkr", "div2"])
+    start = enable_time(time, vectors["en"])
+    raw, raw_falls = clock_edges(time, vectors, "clkr", start)
+    rises, falls = clock_edges(time, vectors, "clk", start)
+    ups = measure.crossings(time, vectors["div2"], 0.9)
+    downs = measure.crossings(time, vectors["div2"], 0.9, rising=False)
+    changes = sorted([(moment, 2) for moment in ups] + [(moment, 1) for moment in downs])
+    if len(changes) != SWITCH_CASES:
+        raise measure.MeasurementError(f"div2_switch: {len(changes)} DIV2 changes, {SWITCH_CASES} expected")
+    period = float(np.median(np.diff(raw)))
+    tolerance = FOLLOW_SHARE * period
+    worst = 0
+    phases = set()
+    for index, (moment, step) in enumerate(changes):
+        until = changes[index + 1][0] if index + 1 < len(changes) else time[-1]
+        count = measure.periods_to_follow(rises, raw, moment, until, step, tolerance)
+        worst = max(worst, count)
+        before = raw[raw < moment]
+        phases.add((round(8 * (moment - before[-1]) / period) % 8, step))
+    if len(phases) != SWITCH_CASES:
+        raise measure.MeasurementError(f"div2_switch: the changes cover {len(phases)} of the "
+                                       f"{SWITCH_CASES} phase and direction cases")
+    raw_highs, raw_lows = measure.pulses(raw, raw_falls)
+    highs, lows = measure.pulses(rises, falls)
+    margin = min(highs.min() - raw_highs.min(), lows.min() - raw_lows.min())
+    report("settle_periods", worst)
+    report("shortest_high_ns", 1e9 * highs.min())
+    report("shortest_low_ns", 1e9 * lows.min())
+    report("raw_shortest_high_ns", 1e9 * raw_highs.min())
+    report("pulse_margin_ns", 1e9 * margin)
+
+
 def review_core():
     columns = ["vreff", "sxa", "sxb", "sga", "sgb"]
     result = oscillation(run_folder() / "review_core.txt", "review_core", extra=columns,
@@ -430,7 +511,8 @@ def tdac_dc():
 
 
 BENCHES = {"osc6": osc6, "settle": settle, "span": span, "spantop": spantop, "supply": supply_sweep, "cmpbias": cmpbias,
-           "power": power, "linearity": linearity, "review_core": review_core, "noise": noise, "startlow": startlow, "tdac_dc": tdac_dc}
+           "power": power, "linearity": linearity, "div2": div2, "div2_switch": div2_switch, "review_core": review_core,
+           "noise": noise, "startlow": startlow, "tdac_dc": tdac_dc}
 
 
 def main(argv):

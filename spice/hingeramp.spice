@@ -10,7 +10,8 @@
 xbias VDD VSS EN IBIAS VREF VREFF VL VM PBIAS RUN PARK ENI bias
 
 * tuning current, loop break VFB/VR joined
-xvtoi VDD VSS ENI VTUNE VR VR IBIAS PBIAS X OUT IGUARD vtoi
+* TUNESEL is held low: the tuning DAC is not yet placed in the top, so VTUNE sets I1.
+xvtoi VDD VSS ENI VSS VTUNE VR VR IBIAS PBIAS X OUT IGUARD MIRIN vtoi
 
 * charge-sensing amplifier with C1, CL and C2, loop break FB/OUT joined
 xcore VDD VSS RUN X OUT OUT VREFF IBIAS SXA SXB SGA SGB PARK core

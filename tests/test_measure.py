@@ -284,3 +284,73 @@ def test_settled_frequency_refuses_garbled_or_missing_edges():
         measure.settled_frequency(np.ones((5, 6)), tolerance)
     with pytest.raises(measure.MeasurementError):
         measure.relative_tolerance(0.0)
+
+
+# clock pulses and the divided clock
+def clock_edges(period, high, count, start=0.0):
+    rises = start + period * np.arange(count)
+    return rises, rises + high
+
+
+def test_pulses_known_high_and_low_times():
+    rises, falls = clock_edges(100e-9, 30e-9, 6)
+    highs, lows = measure.pulses(rises, falls)
+    assert highs == pytest.approx(np.full(6, 30e-9))
+    assert lows == pytest.approx(np.full(5, 70e-9))
+
+
+def test_pulses_drop_a_fall_before_the_first_rise():
+    rises, falls = clock_edges(100e-9, 30e-9, 6, start=100e-9)
+    highs, lows = measure.pulses(rises, np.concatenate([[20e-9], falls]))
+    assert highs[0] == pytest.approx(30e-9)
+    assert lows[0] == pytest.approx(70e-9)
+
+
+def test_pulses_reject_edges_out_of_order():
+    rises, falls = clock_edges(100e-9, 30e-9, 6)
+    falls[3] = rises[4] + 1e-9
+    with pytest.raises(measure.MeasurementError):
+        measure.pulses(rises, falls)
+
+
+def test_pulses_reject_too_few_or_garbled_edges():
+    with pytest.raises(measure.TooFewEdges):
+        measure.pulses([0.0], [1e-9])
+    with pytest.raises(measure.MeasurementError):
+        measure.pulses([0.0, np.nan, 2e-9], [0.5e-9, 1.5e-9, 2.5e-9])
+
+
+def test_duty_percent_known_answers():
+    assert measure.duty_percent(*clock_edges(100e-9, 50e-9, 10)) == pytest.approx(50.0)
+    assert measure.duty_percent(*clock_edges(100e-9, 33e-9, 10)) == pytest.approx(33.0)
+
+
+def test_duty_percent_sees_a_skew_of_either_sign():
+    rises, falls = clock_edges(200e-9, 100e-9, 10)
+    assert measure.duty_percent(rises, falls + 1e-9) == pytest.approx(50.5)
+    assert measure.duty_percent(rises, falls - 1e-9) == pytest.approx(49.5)
+
+
+def test_periods_to_follow_counts_raw_edges_to_the_divided_mode():
+    raw = 100e-9 * np.arange(40)
+    # undivided to edge 10, then two raw edges of transition, then divided
+    clock = np.concatenate([raw[:11], raw[13::2]]) + 2e-9
+    assert measure.periods_to_follow(clock, raw, 9.5 * 100e-9, raw[-1] + 1e-9, 2, 5e-9) == 3
+
+
+def test_periods_to_follow_back_to_undivided():
+    raw = 100e-9 * np.arange(40)
+    clock = np.concatenate([raw[:20:2], raw[24:]]) + 2e-9
+    assert measure.periods_to_follow(clock, raw, 19.5 * 100e-9, raw[-1] + 1e-9, 1, 5e-9) == 5
+
+
+def test_periods_to_follow_refuses_a_clock_that_never_divides():
+    raw = 100e-9 * np.arange(40)
+    with pytest.raises(measure.Unfollowed):
+        measure.periods_to_follow(raw + 2e-9, raw, 9.5e-7, raw[-1] + 1e-9, 2, 5e-9)
+
+
+def test_periods_to_follow_ignores_a_clock_too_late():
+    raw = 100e-9 * np.arange(20)
+    with pytest.raises(measure.Unfollowed):
+        measure.periods_to_follow(raw + 20e-9, raw, 0.5e-7, raw[-1] + 1e-9, 1, 5e-9)

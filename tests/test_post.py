@@ -252,3 +252,115 @@ def test_linearity_of_a_settled_line(tmp_path, monkeypatch, capsys):
     found = figures(capsys.readouterr().out)
     assert found["slope_mhz_v"] == pytest.approx(14.0, rel=1e-3)
     assert found["dev_mhz"] < 0.005
+
+
+# divided clock
+def square(time, rises, falls):
+    """A 0/1.8 V clock from its rising and falling edge times."""
+    level = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        level[(time >= rise) & (time < fall)] = 1.8
+    return level
+
+
+def write_divided(path, period, stop, extra_fall=0.0, enable=0.2e-6, first_edge=0.6e-6, div2=None):
+    """A record with a raw clock of a third high and CLK divided, or following div2's modes."""
+    time = np.arange(0.0, stop, 0.1e-9)
+    raw = np.arange(first_edge, stop, period)
+    clk_rises = raw[::2] + 1e-9
+    clk_falls = raw[1::2] + 1e-9 + extra_fall
+    columns = {
+        "clk": square(time, clk_rises, clk_falls),
+        "out": np.full_like(time, 1.0), "x": np.full_like(time, 0.4), "vm": np.full_like(time, 0.92),
+        "en": np.where(time >= enable, 1.8, 0.0), "vtune": np.full_like(time, 0.4286),
+        "vdd": np.full_like(time, 1.8), "clkr": square(time, raw, raw + period / 3),
+    }
+    names = post.RECORD + ["clkr"]
+    data = np.column_stack([array for name in names for array in (time, columns[name])])
+    np.savetxt(path, data)
+
+
+def test_div2_duty_known_answer_and_skew(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_divided(tmp_path / "div2_mid.txt", 1 / 6e6, 3.8e-6)
+    write_divided(tmp_path / "div2_top.txt", 1 / 16e6, 2.4e-6, extra_fall=0.5e-9)
+    assert post.main(["post", "div2"]) == 0
+    said = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(said["duty_mid_pct"]) == pytest.approx(50.0, abs=0.01)
+    # half a nanosecond longer high time in a 125 ns divided period
+    assert float(said["duty_top_pct"]) == pytest.approx(50.4, abs=0.01)
+    assert float(said["duty_pct"]) == pytest.approx(50.4, abs=0.01)
+    assert float(said["f_divided_mid_mhz"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(said["t_first_us"]) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_div2_fails_on_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_divided(tmp_path / "div2_mid.txt", 1 / 6e6, 3.8e-6)
+    assert post.main(["post", "div2"]) == 1
+
+
+def switched_clock(raw, period, changes, lag, runt=False):
+    """CLK edges of a model divider that takes each DIV2 change at the lag-th raw edge after it."""
+    rises, falls = [], []
+    mode, pending, toggle = 1, [], False
+    for edge in raw:
+        for moment, step in list(pending):
+            if edge > moment and np.sum((raw > moment) & (raw <= edge)) >= lag:
+                pending.remove((moment, step))
+                if runt and step == 1 and mode == 2:
+                    # a runt: a 2 ns pulse half a period before the change takes effect
+                    rises.append(edge - period / 2)
+                    falls.append(edge - period / 2 + 2e-9)
+                mode = step
+        pending += [(moment, step) for moment, step in changes if moment < edge and moment >= edge - period]
+        if mode == 1:
+            rises.append(edge + 1e-9)
+            falls.append(edge + period / 3 + 1e-9)
+            toggle = False
+        elif not toggle:
+            rises.append(edge + 1e-9)
+            falls.append(edge + period + 1e-9)
+            toggle = True
+        else:
+            toggle = False
+    return np.array(rises), np.array(falls)
+
+
+def write_switch(path, runt=False):
+    period = 85e-9
+    stop = 13e-6
+    time = np.arange(0.0, stop, 0.1e-9)
+    raw = np.arange(0.6e-6, stop, period)
+    reference = raw[10]
+    changes, div2 = [], np.zeros_like(time)
+    for k in range(16):
+        moment = reference + period * (8 * (k + 1) + (k // 2) / 8)
+        changes.append((moment, 2 if k % 2 == 0 else 1))
+        div2[time >= moment] = 1.8 if k % 2 == 0 else 0.0
+    rises, falls = switched_clock(raw, period, changes, lag=3, runt=runt)
+    columns = {
+        "clk": square(time, rises, falls), "out": np.full_like(time, 1.0), "x": np.full_like(time, 0.4),
+        "vm": np.full_like(time, 0.92), "en": np.where(time >= 0.2e-6, 1.8, 0.0),
+        "vtune": np.full_like(time, 0.8571), "vdd": np.full_like(time, 1.8),
+        "clkr": square(time, raw, raw + period / 3), "div2": div2,
+    }
+    names = post.RECORD + ["clkr", "div2"]
+    np.savetxt(path, np.column_stack([array for name in names for array in (time, columns[name])]))
+
+
+def test_div2_switch_counts_periods_and_pulses(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_switch(tmp_path / "div2_switch.txt")
+    assert post.main(["post", "div2_switch"]) == 0
+    said = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(said["settle_periods"]) == 3
+    assert float(said["pulse_margin_ns"]) == pytest.approx(0.0, abs=0.2)
+
+
+def test_div2_switch_sees_a_runt(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_switch(tmp_path / "div2_switch.txt", runt=True)
+    assert post.main(["post", "div2_switch"]) == 0
+    said = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(said["pulse_margin_ns"]) < -20

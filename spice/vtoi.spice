@@ -51,10 +51,10 @@ XCC GATE VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF dominant pole, 65 d
 XMPASS MIRIN GATE VR VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries 2 x I1; low VGS so the gate fits under the OTA swing at ss
 * R carries 2 x I1: 16 mirror input units against 8 output units lower the ratio's
 * spread by 30 % against 4 to 8, and R's noise by 6 dB.
-* One strip of 14.65 kohm has a 1.1 % body mismatch sigma. Five parallel strings of
+* One strip of 7.4 kohm has a 1.1 % body mismatch sigma. Five parallel strings of
 * five strips keep the strip's geometry, and so the gain over the corners, at 25 times
 * the area. A single wide strip moved the corner gain by 1.2 %.
-XR11 VR RS11 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ 14.65 kohm strip, 2 x I1 = VR/R; set 0.7 % low to take up the OTA systematic offset
+XR11 VR RS11 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ 7.4 kohm strip, as is the array; 2 x I1 = VR/R; set 0.7 % low to take up the OTA systematic offset
 XR12 RS11 RS12 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
 XR13 RS12 RS13 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip
 XR14 RS13 RS14 VSS sky130_fd_pr__res_high_po w=0.69 l=14.43 $ array strip

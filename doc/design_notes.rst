@@ -602,3 +602,11 @@ Twice the pair's fingers slowed every bench
    the row's well tap (LU.3), so the pair's two rows carried a second tap
    along their top edge. That circuit was taken back (previous note).
 
+DAC full scale under mismatch
+   With R_D at 112 kΩ the tuning DAC's full scale read 16.95 MHz at tt but
+   16.27 MHz in one of ten mismatch samples (``tdac_dc``, from the unit
+   currents and the tt packet of 1.65 pC), under the 16.5 to 18 MHz that the
+   plan asks for. R_D is now 110 kΩ, and the full scale reads 17.29 MHz at tt
+   and 16.60 to 17.52 MHz over the ten samples. The sinks keep 58 mV of
+   saturation margin at ff.
+

@@ -25,10 +25,10 @@ XCC GATE VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ as vtoi: 1 pF dominant p
 
 * pass device and R_D
 XMPASS PDIODE GATE RTOP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low VT keeps its gate under the OTA swing at ss; carries 3.6 uA
-XRD1 RTOP RD1 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ four strips of 28 kohm, R_D = 112 kohm: 3.6 uA, four MSB units
-XRD2 RD1 RD2 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_D strip
-XRD3 RD2 RD3 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_D strip
-XRD4 RD3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_D strip
+XRD1 RTOP RD1 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ four strips of 27.5 kohm, R_D = 110 kohm: 3.6 uA, four MSB units; 112 kohm left one mismatch sample's full scale under 16.5 MHz
+XRD2 RD1 RD2 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_D strip
+XRD3 RD2 RD3 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_D strip
+XRD4 RD3 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_D strip
 
 * PMOS mirror, unit w=8 l=2 carries one MSB unit
 * At w=2 l=4 the diode took 1.29 V at ss and -40 C and left the pass device no VDS.
@@ -61,18 +61,18 @@ XMRC4 VGN VCN RS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * VCN is a cascode replica's VGS over R_C, which carries a quarter of the R_D current, so the
 * sinks' VDS is VREFF times R_C/(4 R_D) at every corner.
 XMCB VCN VCN CBS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ MSB cascode replica at one unit
-XRC1 CBS RC1 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ twelve strips, R_C = 3 R_D: 0.3 V across the sinks, which 0.23 V left at the edge of saturation
-XRC2 RC1 RC2 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
-XRC3 RC2 RC3 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
-XRC4 RC3 RC4 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
-XRC5 RC4 RC5 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
-XRC6 RC5 RC6 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
-XRC7 RC6 RC7 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
-XRC8 RC7 RC8 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
-XRC9 RC8 RC9 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
-XRC10 RC9 RC10 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
-XRC11 RC10 RC11 VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
-XRC12 RC11 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=59 $ R_C strip
+XRC1 CBS RC1 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ twelve strips, R_C = 3 R_D: 0.3 V across the sinks, which 0.23 V left at the edge of saturation
+XRC2 RC1 RC2 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
+XRC3 RC2 RC3 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
+XRC4 RC3 RC4 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
+XRC5 RC4 RC5 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
+XRC6 RC5 RC6 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
+XRC7 RC6 RC7 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
+XRC8 RC7 RC8 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
+XRC9 RC8 RC9 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
+XRC10 RC9 RC10 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
+XRC11 RC10 RC11 VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
+XRC12 RC11 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=57.8 $ R_C strip
 
 * disable
 XMOFF GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls the pass gate to VSS

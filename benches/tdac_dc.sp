@@ -1,8 +1,8 @@
 * tuning DAC DC linearity
 * vtoi in DAC mode with tdacref and tdac, X held at VREF as in vtoi_dc. One operating point at
-* code 1023 gives every unit's sink current; the post sums them into all 1024 codes for DNL and
-* INL. Codes 1 and 512 check vtoi's I1 against the sum. The latches are held transparent (CLKD
-* low), so their data sources set the code.
+* code 1023 gives every unit's current at its steering switch; the post sums them into all
+* 1024 codes for DNL and INL. Codes 1 and 512 check vtoi's I1 against the sum. The latches
+* are held transparent (CLKD low), so their data sources set the code.
 
 * supply, enable and DAC mode
 vdd VDD 0 {vdd}
@@ -139,14 +139,16 @@ let p_tdac_uw = -i(vdddac)*v(VDD)*1e6
 let supply_v = v(VDD)
 set supply = "$&supply_v"
 
-* every unit's sink current
+* every unit's current, read at its steering switch
+* The switch carries what reaches the mirror input, so a unit wired to the wrong bit counts
+* under the bit that it really serves.
 let therm = vector(63)
 let binary = 0*vector(4)
 let dither = vector(3)
 let k = 0
 repeat 63
   set index = "$&k"
-  let therm[k] = @m.xdac.xmtherm{$index}_sinka.{$sink} + @m.xdac.xmtherm{$index}_sinkb.{$sink}
+  let therm[k] = @m.xdac.xmtherm{$index}_steer.{$sink}
   let value = therm[k]*1e9
   echo "i_therm{$index}_na = $&value"
   let k = k + 1
@@ -154,12 +156,7 @@ end
 let k = 0
 repeat 4
   set index = "$&k"
-  let j = 0
-  while j < 2^k
-    set split = "$&j"
-    let binary[k] = binary[k] + @m.xdac.xmbin{$index}_split{$split}.{$sink}
-    let j = j + 1
-  end
+  let binary[k] = @m.xdac.xmbin{$index}_steer.{$sink}
   let value = binary[k]*1e9
   echo "i_bin{$index}_na = $&value"
   let k = k + 1

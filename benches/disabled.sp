@@ -14,9 +14,11 @@ ibias bench ibias 5u
 icmp bench icmp 4u
 ven en_pin 0 0
 ren en_pin en 1k
+vdiv2 div2_pin 0 0
+rdiv2 div2_pin div2 1k
 
 * oscillator and its clock load
-xdut vdd 0 vtune vref ibias icmp en clk hingeramp
+xdut vdd 0 vtune vref ibias icmp en div2 clk hingeramp
 xload1 clk 0 0 vdd vdd clk1 sky130_fd_sc_hd__inv_2
 xload2 clk1 0 0 vdd vdd clk2 sky130_fd_sc_hd__inv_4
 cload clk2 0 20f

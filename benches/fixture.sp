@@ -17,9 +17,12 @@ icmp vdd icmp {icmp_a}
 * EN from a fixed 1.8 V logic source, whatever the supply
 ven en_pin 0 pulse(0 1.8 {enable_s} 1n 1n 1 2)
 ren en_pin en 1k
+* DIV2 low from the same logic rail; benches that divide set it with alter
+vdiv2 div2_pin 0 0
+rdiv2 div2_pin div2 1k
 
 * oscillator
-xdut vdd 0 vtune vref ibias icmp en clk hingeramp
+xdut vdd 0 vtune vref ibias icmp en div2 clk hingeramp
 
 * on-chip clock load
 xload1 clk 0 0 vdd vdd clk1 sky130_fd_sc_hd__inv_2

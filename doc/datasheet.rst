@@ -46,15 +46,24 @@ and CMP has stayed low for about 10 ns. If CMP is still high after a guard time
 of about 0.4 of a period, timed from I1/8, the logic fires again. The guard
 also lifts OUT after any start.
 
-The output comparator (outbuf) compares OUT with VM and drives CLK, which
-rises where the ramp crosses VM.
+The output comparator (outbuf) compares OUT with VM and gives the raw clock
+CLKR, which rises where the ramp crosses VM and is high for about a third of
+the period. The output block (clkdiv) passes CLKR to CLK while DIV2 is low.
+With DIV2 high it gives CLKR divided by two, from a static master-slave toggle
+on CLKR's rising edge, so CLK is high for one raw period and low for the next
+and its duty cycle is 50 %. DIV2 is buffered on the IP's own VDD and passes two
+flops on CLKR's falling edge, which load from DIV2 while the IP is disabled, so
+the first periods after EN are already divided. The output select changes only
+while CLKR and the toggle are both low, so a change of DIV2 never gives CLK a
+pulse shorter than CLKR's own shortest.
 
 EN is buffered on the IP's own VDD, and every block takes the buffered
 enable, so EN may come from any logic rail of 1.62 to 1.98 V. With EN low every
 bias is off, the ladder draws no current, X is tied to VREF, OUT is held at VDD,
 the switches are parked and CLK is low. When EN rises, the biases and the
 amplifier's tail come up for 0.31 to 0.38 µs while X stays tied to VREF and OUT
-is held at 0.65·VDD, inside the amplifier's range and above VM. The reference
+is held at 0.75·VDD, inside the amplifier's range and near the level from which
+OUT ramps in a running period. The reference
 filter is bypassed for that time, so the charge that parks OUT comes from the
 VREF source. X and OUT are then released together and OUT ramps down to its
 first event from there.
@@ -87,6 +96,10 @@ Ports
      - in
      - logic from any rail of 1.62 to 1.98 V, buffered on VDD; low stops the
        oscillator
+   * - DIV2
+     - in
+     - logic from any rail of 1.62 to 1.98 V, buffered on VDD; high divides
+       CLK by two, and it may change while the IP runs
    * - CLK
      - out
      - full-swing clock, rising edge at the VM crossing

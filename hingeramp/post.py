@@ -331,9 +331,10 @@ def div2_switch():
     if len(phases) != SWITCH_CASES:
         raise measure.MeasurementError(f"div2_switch: the changes cover {len(phases)} of the "
                                        f"{SWITCH_CASES} phase and direction cases")
+    # a runt is a pulse of either level shorter than the raw clock's shortest
     raw_highs, raw_lows = measure.pulses(raw, raw_falls)
     highs, lows = measure.pulses(rises, falls)
-    margin = min(highs.min() - raw_highs.min(), lows.min() - raw_lows.min())
+    margin = min(highs.min(), lows.min()) - min(raw_highs.min(), raw_lows.min())
     report("settle_periods", worst)
     report("shortest_high_ns", 1e9 * highs.min())
     report("shortest_low_ns", 1e9 * lows.min())

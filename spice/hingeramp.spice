@@ -1,6 +1,6 @@
 * hingeramp oscillator top
 
-.subckt hingeramp VDD VSS VTUNE VREF IBIAS ICMP EN CLK
+.subckt hingeramp VDD VSS VTUNE VREF IBIAS ICMP EN DIV2 CLK
 
 * bias, references and the EN buffer
 * Every block takes ENI, EN buffered on this VDD, never the pin itself. The core, the
@@ -21,7 +21,11 @@ xlift VDD VSS OUT VREFF IBIAS PBIAS ACT ACTB TEND lift
 
 * comparators
 xloopcmp VDD VSS ENI VL OUT ICMP CMP loopcmp
-xoutbuf VDD VSS RUN VM OUT IBIAS CLK outbuf
+xoutbuf VDD VSS RUN VM OUT IBIAS CLKR outbuf
+
+* divide-by-two output
+* CLK is CLKR while DIV2 is low and CLKR divided by two while it is high.
+xclkdiv VDD VSS RUN DIV2 CLKR CLK clkdiv
 
 * phase logic
 xphases VDD VSS RUN CMP TEND IGUARD ACT ACTB SXA SXB SGA SGB phases
@@ -44,6 +48,8 @@ CW14 VM VSS 10f
 CW15 IBIAS VSS 30f
 CW16 PBIAS VSS 20f
 CW17 CLK VSS 5f
+CW21 CLKR VSS 3f
+CW22 DIV2 VSS 3f
 CW18 ENI VSS 10f
 CW19 RUN VSS 5f
 CW20 PARK VSS 5f

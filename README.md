@@ -28,13 +28,14 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 | IBIAS | in | 5 µA into an NMOS diode |
 | ICMP | in | 4 µA, loop comparator bias |
 | EN | in | logic from any rail of 1.62 to 1.98 V, buffered on VDD; low stops the oscillator, holds CLK low and parks the switches |
+| DIV2 | in | logic from any rail of 1.62 to 1.98 V, buffered on VDD; high divides CLK by two with 50 % duty, may change while running |
 | CLK | out | full-swing clock |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file (bias, vtoi, core, lift, loopcmp, phases, outbuf) and the top hingeramp |
+| spice/ | one block a file (bias, vtoi, core, lift, loopcmp, phases, outbuf, clkdiv, and the tuning DAC's tdacref and tdac with tdac_netlist.py, which writes tdac.spice) and the top hingeramp |
 | benches/ | ngspice decks, one per figure group, fixture.sp with the sources and the CLK load, and the model fit's decks (model_level, model_vtoi, model_packet, with their shared model_references) |
 | hingeramp/ | Python measurements (frequency from a settled window of an edge train, line deviation, tuning gain), the phase-noise conversions, post scripts, design-review runner, model fit and records, the law-spread record, datasheet plots and table |
 | model/ | real-number model hingeramp.sv, the fit's bench model_tb.sv and the records bench records_tb.sv |

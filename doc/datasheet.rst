@@ -410,6 +410,105 @@ The gain under mismatch was not simulated. Within the tuning gain's own row
 (12.6 to 15.4 MHz/V) only the typical corner is judged, because the law of
 about 14 MHz/V is stated for nominal resistors and capacitors.
 
+Frequency-word modulator
+------------------------
+
+rtl/fdac.sv is synthesisable SystemVerilog for sky130hd that turns a
+frequency word into the tuning DAC's code in DAC mode. It runs on the
+divided clock CLKD. A 24-bit word of 10 integer and 14 fraction bits goes
+through a first-order or MASH-1-1 sigma-delta modulator with an LFSR dither
+bit (x^15 + x^14 + 1, seed 1) at the LSB of the first accumulator, which
+carries 4 bits below the word's LSB, so the dither moves the mean by 2^-19
+only. The code is clamped to 1 to 1023, since a code of zero stops the
+oscillator for good, and decoded into 63 thermometer units of 16 LSB and 4
+binary LSBs. The DAC's bank of LSB/4 units is not driven: the code changes
+in whole LSBs only, so in first order the mean of codes k and k + 1 lands on
+the midpoint of their frequencies whatever the DAC's step there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Notes
+   * - CLKD
+     - in
+     - divided clock, up to 12 MHz; every output changes on its rising edge
+   * - EN
+     - in
+     - low: the outputs follow the pins without a clock (code of the word's
+       integer part, clamped; FCW_ACK = FCW_LOAD; DAC_ON = VT_OFF = TUNESEL)
+       and the modulator is cleared
+   * - FCW[23:0]
+     - in
+     - word, 10 integer and 14 fraction bits; hold it from the FCW_LOAD
+       toggle until FCW_ACK follows
+   * - FCW_LOAD
+     - in
+     - either edge loads FCW, through two synchroniser flops
+   * - FCW_ACK
+     - out
+     - FCW_LOAD's level once the word is taken, 2 to 3 CLKD edges after the toggle
+   * - SD_MODE[1:0]
+     - in
+     - 0 off (code = integer part), 1 first order, 2 MASH-1-1, 3 behaves as 2;
+       through two synchroniser flops, so the first two codes after enable
+       are the integer part
+   * - TUNESEL
+     - in
+     - low: VTUNE; high: the word; through two synchroniser flops
+   * - THERM[62:0], BIN[3:0]
+     - out
+     - code[9:4] as a thermometer, code[3:0] binary
+   * - DAC_ON
+     - out
+     - DAC units enabled; rises one CLKD edge before VT_OFF, falls one edge after it
+   * - VT_OFF
+     - out
+     - VTUNE path held off; never high while DAC_ON is low
+
+Keep the word within the legal range of its mode. Outside it the clamp keeps
+the code legal, but the mean code is no longer the word.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SD_MODE
+     - Codes at integer part k
+     - Legal words
+   * - 0, off
+     - k
+     - 1.0 to 1023.99994
+   * - 1, first order
+     - k and k + 1
+     - 1.0 to 1022.99994
+   * - 2 and 3, MASH-1-1
+     - k − 1 to k + 2
+     - 2.0 to 1021.99994
+
+To load a word, set FCW, toggle FCW_LOAD and wait until FCW_ACK equals
+FCW_LOAD before you change FCW again. A word set while EN is low is taken at
+once, so the first code after enable is the word's. To switch to the word,
+raise TUNESEL: the DAC units are enabled on one CLKD edge and the VTUNE path
+is held off on the next, so the oscillator never runs from neither.
+
+The benches (bench ``fdac``, tb/fdac_run.py) are a self-checking
+SystemVerilog bench, a cocotb bench and an Icarus reset test. Their cases
+cover loading while EN is low, the load and its echo, each SD_MODE, the
+mean code within 2^-16 of the word over 2^18 edges, the clamp at words 0, 1,
+1022.75 and 1023.5, TUNESEL toggled at eight phases of a period, and a word
+loaded mid-period. The modulator goes through the stock OpenROAD flow
+(bench ``fdac_flow``, ``flow/run.sh fdac``) at the same corners, derate and
+hold margin as the controller, CLKD at 12 MHz, host inputs timed as if
+launched a quarter period after an edge and outputs due half a period after
+it. Flops with an asynchronous load are legalised to flops with set and
+clear (flow/fdac_cells_dff.v), whose removal checks the flow times. The
+routed block has 1,466 cells (12,399 µm² of cells, 154 flip-flops) in a
+24,977 µm² die. Its power at tt on a 6 MHz CLKD, with every net making 0.5
+transitions a period, is 0.178 mW, of which the clock tree and the flops'
+clock pins are about half; this is an upper estimate, since the word,
+synchronisers and thermometer outputs hardly move.
+
 Integration
 -----------
 

@@ -1,28 +1,49 @@
 #!/usr/bin/env bash
-# Test-mode controller through the stock OpenROAD flow
+# Logic blocks through the stock OpenROAD flow
 #
-# Runs OpenROAD-flow-scripts on sky130hd to the finished layout under
-# $SIGNOFF_DIR, then prints the router's violations and the worst setup and
-# hold slack at the slow and fast corners of the routed design.
+# Usage: run.sh [tmc|fdac], tmc by default. Runs OpenROAD-flow-scripts on
+# sky130hd to the finished layout under $SIGNOFF_DIR, then prints the router's
+# violations and the worst setup and hold slack at the slow and fast corners
+# of the routed design. For fdac it also prints the power of the routed
+# netlist at tt on a 6 MHz CLKD (power.tcl states the activity).
 set -euo pipefail
 
 : "${SIGNOFF_DIR:?SIGNOFF_DIR must name the output folder}"
 : "${FLOW_HOME:?FLOW_HOME must name OpenROAD-flow-scripts}"
 : "${PDK_ROOT:?PDK_ROOT must name the PDK}"
 
+design=${1:-tmc}
 flow_dir=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
-work=$(mkdir -p "$SIGNOFF_DIR" && cd "$SIGNOFF_DIR" && pwd)/tmc_flow
+
+fail() {
+  echo "${design}_flow: $*" >&2
+  exit 1
+}
+
+# Design files and clocks
+case $design in
+  tmc)
+    config=$flow_dir/config.mk
+    sdc=$flow_dir/constraint.sdc
+    clocks="REF_CLK OSC_CLK"
+    ;;
+  fdac)
+    config=$flow_dir/fdac_config.mk
+    sdc=$flow_dir/fdac_constraint.sdc
+    clocks="CLKD"
+    ;;
+  *)
+    fail "no flow for design '$design'"
+    ;;
+esac
+
+work=$(mkdir -p "$SIGNOFF_DIR" && cd "$SIGNOFF_DIR" && pwd)/${design}_flow
 rm -rf "$work"
 mkdir -p "$work"
 
-orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work")
-results=$work/results/sky130hd/tmc/base
-reports=$work/reports/sky130hd/tmc/base
-
-fail() {
-  echo "tmc_flow: $*" >&2
-  exit 1
-}
+orfs=(make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work")
+results=$work/results/sky130hd/$design/base
+reports=$work/reports/sky130hd/$design/base
 
 # Flow to the finished layout
 # Tools run inside the work folder: extraction leaves files in the current one.
@@ -59,7 +80,7 @@ declare -A extraction=([slow]=max [fast]=min)
 figures=()
 for corner in slow fast; do
   log=$work/slack_$corner.log
-  if ! SLACK_ODB=$results/6_final.odb SLACK_SDC=$flow_dir/constraint.sdc \
+  if ! SLACK_ODB=$results/6_final.odb SLACK_SDC=$sdc SLACK_CLOCKS=$clocks \
        SLACK_LIBERTY=$libraries/sky130_fd_sc_hd__${liberty[$corner]}.lib \
        SLACK_RCX_RULES=$rules.${extraction[$corner]}.calibre SLACK_CORNER=$corner \
        SLACK_SPEF=$work/6_final_$corner.spef \
@@ -73,6 +94,21 @@ for corner in slow fast; do
     figures+=("$line")
   done
 done
+
+# Power at tt, fdac only
+if [[ $design == fdac ]]; then
+  log=$work/power.log
+  if ! POWER_ODB=$results/6_final.odb POWER_SDC=$sdc \
+       POWER_LIBERTY=$libraries/sky130_fd_sc_hd__tt_025C_1v80.lib \
+       POWER_RCX_RULES=$rules.nom.calibre POWER_SPEF=$work/6_final_typical.spef \
+       openroad -no_init -no_splash -exit "$flow_dir/power.tcl" > "$log" 2>&1; then
+    tail -n 20 "$log" >&2
+    fail "the power report stopped; see $log"
+  fi
+  line=$(grep -E "^power_tt_uw = [0-9]+\.[0-9]+$" "$log" || true)
+  [[ $(wc -l <<< "$line") -eq 1 && -n $line ]] || fail "no power figure in $log"
+  figures+=("$line")
+fi
 
 echo "violations = $violations"
 printf '%s\n' "${figures[@]}"

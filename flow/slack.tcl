@@ -3,9 +3,10 @@
 # Reads the routed design with one Liberty corner, extracts its parasitics
 # with that corner's rules, and prints setup_CORNER_ns and hold_CORNER_ns.
 # Environment: SLACK_ODB, SLACK_SDC, SLACK_LIBERTY, SLACK_RCX_RULES, SLACK_CORNER,
-# and SLACK_SPEF for the parasitics written.
+# SLACK_SPEF for the parasitics written, and SLACK_CLOCKS, the clocks that the
+# SDC must define.
 
-foreach name {SLACK_ODB SLACK_SDC SLACK_LIBERTY SLACK_RCX_RULES SLACK_CORNER SLACK_SPEF} {
+foreach name {SLACK_ODB SLACK_SDC SLACK_LIBERTY SLACK_RCX_RULES SLACK_CORNER SLACK_SPEF SLACK_CLOCKS} {
   if { ![info exists ::env($name)] || $::env($name) eq "" } {
     error "$name is not set"
   }
@@ -61,7 +62,7 @@ if { $missing > 0 } {
 }
 
 # Clocks and constrained paths present
-foreach clock {REF_CLK OSC_CLK} {
+foreach clock $::env(SLACK_CLOCKS) {
   if { [llength [get_clocks -quiet $clock]] != 1 } {
     error "clock $clock is not defined"
   }

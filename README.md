@@ -38,8 +38,8 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 | benches/ | ngspice decks, one per figure group, fixture.sp with the sources and the CLK load, and the model fit's decks (model_level, model_vtoi, model_packet, with their shared model_references) |
 | hingeramp/ | Python measurements (frequency from a settled window of an edge train, line deviation, tuning gain), the phase-noise conversions, post scripts, design-review runner, model fit and records, the law-spread record, datasheet plots and table |
 | model/ | real-number model hingeramp.sv, the fit's bench model_tb.sv and the records bench records_tb.sv |
-| rtl/, tb/ | test-mode controller tmc.sv; its SystemVerilog bench, cocotb bench, reset test and the runner tb/run.py |
-| flow/ | the stock OpenROAD flow for tmc on sky130hd: config.mk, constraint.sdc, run.sh and its slack and violation scripts |
+| rtl/, tb/ | test-mode controller tmc.sv and frequency-word modulator fdac.sv; their SystemVerilog benches, cocotb benches, reset tests and the runners tb/run.py and tb/fdac_run.py |
+| flow/ | the stock OpenROAD flow on sky130hd for tmc (config.mk, constraint.sdc) and fdac (fdac_config.mk, fdac_constraint.sdc, its flip-flop map), run.sh and its slack, violation and power scripts |
 | layout/ | Magic script of the drawn core, its extraction configuration and the layout plot |
 | signoff/ | sign-off configurations of the oscillator (hingeramp.toml) and the drawn core (core.toml), the specification's locked rows and the pending list |
 | records/ | configurations of the long runs outside CI (`make settle`, `make crossings`, the enable figure) and the model's records (records/model, `make model-records`) |

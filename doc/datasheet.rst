@@ -503,11 +503,11 @@ hold margin as the controller, CLKD at 12 MHz, host inputs timed as if
 launched a quarter period after an edge and outputs due half a period after
 it. Flops with an asynchronous load are legalised to flops with set and
 clear (flow/fdac_cells_dff.v), whose removal checks the flow times. The
-routed block has 1,466 cells (12,399 µm² of cells, 154 flip-flops) in a
-24,977 µm² die. Its power at tt on a 6 MHz CLKD, with every net making 0.5
-transitions a period, is 0.178 mW, of which the clock tree and the flops'
-clock pins are about half; this is an upper estimate, since the word,
-synchronisers and thermometer outputs hardly move.
+bench prints the router's violations, the setup and hold slack at both
+corners and the power of the routed netlist at tt on a 6 MHz CLKD, with
+every net making 0.5 transitions a period. That power is meant as an upper
+estimate, since the word, the synchronisers and most thermometer outputs
+stay still for many periods.
 
 Integration
 -----------

@@ -47,11 +47,19 @@ module fdac (
     localparam int CODE_MIN = 1;
     localparam int CODE_MAX = 1023;
 
-    // clamped code of a signed sum
-    function automatic logic [9:0] clamp_code(input logic signed [11:0] sum);
-        if (sum < CODE_MIN) clamp_code = 10'(CODE_MIN);
-        else if (sum > CODE_MAX) clamp_code = 10'(CODE_MAX);
-        else clamp_code = sum[9:0];
+    // clamped code of a sum offset by one
+    // The clamp is written with masks, not as a choice between constants:
+    // Yosys's opt dropped a constant choice in front of a flop with an
+    // asynchronous load (opt -nosdff kept it), and the netlist then gave
+    // code 0 for word 0.
+    function automatic logic [9:0] clamp_code(input logic [11:0] sum_plus_one);
+        logic       low;
+        logic       high;
+        logic [9:0] unclamped;
+        low = (sum_plus_one < 12'(CODE_MIN + 1));
+        high = (sum_plus_one > 12'(CODE_MAX + 1));
+        unclamped = 10'(sum_plus_one - 12'd1);
+        clamp_code = (unclamped & ~{10{low | high}}) | ({10{low}} & 10'(CODE_MIN)) | ({10{high}} & 10'(CODE_MAX));
     endfunction
 
     // thermometer of the six MSBs
@@ -145,22 +153,23 @@ module fdac (
         end
     end
 
-    // modulated code
-    logic signed [11:0] modulated;
+    // modulated code plus one, never below zero
+    logic [11:0] modulated_plus_one;
     always_comb begin
-        modulated = 12'(word_integer);
+        modulated_plus_one = 12'(word_integer) + 12'd1;
         if (mode_first)
-            modulated = modulated + 12'(first_carry);
+            modulated_plus_one = modulated_plus_one + 12'(first_carry);
         else if (mode_mash)
-            modulated = modulated + 12'(first_carry) + 12'(second_carry) - 12'(second_carry_previous);
+            modulated_plus_one = modulated_plus_one + 12'(first_carry) + 12'(second_carry)
+                               - 12'(second_carry_previous);
     end
-    wire [9:0] code = clamp_code(modulated);
+    wire [9:0] code = clamp_code(modulated_plus_one);
 
     // ------------------------------------------------------------------
     // decoder outputs, loaded with the word's integer part while EN is low
     // ------------------------------------------------------------------
 
-    wire [9:0] load_code = clamp_code(12'(FCW[23:FRACTION_BITS]));
+    wire [9:0] load_code = clamp_code(12'(FCW[23:FRACTION_BITS]) + 12'd1);
     fdac_load_register #(.WIDTH(67)) decoder (
         .CLK(CLKD), .EN(EN),
         .LOAD_VALUE({thermometer(load_code[9:4]), load_code[3:0]}),

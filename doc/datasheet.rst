@@ -374,8 +374,10 @@ Tester procedure
 Use a reference of 1 MHz: the window is then 1.024 ms and the count is the
 frequency in kHz times 1.024, well below saturation at the top of the range.
 
-1. Hold RST_N low, start REF_CLK, apply VDD, VREF, IBIAS and ICMP, set VTUNE
-   to 0.3 V and raise EN. Release RST_N.
+1. Hold RST_N low, start REF_CLK, apply VDD, VREF, IBIAS and ICMP, hold DIV2
+   low, set VTUNE to 0.3 V and raise EN. Release RST_N. The
+   controller counts the undivided CLK, so the limits below hold only with
+   DIV2 low.
 2. Wait at least 150 µs. The VTUNE tap settles with a time constant of up to
    15 µs (the 10.5 kHz pole at ss), so a count started right after a step
    reads the gain low, as the controller's benches show with a 50 MHz

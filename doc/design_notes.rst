@@ -610,3 +610,21 @@ DAC full scale under mismatch
    and 16.60 to 17.52 MHz over the ten samples. The sinks keep 58 mV of
    saturation margin at ff.
 
+Clamp of the modulator lost in synthesis
+   fdac first clamped its code to 1 to 1023 with a choice between constants
+   in front of output flops that load from the word while EN is low. Yosys
+   0.69's ``opt`` dropped that choice, so the gate-level netlist gave code 0
+   for word 0 while the RTL simulation gave 1, which is the case that stops
+   the oscillator for good. The clamp is now written with masks, and the
+   SystemVerilog bench and the cocotb bench pass on a Yosys netlist of the
+   final RTL with the kit's cell models (run outside CI). The stock flow also
+   leaves flops with an asynchronous load unmapped, so flow/fdac_cells_dff.v
+   maps them to flops with set and clear.
+
+Toggle beside the undivided clock
+   With the toggle of clkdiv running while DIV2 was low, its switching moved
+   the undivided CLK edges by up to 65 ps every other pulse through the
+   output select, and one CLK high time at ff came out 10 ps shorter than
+   CLKR's. The toggle is now held clear while the select is undivided, and
+   the select releases it only while CLKR and the toggle are both low.
+

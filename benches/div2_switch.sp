@@ -7,8 +7,9 @@ set num_threads=1
 save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(xdut.clkr) v(div2)
 
 * raw period and a reference edge, DIV2 low
-* The second run repeats this one exactly up to its first DIV2 change.
-tran 1n 1.6u
+* The second run repeats this one exactly up to its first DIV2 change. At ss the
+* eleventh raw edge comes 1.9 us after the start.
+tran 1n 2.4u
 meas tran vhalf avg v(vdd) from=0 to=0.1u
 let vhalf = vhalf/2
 meas tran edge_a when v(xdut.clkr)=$&vhalf rise=3

@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv layout layout-plot extract sim test check review settle crossings spread model-records plots datasheet-table clean
+.PHONY: all venv layout layout-plot extract sim test check review settle crossings spread div2-switch model-records plots datasheet-table clean
 
 all: sim
 
@@ -78,6 +78,12 @@ crossings: venv
 spread: venv extract
 	$(SIGNOFF) sim signoff/hingeramp.toml cmpbias --corner tt --samples 30 --seed 31 --out build/spread
 	$(PYTHON) -m hingeramp.spread build/spread/spec/cmpbias f_full_mhz 0.010 doc/spread.rst
+
+# DIV2 changed at sixteen phases in the whole oscillator, outside CI
+div2-switch: venv extract
+	@for corner in tt ss ff; do \
+	  $(SIGNOFF) sim signoff/hingeramp.toml div2_switch --corner $$corner --out build/div2_switch/$$corner || exit 1; \
+	done
 
 # fitted model over the whole law, supply, temperature and 10,000 periods, outside CI
 model-records: venv extract

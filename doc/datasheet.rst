@@ -425,6 +425,61 @@ The gain under mismatch was not simulated. Within the tuning gain's own row
 (12.6 to 15.4 MHz/V) only the typical corner is judged, because the law of
 about 14 MHz/V is stated for nominal resistors and capacitors.
 
+Divide-by-two output
+--------------------
+
+With DIV2 high, CLK is the raw clock divided by two, high for one raw period
+and low for the next, so its duty cycle is 50 % whatever the raw clock's own
+duty of about a third. You may set DIV2 before EN, and the first periods
+after enable are then already divided. You may also change DIV2 while the IP
+runs. The change takes effect within five raw periods and never gives CLK a
+pulse shorter than the raw clock's shortest. The frequency on CLK is then
+half the law's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Bench
+   * - Duty cycle at the 6 MHz setting
+     - DUTYMID_TT
+     - DUTYMID_SS
+     - DUTYMID_FF
+     - ``div2``
+   * - Duty cycle at VTUNE = 1.25 V
+     - DUTYTOP_TT
+     - DUTYTOP_SS
+     - DUTYTOP_FF
+     - ``div2``
+   * - First CLK edge after EN, DIV2 high, 6 MHz setting
+     - START_TT
+     - START_SS
+     - START_FF
+     - ``div2``
+   * - Rise less fall delay of the divided path
+     - SKEW_TT
+     - SKEW_SS
+     - SKEW_FF
+     - ``clkdiv_tran``
+   * - Raw periods to take a DIV2 change, worst of sixteen
+     - PER_TT
+     - PER_SS
+     - PER_FF
+     - ``clkdiv_tran``
+   * - Shortest CLK pulse less the raw clock's shortest
+     - RUNT_TT
+     - RUNT_SS
+     - RUNT_FF
+     - ``clkdiv_tran``
+
+The ``div2`` figures are of the whole oscillator with the extracted core, and
+the ``clkdiv_tran`` figures of clkdiv alone, fed with a 12 MHz raw clock of a
+third high through kit inverters and loaded as CLK is, all from the
+sign-off run of the final CI.
+
 Frequency-word modulator
 ------------------------
 

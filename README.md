@@ -122,7 +122,7 @@ rtl/tmc.sv counts CLK while a window of 1024 reference cycles is open, saturates
 
 ## Divide-by-two output and tuning DAC
 
-The divide-by-two output is built and placed in the top. spice/clkdiv.spice takes the raw clock CLKR from outbuf and passes it to CLK while DIV2 is low. With DIV2 high, a static master-slave toggle on CLKR's rising edge gives CLK high for one raw period and low for the next. DIV2 is buffered on the IP's VDD and passes two flops on CLKR's falling edge, which load from DIV2 while the IP is disabled, and the output select changes only while CLKR and the toggle are both low. The bench `div2` runs the whole oscillator with DIV2 high from before EN, at the 6 MHz setting and at VTUNE = 1.25 V (rows div2_duty and div2_startup). The bench `clkdiv_tran` runs clkdiv alone with a 12 MHz raw clock from kit inverters and CLK's own load: the rise-fall skew of the divided path (div2_skew) and sixteen DIV2 changes at eight phases of a period in both directions (div2_switch_runt, div2_switch_cases, div2_switch_on, div2_switch_off). `make div2-switch` makes the same sixteen changes in the whole oscillator at the 12 MHz setting; a corner takes 8 to 13 minutes, so it is a record outside CI. In the clean-clone CI run just before this release's, on the same circuit, it read every change done by the third raw edge and the shortest CLK pulse 0.097, 0.195 and 0.055 ns longer than CLKR's shortest at tt, ss and ff.
+The divide-by-two output is built and placed in the top. spice/clkdiv.spice takes the raw clock CLKR from outbuf and passes it to CLK while DIV2 is low. With DIV2 high, a static master-slave toggle on CLKR's rising edge gives CLK high for one raw period and low for the next. DIV2 is buffered on the IP's VDD and passes two flops on CLKR's falling edge, which load from DIV2 while the IP is disabled, and the output select changes only while CLKR and the toggle are both low. The bench `div2` runs the whole oscillator with DIV2 high from before EN, at the 6 MHz setting and at VTUNE = 1.25 V (rows div2_duty and div2_startup). The bench `clkdiv_tran` runs clkdiv alone with a 12 MHz raw clock from kit inverters and CLK's own load: the rise-fall skew of the divided path (div2_skew) and sixteen DIV2 changes at eight phases of a period in both directions (div2_switch_runt, div2_switch_cases, div2_switch_on, div2_switch_off). `make div2-switch` makes the same sixteen changes in the whole oscillator at the 12 MHz setting; a corner takes 7 to 13 minutes, so it is a record outside CI. In the clean-clone CI run just before this release's, on the same circuit, it read every change done by the third raw edge and the shortest CLK pulse 0.097, 0.195 and 0.055 ns longer than CLKR's shortest at tt, ss and ff.
 
 The fractional tuning DAC is built in part. spice/tdacref.spice forces VREFF across R_D (110 kΩ) with a copy of the vtoi OTA, so the unit current is VREFF/R_D. spice/tdac.spice, written by spice/tdac_netlist.py, has 63 thermometer units of 16 LSB, a binary segment of 8, 4, 2 and 1 LSB, and three LSB/4 dither units, all cascoded NMOS sinks steered between vtoi's mirror input MIRIN and a dump node, with static retiming latches. vtoi takes TUNESEL, which holds its pass device off and cuts its OTA. The bench `tdac_dc` reads every unit's current at its steering switch from one operating point and forms DNL and INL over all 1024 codes (rows dac_dnl, dac_inl, dac_monotonic, and the first two in ten mismatch samples). rtl/fdac.sv turns a 24-bit frequency word into the code through a first-order or MASH-1-1 modulator, with its SystemVerilog bench, cocotb bench, reset test and stock flow (fdac_* rows). The top still holds TUNESEL low and places no DAC, so DAC mode has not run in the whole oscillator; signoff/pending lists what is missing.
 

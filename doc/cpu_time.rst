@@ -2,8 +2,8 @@ CPU time of the benches
 =======================
 
 The whole ``.ci/run`` of this release, on a clean clone with an empty HOME,
-took 23.1 minutes on 8 cores, against the 30 minutes that the project aims
-at. The steps of that run took:
+took 34.9 minutes on 8 cores, over the 30 minutes that the project aims at.
+The steps of that run took:
 
 .. list-table::
    :header-rows: 1
@@ -12,16 +12,31 @@ at. The steps of that run took:
      - Time
    * - pytest, the layout and its extraction, ``make review`` and
        ``signoff run signoff/core.toml``
-     - about 2.6 minutes (the total less the two steps below)
+     - about 2.4 minutes (the total less the two steps below)
    * - ``signoff run signoff/hingeramp.toml``, rows
-     - 1075 s
+     - 1767 s
    * - ``signoff run signoff/hingeramp.toml``, planted faults
-     - 153 s
+     - 185 s
+
+The previous release took 23.1 minutes. Two changes of this release add
+the time. clkdiv sits in every whole-oscillator run, and osc6 at tt, run
+side by side with and without it, took 78.7 s and 57.9 s (11,601 against
+10,884 time points): the divider's 104 devices make each time point
+dearer. The modes add the benches div2 (whole oscillator, two runs a
+corner), clkdiv_tran, tdac_dc, fdac and fdac_flow (about 4.4 minutes on 4
+cores). signoff starts a bench with the first row that uses it, locked rows
+first, so div2, clkdiv_tran and fdac_flow start about 24 minutes into the
+rows' check and end it. The sixteen DIV2 changes in the whole oscillator
+(``make div2-switch``) took 7 to 13 minutes a corner and ran alone at the
+end of an earlier run of this circuit, whose rows took 1740 s with it, so
+they are a record outside CI and clkdiv_tran makes the same changes on the
+block alone.
 
 The whole-oscillator benches (every deck that includes benches/fixture.sp)
 and the model fit's packet run solve their matrix with KLU. The noise bench
 keeps Sparse 1.3, because KLU breaks ``.noise``. Two clean-clone runs of
-the same circuit on the same machine, one after the other, took:
+the previous release's circuit on the same machine, one after the other,
+took:
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +51,7 @@ the same circuit on the same machine, one after the other, took:
      - 170 s
      - 27.3 min
      - 12,177 s
-   * - KLU (this release)
+   * - KLU (previous release)
      - 1075 s
      - 153 s
      - 23.1 min
@@ -53,7 +68,7 @@ from 0.00018 % to 0.00062 %, each far inside its row. Two osc6 runs at
 tt, side by side under the same load, took 68.5 s with KLU and 90.5 s with
 Sparse 1.3, and both gave 5.8786 MHz.
 
-Eight benches hold most of the work. In the KLU run they summed to:
+Eight benches held most of the work of that release. In its KLU run they summed to:
 
 .. list-table::
    :header-rows: 1

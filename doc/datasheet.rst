@@ -230,11 +230,11 @@ build/model and read by ``python3 -m hingeramp.model_records --reuse``:
      - 24.25 µA/V
    * - G2, curvature
      - 0.070 µA/V²
-     - −0.041 µA/V²
+     - −0.045 µA/V²
      - 0.073 µA/V²
    * - I0, I1 at VTUNE = 0
      - 154 nA
-     - 80 nA
+     - 79 nA
      - 226 nA
    * - Q, packet
      - 1.650 pC
@@ -246,16 +246,16 @@ build/model and read by ``python3 -m hingeramp.model_records --reuse``:
      - 10.25 µs
    * - K_V, supply
      - 0.18 %/V
-     - −0.18 %/V
+     - −0.17 %/V
      - 0.14 %/V
    * - K_T, temperature
      - −448 ppm/°C
      - −307 ppm/°C
      - −633 ppm/°C
    * - Start-up
-     - 0.57 µs
-     - 0.71 µs
-     - 0.47 µs
+     - 0.62 µs
+     - 0.72 µs
+     - 0.52 µs
    * - CLK duty cycle
      - 0.33
      - 0.31
@@ -445,34 +445,34 @@ half the law's.
      - ff
      - Bench
    * - Duty cycle at the 6 MHz setting
-     - DUTYMID_TT
-     - DUTYMID_SS
-     - DUTYMID_FF
+     - 50.008 %
+     - 50.008 %
+     - 50.013 %
      - ``div2``
    * - Duty cycle at VTUNE = 1.25 V
-     - DUTYTOP_TT
-     - DUTYTOP_SS
-     - DUTYTOP_FF
+     - 50.033 %
+     - 50.034 %
+     - 50.028 %
      - ``div2``
    * - First CLK edge after EN, DIV2 high, 6 MHz setting
-     - START_TT
-     - START_SS
-     - START_FF
+     - 0.62 µs
+     - 0.72 µs
+     - 0.52 µs
      - ``div2``
-   * - Rise less fall delay of the divided path
-     - SKEW_TT
-     - SKEW_SS
-     - SKEW_FF
+   * - Rise and fall delay difference of the divided path
+     - 12 ps
+     - 28 ps
+     - 9 ps
      - ``clkdiv_tran``
    * - Raw periods to take a DIV2 change, worst of sixteen
-     - PER_TT
-     - PER_SS
-     - PER_FF
+     - 3.5
+     - 3.5
+     - 3.5
      - ``clkdiv_tran``
    * - Shortest CLK pulse less the raw clock's shortest
-     - RUNT_TT
-     - RUNT_SS
-     - RUNT_FF
+     - 90 ps
+     - 188 ps
+     - 50 ps
      - ``clkdiv_tran``
 
 The ``div2`` figures are of the whole oscillator with the extracted core, and
@@ -613,7 +613,7 @@ Tuning bandwidth
 
 EN
    With EN low every bias is off, the switches are parked, OUT is held at VDD
-   and CLK is low. After EN rises the first CLK edge comes in 0.47 to 0.71 µs at
+   and CLK is low. After EN rises the first CLK edge comes in 0.52 to 0.72 µs at
    the 6 MHz setting, and no CLK period at the 12 MHz setting is shorter than
    0.99 of the settled one at the three corners and in ten mismatch samples
    at tt (``cmpbias``). From 1.5 µs after EN the frequency is within

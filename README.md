@@ -74,18 +74,18 @@ Every figure below was made by the `signoff run` of one `.ci/run` on a clean clo
 | function_tt | 5.7 to 6.3 MHz | 5.879 |  |  | osc6 | met |
 | function | 4 to 9 MHz | 5.879 | 4.781 | 7.287 | osc6 | met |
 | span_top | at least 12 MHz | 15.98 | 12.66 | 21.03 | span | met |
-| span_low | at most 1 MHz | 0.6775 | 0.5489 | 0.8529 | span | met |
-| linearity | at most 0.3 MHz | 0.001544 | 0.005088 | 0.005219 | linearity | met |
-| supply | at most 1.5 % | 0.1436 | 0.1453 | 0.182 | supply | met |
-| cmp_bias | at most 0.5 % | 0.005603 | 0.001947 | 0.0006172 | cmpbias | met |
-| cmp_bias_mismatch | at most 0.5 %, every one of 10 samples | 0.005489 |  |  | cmpbias | met |
+| span_low | at most 1 MHz | 0.6772 | 0.5486 | 0.8529 | span | met |
+| linearity | at most 0.3 MHz | 0.001555 | 0.005336 | 0.005057 | linearity | met |
+| supply | at most 1.5 % | 0.1455 | 0.144 | 0.1816 | supply | met |
+| cmp_bias | at most 0.5 % | 0.004283 | 0.003287 | 0.001261 | cmpbias | met |
+| cmp_bias_mismatch | at most 0.5 %, every one of 10 samples | 0.008049 |  |  | cmpbias | met |
 | csa_pm | at least 55 deg | 86.37 | 91.04 | 80.19 | csa_loop | met |
-| vi_pm | at least 55 deg | 75 | 76.66 | 73.91 | vi_loop | met |
-| startup | at most 2 us | 0.571 | 0.7099 | 0.4692 | osc6 | met |
-| power | at most 0.75 mW | 0.6171 |  |  | power | met |
-| model_agreement | at most 2 % | 0.1813 | 0.3612 | 0.1013 | model | met |
+| vi_pm | at least 55 deg | 75.04 | 76.69 | 73.95 | vi_loop | met |
+| startup | at most 2 us | 0.6239 | 0.72 | 0.5199 | osc6 | met |
+| power | at most 0.75 mW | 0.6208 |  |  | power | met |
+| model_agreement | at most 2 % | 0.1817 | 0.3619 | 0.1031 | model | met |
 | model_gain | 12.6 to 15.4 MHz/V | 13.55 |  |  | model | met |
-| phase_noise | at most -103 dBc/Hz (goal) | -95.79 | -96.34 | -94.87 | noise | goal, not met |
+| phase_noise | at most -103 dBc/Hz (goal) | -95.79 | -96.33 | -94.86 | noise | goal, not met |
 | tmc_bench | at most 0 | 0 |  |  | tmc | met |
 | tmc_cocotb | at most 0 | 0 |  |  | tmc | met |
 | tmc_reset | at most 0 | 0 |  |  | tmc | met |
@@ -97,20 +97,41 @@ Every figure below was made by the `signoff run` of one `.ci/run` on a clean clo
 | start_from_low (own) | at least 12 MHz |  |  | 22.76 | startlow | met |
 | one_toggle (own) | 1 to 1 | 1 | 1 | 1 | review_phases | met |
 | glitch_immunity (own) | at most 0 | 0 | 0 | 0 | review_phases | met |
-| drift (own) | -0.2 to 0.2 % | -0.004603 | 0.004473 | -0.01368 | osc6 | met |
-| odd_even (own) | -0.1 to 0.1 % | 0.01947 | -0.01585 | -0.04069 | osc6 | met |
-| tap_kick (own) | at most 0.3 mV | 0.2112 | 0.1811 | 0.2791 | vtoi_enable | met |
-| law_spread (own) | at most 0.01, sigma/mean of 10 samples | 0.00762 |  |  | cmpbias | met |
-| first_period (own) | at least 0.95 | 0.9818 | 0.9885 | 0.9869 | cmpbias | met |
+| drift (own) | -0.2 to 0.2 % | -0.002179 | 0.004337 | -0.01467 | osc6 | met |
+| odd_even (own) | -0.1 to 0.1 % | -0.02383 | -0.0223 | -0.04561 | osc6 | met |
+| tap_kick (own) | at most 0.3 mV | 0.2093 | 0.185 | 0.2779 | vtoi_enable | met |
+| law_spread (own) | at most 0.01, sigma/mean of 10 samples | 0.005017 |  |  | cmpbias | met |
+| first_period (own) | at least 0.95 | 0.9996 | 0.9911 | 0.9904 | cmpbias | met |
 | phase_noise_tt (own) | at most -96 dBc/Hz | -95.79 |  |  | noise | missed |
-| span_top_mismatch (own) | at least 12 MHz, every one of 10 samples |  | 12.52 |  | spantop | met |
-| disabled_current (own) | at most 1 uA | 0.003919 | 0.002366 | 0.8364 | disabled | met |
-| model_top (own) | at most 2 % | 0.64 | 0.8654 | 0.03036 | model | met |
+| span_top_mismatch (own) | at least 12 MHz, every one of 10 samples |  | 12.55 |  | spantop | met |
+| disabled_current (own) | at most 1 uA | 0.004654 | 0.002977 | 0.9078 | disabled | met |
+| model_top (own) | at most 2 % | 0.6347 | 0.8698 | 0.03207 | model | met |
+| first_period_mismatch (own) | at least 0.95, every one of 10 samples | 0.9948 |  |  | cmpbias | met |
+| dac_dnl (own) | at most 0.5 LSB | 0.01563 | 0.006189 | 0.07627 | tdac_dc | met |
+| dac_dnl_mismatch (own) | at most 0.5 LSB, every one of 10 samples | 0.3564 |  |  | tdac_dc | met |
+| dac_inl (own) | at most 2 LSB | 0.01539 | 0.006093 | 0.07508 | tdac_dc | met |
+| dac_inl_mismatch (own) | at most 2 LSB, every one of 10 samples | 0.6462 |  |  | tdac_dc | met |
+| dac_monotonic (own) | at least 1 | 1 | 1 | 1 | tdac_dc | met |
+| div2_duty (own) | 49.5 to 50.5 % | 50.03 | 50.03 | 50.03 | div2 | met |
+| div2_startup (own) | at most 2 us | 0.6241 | 0.7206 | 0.52 | div2 | met |
+| div2_switch_runt (own) | at least 0 ps | 90 | 188 | 50 | clkdiv_tran | met |
+| div2_switch_cases (own) | at least 16 | 16 | 16 | 16 | clkdiv_tran | met |
+| div2_switch_on (own) | at most 5 | 2.629 | 2.632 | 2.628 | clkdiv_tran | met |
+| div2_switch_off (own) | at most 5 | 3.502 | 3.504 | 3.501 | clkdiv_tran | met |
+| div2_skew (own) | at most 150 ps | 12.4 | 28.13 | 8.8 | clkdiv_tran | met |
+| fdac_bench (own) | at most 0 | 0 |  |  | fdac | met |
+| fdac_cocotb (own) | at most 0 | 0 |  |  | fdac | met |
+| fdac_reset (own) | at most 0 | 0 |  |  | fdac | met |
+| fdac_routed (own) | at most 0 | 0 |  |  | fdac_flow | met |
+| fdac_setup_slow (own) | at least 0 ns | 38.69 |  |  | fdac_flow | met |
+| fdac_hold_slow (own) | at least 0 ns | 0.5963 |  |  | fdac_flow | met |
+| fdac_setup_fast (own) | at least 0 ns | 40.45 |  |  | fdac_flow | met |
+| fdac_hold_fast (own) | at least 0 ns | 0.1442 |  |  | fdac_flow | met |
 | core_pm | at least 55 deg | 86.37 | 91.04 | 80.19 | core_loop | met |
 
-`signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/hingeramp.toml` ends SIGNOFF OPEN with one row open, phase_noise_tt: the estimate reads −95.79 dBc/Hz at tt against the project's −96 dBc/Hz after three recorded attempts (doc/design_notes.rst, "Noise of the tuning path"). The specification's stretch row phase_noise (−103 dBc/Hz) is printed and gates nothing. signoff/pending also lists sink_spread, the X error under mismatch (2.06 mV at ff, 2.21 mV at tt and 2.66 mV at ss in the ten default samples against 2 mV, after three recorded attempts), fold_margin, the thin current margin of the amplifier's fold at ff that a mismatch sample of the third attempt exposed, and the parts of the specification not built yet: the divide-by-two output, the fractional tuning DAC and the drawing of vtoi. Four planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml).
+`signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/hingeramp.toml` ends SIGNOFF OPEN with one row open, phase_noise_tt: the estimate reads −95.79 dBc/Hz at tt against the project's −96 dBc/Hz after three recorded attempts (doc/design_notes.rst, "Noise of the tuning path"). The specification's stretch row phase_noise (−103 dBc/Hz) is printed and gates nothing. signoff/pending also lists sink_spread, the X error under mismatch (2.06 mV at ff, 2.21 mV at tt and 2.66 mV at ss in the ten default samples against 2 mV, after three recorded attempts), fold_margin, the thin current margin of the amplifier's fold at ff that a mismatch sample of the third attempt exposed, the faults found in the first cut of the tuning DAC (dither units 19 % low, the start of its bias line and its steering not yet simulated, no divided clock while DIV2 is low, a dither bank that the modulator leaves undriven, and a DAC-mode power estimate above 0.70 mW), and the parts of the specification not built yet: the DAC placed in the top with DAC mode in the whole oscillator, the model's modes, and the drawing of vtoi. Six planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), a DAC binary cascode wired to the wrong bit (dac_dnl), a modulator clamp that lets code 0 through (fdac_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml).
 
-The design-review runs of the same CI (`make review`) meet all their budgets on the extracted core: the X error at a reversal, read where the ground-side switch opens, is 0.52 mV at tt, 0.35 mV at ss and 0.54 mV at ff against 2 mV; the amplifier's DC gain with its real load on OUT is 56.8 dB or more; the vtoi pass device keeps 0.107 V at VTUNE = 1.05 V at ss. `make spread` (30 samples at tt) gives σ/mean = 0.0062 with a 90 % interval of 0.0051 to 0.0079 (doc/spread.rst). `make settle` shows the frequency at the 6 MHz setting 1.5 to 3.5 µs after EN within 0.1 % of its value 20 µs later at every corner. The last clean-clone CI run took 23.1 minutes on 8 cores, within the 30 minutes that the project aims at (doc/cpu_time.rst).
+The design-review runs of the same CI (`make review`) meet all their budgets on the extracted core: the X error at a reversal, read where the ground-side switch opens, is 0.52 mV at tt, 0.35 mV at ss and 0.54 mV at ff against 2 mV; the amplifier's DC gain with its real load on OUT is 56.8 dB or more; the vtoi pass device keeps 0.107 V at VTUNE = 1.05 V at ss. `make spread` (30 samples at tt) gives σ/mean = 0.0062 with a 90 % interval of 0.0051 to 0.0079 (doc/spread.rst). `make settle` shows the frequency at the 6 MHz setting 1.5 to 3.5 µs after EN within 0.1 % of its value 20 µs later at every corner. The last clean-clone CI run took 34.9 minutes on 8 cores, over the 30 minutes that the project aims at: the divider adds about a third to every whole-oscillator run, and the modes' benches add their own runs (doc/cpu_time.rst).
 
 The model rows are tt-only for model_gain: the fitted model reads 11.08 MHz/V at ss and 16.69 MHz/V at ff, where resistors and capacitors are off nominal. The controller's rows are judged once, since its logic is simulated once and its timing corners are the flow's.
 

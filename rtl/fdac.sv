@@ -1,28 +1,7 @@
 // hingeramp frequency-word modulator
-//
-// Clock:     CLKD, the divided clock, rising edges only.
-// Enable:    while EN is low every register that sets an output loads
-//            asynchronously from its input pin: the output code is the
-//            word's integer part, clamped, FCW_ACK is FCW_LOAD and DAC_ON and
-//            VT_OFF are TUNESEL. The modulator is cleared. The first code
-//            after enable is therefore the word's, never zero.
-// Word:      FCW[23:0] is 10 integer and 14 fraction bits. A toggle of
-//            FCW_LOAD (either edge) passes two synchroniser flops; on the
-//            edge that sees it, FCW is taken and FCW_ACK takes the new level.
-//            The host holds FCW from the toggle until FCW_ACK follows.
-// Modulator: SD_MODE (two synchroniser flops) 0 off, the code is the integer
-//            part; 1 first order, codes k and k + 1; 2 and 3 MASH-1-1, codes
-//            k - 1 to k + 2. The accumulators carry 4 bits below the word's
-//            LSB, and an LFSR bit (x^15 + x^14 + 1, seed 1) enters the first
-//            at its LSB, so the dither biases the mean by 2^-19 only.
-// Clamp:     the code is held within 1 to 1023; a code of zero would stop
-//            the oscillator for good.
-// Decoder:   THERM[62:0] is the thermometer of code[9:4] (63 units of 16
-//            LSB), BIN[3:0] is code[3:0]. The bank of LSB/4 units is not used.
-// Tune path: TUNESEL (two synchroniser flops) high moves to the word: DAC_ON
-//            rises one CLKD edge before VT_OFF. Back to VTUNE, VT_OFF falls
-//            one edge before DAC_ON. VT_OFF is never high while DAC_ON is low.
-// Outputs:   every output is a flop.
+
+// A code of zero stops the oscillator for good, so the code is clamped to
+// 1 to 1023 and every output register loads from its pin while EN is low.
 
 module fdac (
     input  wire        CLKD,

@@ -621,7 +621,7 @@ EN
    you rely on the frequency.
 
 Disabled current
-   With EN low the IP draws under 0.01 µA at tt and ss and 0.84 µA of leakage
+   With EN low the IP draws under 0.01 µA at tt and ss and 0.91 µA of leakage
    at ff and 125 °C (bench ``disabled``, extracted core), besides the bench
    currents (see above).
 

@@ -583,8 +583,8 @@ Integration
 -----------
 
 Supply and bias
-   The oscillator draws 0.617 mW at the 12 MHz setting (tt). Its frequency
-   moves by at most 0.18 % over 1.62 to 1.98 V. VREF sets the packet
+   The oscillator draws 0.621 mW at the 12 MHz setting (tt, bench
+   ``power``). Its frequency moves by at most 0.18 % over 1.62 to 1.98 V. VREF sets the packet
    directly, so take it from a quiet reference; IBIAS and ICMP are 5 µA and
    4 µA currents into the IP.
 

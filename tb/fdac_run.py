@@ -16,10 +16,9 @@ helpers are those of the controller's runner, run.py.
 import os
 import re
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from run import BenchError, figure, require, run_logged
+from run import BenchError, figure, require, run_cocotb, run_logged
 
 TB = Path(__file__).resolve().parent
 ROOT = TB.parent
@@ -49,53 +48,7 @@ def sv_bench(work):
 
 # cocotb bench
 def cocotb_bench(work):
-    require("iverilog")
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as error:
-        raise BenchError(f"cocotb is not installed for {sys.executable}: {error}")
-
-    declared = len(re.findall(r"^@cocotb\.test\(", (TB / f"{COCOTB_MODULE}.py").read_text(), re.MULTILINE))
-    build = work / "fdac_cocotb"
-    results = work / "fdac_cocotb_results.xml"
-    if results.exists():
-        results.unlink()
-    runner = get_runner("icarus")
-    try:
-        runner.build(
-            sources=[RTL, TB / f"{COCOTB_TOP}.sv"],
-            hdl_toplevel=COCOTB_TOP,
-            build_dir=build,
-            build_args=["-g2012"],
-            timescale=("1ns", "1ps"),
-            always=True,
-            log_file=work / "fdac_cocotb_build.log",
-        )
-        python_path = os.pathsep.join([str(TB)] + [p for p in [os.environ.get("PYTHONPATH")] if p])
-        runner.test(
-            test_module=COCOTB_MODULE,
-            hdl_toplevel=COCOTB_TOP,
-            build_dir=build,
-            test_dir=work,
-            results_xml=str(results),
-            seed=SEED,
-            extra_env={"PYTHONPATH": python_path, "PYTHONDONTWRITEBYTECODE": "1"},
-            log_file=work / "fdac_cocotb.log",
-        )
-    except (Exception, SystemExit) as error:
-        raise BenchError(f"cocotb run failed: {error}")
-
-    if not results.exists():
-        raise BenchError("cocotb: no results file")
-    ran = 0
-    misses = []
-    for case in ElementTree.parse(results).iter("testcase"):
-        ran += 1
-        if case.find("failure") is not None or case.find("error") is not None:
-            misses.append(f"fdac_cocotb {case.get('name')}")
-    if ran != declared:
-        raise BenchError(f"cocotb: {ran} of {declared} cases reported")
-    return len(misses), misses
+    return run_cocotb(work, [RTL, TB / f"{COCOTB_TOP}.sv"], COCOTB_TOP, COCOTB_MODULE, "fdac_cocotb")
 
 
 # Icarus reset test

@@ -73,39 +73,40 @@ def sv_bench(work):
 
 
 # cocotb bench
-def cocotb_bench(work):
+def run_cocotb(work, sources, top, module, name):
+    """Build and run one cocotb bench in Icarus; failed cases and their names, each as 'name case'."""
     require("iverilog")
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
         raise BenchError(f"cocotb is not installed for {sys.executable}: {error}")
 
-    declared = len(re.findall(r"^@cocotb\.test\(", (TB / f"{COCOTB_MODULE}.py").read_text(), re.MULTILINE))
-    build = work / "cocotb"
-    results = work / "cocotb_results.xml"
+    declared = len(re.findall(r"^@cocotb\.test\(", (TB / f"{module}.py").read_text(), re.MULTILINE))
+    build = work / f"{name}_build"
+    results = work / f"{name}_results.xml"
     if results.exists():
         results.unlink()
     runner = get_runner("icarus")
     try:
         runner.build(
-            sources=[MODEL, RTL, TB / f"{COCOTB_TOP}.sv"],
-            hdl_toplevel=COCOTB_TOP,
+            sources=sources,
+            hdl_toplevel=top,
             build_dir=build,
             build_args=["-g2012"],
             timescale=("1ns", "1ps"),
             always=True,
-            log_file=work / "cocotb_build.log",
+            log_file=work / f"{name}_build.log",
         )
         python_path = os.pathsep.join([str(TB)] + [p for p in [os.environ.get("PYTHONPATH")] if p])
         runner.test(
-            test_module=COCOTB_MODULE,
-            hdl_toplevel=COCOTB_TOP,
+            test_module=module,
+            hdl_toplevel=top,
             build_dir=build,
             test_dir=work,
             results_xml=str(results),
             seed=SEED,
             extra_env={"PYTHONPATH": python_path, "PYTHONDONTWRITEBYTECODE": "1"},
-            log_file=work / "cocotb.log",
+            log_file=work / f"{name}.log",
         )
     except (Exception, SystemExit) as error:
         raise BenchError(f"cocotb run failed: {error}")
@@ -117,10 +118,14 @@ def cocotb_bench(work):
     for case in ElementTree.parse(results).iter("testcase"):
         ran += 1
         if case.find("failure") is not None or case.find("error") is not None:
-            misses.append(f"tmc_cocotb {case.get('name')}")
+            misses.append(f"{name} {case.get('name')}")
     if ran != declared:
         raise BenchError(f"cocotb: {ran} of {declared} cases reported")
     return len(misses), misses
+
+
+def cocotb_bench(work):
+    return run_cocotb(work, [MODEL, RTL, TB / f"{COCOTB_TOP}.sv"], COCOTB_TOP, COCOTB_MODULE, "tmc_cocotb")
 
 
 # Icarus reset test

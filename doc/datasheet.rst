@@ -639,8 +639,9 @@ at tt, 0.18 mV at ss and 0.29 mV at ff over VTUNE = 0.04, 0.43 and 1.25 V
 above its design target of 0.15 mV. In the whole oscillator the tap moves a
 little more, up to 0.33 mV at ff (``make settle``), and the kick then decays
 with the tap's time constant of 10 to 15 µs. The frequency follows the tap,
-and the ``make settle`` runs (24 µs after EN at the 6 MHz setting, extracted
-core) show how little is left:
+and the ``make settle`` runs of this release (24 µs after EN at the 6 MHz
+setting, extracted core, with OUT waiting at 0.75·VDD and the divider in
+place) show how little is left:
 
 .. list-table::
    :header-rows: 1
@@ -650,16 +651,16 @@ core) show how little is left:
      - Last 4 µs
      - Largest tap move
    * - tt
-     - 5.8787 MHz
-     - 5.8774 MHz
-     - 0.22 mV
+     - 5.8785 MHz
+     - 5.8773 MHz
+     - 0.21 mV
    * - ss
-     - 4.7808 MHz
-     - 4.7830 MHz
+     - 4.7807 MHz
+     - 4.7829 MHz
      - 0.18 mV
    * - ff
-     - 7.2868 MHz
-     - 7.2802 MHz
+     - 7.2866 MHz
+     - 7.2801 MHz
      - 0.33 mV
 
 Every frequency figure of the benches is taken from a window whose two halves

@@ -106,7 +106,9 @@ limit ran only 10 % faster, because the integrator's own error control sets
 most steps, and its odd/even figure rose from 0.020 % to 0.150 %.
 
 Earlier clean-clone runs of the same circuit with Sparse 1.3, on a slower
-machine of the same size, took 33.6 to 37.9 minutes. The ``make settle`` record in the datasheet was rerun on this release's
+machine of the same size, took 33.6 to 37.9 minutes.
+
+The ``make settle`` record in the datasheet was rerun on this release's
 circuit with KLU. The ``make spread`` record (doc/spread.rst) was run with
 Sparse 1.3 on the circuit before the change of OUT's hold level and the
 divider, and has not been rerun.

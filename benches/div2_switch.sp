@@ -4,7 +4,7 @@ div2_switch DIV2 changed at eight phases of a period in both directions
 
 .control
 set num_threads=1
-save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(xdut.clkr) v(div2)
+save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(clkr) v(div2)
 
 * raw period and a reference edge, DIV2 low
 * The second run repeats this one exactly up to its first DIV2 change. At ss the
@@ -12,8 +12,8 @@ save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(xdut.clkr) 
 tran 1n 2.4u
 meas tran vhalf avg v(vdd) from=0 to=0.1u
 let vhalf = vhalf/2
-meas tran edge_a when v(xdut.clkr)=$&vhalf rise=3
-meas tran edge_b when v(xdut.clkr)=$&vhalf rise=11
+meas tran edge_a when v(clkr)=$&vhalf rise=3
+meas tran edge_b when v(clkr)=$&vhalf rise=11
 let period = (edge_b - edge_a)/8
 let reference = edge_b
 
@@ -37,6 +37,6 @@ end
 alter @vdiv2[pwl] = points
 let stop = reference + period*(8*17)
 tran 1n $&stop
-wrdata div2_switch.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(xdut.clkr) v(div2)
+wrdata div2_switch.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(clkr) v(div2)
 .endc
 .end

@@ -7,8 +7,8 @@ enable first periods at the 12 MHz setting
 
 .control
 set num_threads=1
-save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(xdut.vreff)
+save v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(vreff)
 tran 0.2n 2.6u
-wrdata enable.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(xdut.vreff)
+wrdata enable.txt v(clk) v(xdut.out) v(xdut.x) v(xdut.vm) v(en) v(vtune) v(vdd) v(vreff)
 .endc
 .end

@@ -21,8 +21,9 @@ ren en_pin en 1k
 vdiv2 div2_pin 0 0
 rdiv2 div2_pin div2 1k
 
-* oscillator
-xdut vdd 0 vtune vref ibias icmp en div2 clk hingeramp
+* oscillator in VTUNE mode, without the tuning DAC
+* CLKR, MIRIN, ENI, PBIAS and VREFF are the oscillator's own nets, brought out for the DAC.
+xdut vdd 0 vtune vref ibias icmp en div2 0 clk clkr mirin eni pbias vreff oscillator
 
 * on-chip clock load
 xload1 clk 0 0 vdd vdd clk1 sky130_fd_sc_hd__inv_2

@@ -1,6 +1,10 @@
 * hingeramp oscillator top
 
-.subckt hingeramp VDD VSS VTUNE VREF IBIAS ICMP EN DIV2 CLK
+* oscillator: every block but the tuning DAC
+* DACSEL high is DAC mode: vtoi's pass device and amplifier are off and the DAC's current
+* enters the mirror input MIRIN. The benches of the VTUNE mode run this subcircuit alone
+* with DACSEL at VSS; dac_off shows that the placed DAC, off, changes nothing.
+.subckt oscillator VDD VSS VTUNE VREF IBIAS ICMP EN DIV2 DACSEL CLK CLKR MIRIN ENI PBIAS VREFF
 
 * bias, references and the EN buffer
 * Every block takes ENI, EN buffered on this VDD, never the pin itself. The core, the
@@ -10,8 +14,7 @@
 xbias VDD VSS EN IBIAS VREF VREFF VL VM PBIAS RUN PARK ENI bias
 
 * tuning current, loop break VFB/VR joined
-* TUNESEL is held low: the tuning DAC is not yet placed in the top, so VTUNE sets I1.
-xvtoi VDD VSS ENI VSS VTUNE VR VR IBIAS PBIAS X OUT IGUARD MIRIN vtoi
+xvtoi VDD VSS ENI DACSEL VTUNE VR VR IBIAS PBIAS X OUT IGUARD MIRIN vtoi
 
 * charge-sensing amplifier with C1, CL and C2, loop break FB/OUT joined
 xcore VDD VSS RUN X OUT OUT VREFF IBIAS SXA SXB SGA SGB PARK core
@@ -53,4 +56,38 @@ CW22 DIV2 VSS 3f
 CW18 ENI VSS 10f
 CW19 RUN VSS 5f
 CW20 PARK VSS 5f
+.ends oscillator
+
+* whole IP: the oscillator and the tuning DAC
+* fdac, the frequency-word modulator, is logic: it takes CLKR and gives DACSEL (TUNESEL as
+* latched while EN is low) and the code on THERM0 to THERM62 and BIN0 to BIN3.
+.subckt hingeramp VDD VSS VTUNE VREF IBIAS ICMP EN DIV2 DACSEL
++ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9
++ THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19
++ THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29
++ THERM30 THERM31 THERM32 THERM33 THERM34 THERM35 THERM36 THERM37 THERM38 THERM39
++ THERM40 THERM41 THERM42 THERM43 THERM44 THERM45 THERM46 THERM47 THERM48 THERM49
++ THERM50 THERM51 THERM52 THERM53 THERM54 THERM55 THERM56 THERM57 THERM58 THERM59
++ THERM60 THERM61 THERM62 BIN0 BIN1 BIN2 BIN3 CLK CLKR
+xosc VDD VSS VTUNE VREF IBIAS ICMP EN DIV2 DACSEL CLK CLKR MIRIN ENI PBIAS VREFF oscillator
+
+* DAC reference, on while ENI and DACSEL are both high
+xdacref VDD VSS ENI DACSEL VREFF PBIAS IBIAS VGN VCN tdacref
+
+* DAC units, steered between MIRIN and their dump
+xdac VDD VSS
++ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9
++ THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19
++ THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29
++ THERM30 THERM31 THERM32 THERM33 THERM34 THERM35 THERM36 THERM37 THERM38 THERM39
++ THERM40 THERM41 THERM42 THERM43 THERM44 THERM45 THERM46 THERM47 THERM48 THERM49
++ THERM50 THERM51 THERM52 THERM53 THERM54 THERM55 THERM56 THERM57 THERM58 THERM59
++ THERM60 THERM61 THERM62 BIN0 BIN1 BIN2 BIN3 VGN VCN MIRIN tdac
+
+* wire loads of the DAC
+* MIRIN runs from vtoi's mirror across the unit array.
+CW1 MIRIN VSS 60f
+CW2 VGN VSS 30f
+CW3 VCN VSS 20f
+CW4 DACSEL VSS 10f
 .ends hingeramp

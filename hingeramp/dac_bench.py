@@ -137,6 +137,8 @@ SEQUENCES = {
     # start on the 6 MHz word, then the top of the code
     "dac_mode": [Load(0, SIX_MHZ_WORD, MODULATOR_OFF, False),
                  Load(3000, TOP_WORD, MODULATOR_OFF, True)],
+    # VTUNE mode: the word the modulator holds while the DAC is off
+    "dac_off": [Load(0, SIX_MHZ_WORD, MASH, False)],
 }
 
 

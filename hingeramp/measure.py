@@ -79,8 +79,8 @@ def margin_tolerance(limit_hz, share=0.1):
     return lambda hz: share * abs(hz - limit_hz)
 
 
-def settled_window(edges, skip=2, window_s=None, min_periods=8):
-    """The latest run of edges after skip, spanning at most window_s, in a multiple of four periods."""
+def settled_window(edges, skip=2, window_s=None, min_periods=8, multiple=4):
+    """The latest run of edges after skip, spanning at most window_s, in a multiple of `multiple` periods."""
     edges = np.asarray(edges, dtype=float)
     if edges.ndim != 1:
         raise MeasurementError("edges must be a one-dimensional list of times")
@@ -92,8 +92,10 @@ def settled_window(edges, skip=2, window_s=None, min_periods=8):
     if window_s is not None and usable.size:
         usable = usable[usable >= usable[-1] - window_s * (1 + 1e-9)]
     # each half holds an even number of periods, so odd/even asymmetry cancels
+    if multiple < 4 or multiple % 4:
+        raise MeasurementError("a window's periods must come in a multiple of four")
     periods = usable.size - 1
-    periods -= periods % 4
+    periods -= periods % multiple
     if periods < min_periods:
         raise TooFewEdges(f"too few edges for a settled window: {max(usable.size, 0)} in the window, "
                           f"{min_periods + 1} needed")
@@ -110,9 +112,9 @@ def half_frequencies(window):
     return whole, first, second
 
 
-def settled_frequency(edges, tolerance, skip=2, window_s=None, min_periods=8):
+def settled_frequency(edges, tolerance, skip=2, window_s=None, min_periods=8, multiple=4):
     """Frequency over the latest window, only if its two halves agree within tolerance(frequency)."""
-    window = settled_window(edges, skip, window_s, min_periods)
+    window = settled_window(edges, skip, window_s, min_periods, multiple)
     whole, first, second = half_frequencies(window)
     allowed = tolerance(whole)
     if abs(second - first) > allowed:

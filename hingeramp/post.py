@@ -511,9 +511,65 @@ def tdac_dc():
     report("lsb_na", figures["lsb_current"] * 1e9)
 
 
+# DAC mode
+DAC_RECORD = RECORD + ["clkr", "fcw_ack", "dacsel"]
+DAC_TOP_LIMIT_HZ = 12e6
+DAC_TOP = measure.margin_tolerance(DAC_TOP_LIMIT_HZ, SPAN_MARGIN_SHARE)
+# periods that the code takes to reach the DAC after FCW_ACK, and to settle there
+CODE_SETTLE_PERIODS = 12
+
+
+def words_taken(time, vectors, start):
+    """Times after enable at which FCW_ACK changes, each a word taken by the modulator."""
+    level = float(np.mean(vectors["vdd"][time > start])) / 2
+    changes = np.concatenate([measure.crossings(time, vectors["fcw_ack"], level),
+                              measure.crossings(time, vectors["fcw_ack"], level, rising=False)])
+    return np.sort(changes[changes > start])
+
+
+def segment(edges, begin, end, tolerance, window_s=None, multiple=4, skip=CODE_SETTLE_PERIODS):
+    """Settled frequency over the latest window of edges inside (begin, end), after skipping
+    the first skip of them."""
+    inside = edges[(edges > begin) & (edges < end)]
+    return measure.settled_frequency(inside, tolerance, skip=skip, window_s=window_s, multiple=multiple)
+
+
+def dac_mode():
+    time, vectors = measure.read_wrdata(run_folder() / "dac_mode.txt", DAC_RECORD)
+    start = enable_time(time, vectors["en"])
+    edges, _ = clock_edges(time, vectors, "clkr", start)
+    if edges.size == 0:
+        raise measure.MeasurementError("dac_mode: stalled, no CLKR edge after enable")
+    dacsel = float(np.min(vectors["dacsel"][time > start]))
+    if dacsel < 0.5 * float(np.mean(vectors["vdd"])):
+        raise measure.MeasurementError("dac_mode: the part left DAC mode while enabled")
+    report("t_first_us", (edges[0] - start) * 1e6)
+    taken = words_taken(time, vectors, start)
+    if taken.size != 1:
+        raise measure.MeasurementError(f"dac_mode: {taken.size} words taken after enable, 1 expected")
+    try:
+        report("f_word_mhz", segment(edges, start, taken[0], SETTLED, skip=2) / 1e6)
+    except measure.MeasurementError as error:
+        print(f"dac_mode at the 6 MHz word: {error}")
+    try:
+        report("f_top_mhz", segment(edges, taken[0], time[-1], DAC_TOP, window_s=TOP_WINDOW_S) / 1e6)
+    except measure.MeasurementError as error:
+        print(f"dac_mode at the top word: {error}")
+
+
+
+def dac_off():
+    folder = run_folder()
+    placed = oscillation(folder / "dac_off_placed.txt", "dac_off with the DAC placed", window_s=OSC6_WINDOW_S)
+    alone = oscillation(folder / "dac_off_alone.txt", "dac_off alone", window_s=OSC6_WINDOW_S)
+    frequencies = frequencies_of([("f_placed_mhz", "the oscillator with the DAC placed", placed),
+                                  ("f_alone_mhz", "the oscillator alone", alone)])
+    report("shift_pct", 100 * (frequencies[0] / frequencies[1] - 1))
+
 BENCHES = {"osc6": osc6, "settle": settle, "span": span, "spantop": spantop, "supply": supply_sweep, "cmpbias": cmpbias,
            "power": power, "linearity": linearity, "div2": div2, "div2_switch": div2_switch, "review_core": review_core,
-           "noise": noise, "startlow": startlow, "tdac_dc": tdac_dc}
+           "noise": noise, "startlow": startlow, "tdac_dc": tdac_dc,
+           "dac_mode": dac_mode, "dac_off": dac_off}
 
 
 def main(argv):

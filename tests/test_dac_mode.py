@@ -1,0 +1,115 @@
+"""DAC-mode post-processing tests on synthetic records"""
+
+import numpy as np
+import pytest
+
+from hingeramp import measure, post
+
+STEP = 0.25e-9
+
+
+def square(time, rises, high):
+    wave = np.zeros_like(time)
+    for rise in rises:
+        wave[(time >= rise) & (time < rise + high)] = 1.0
+    return wave
+
+
+def edges_between(first, stop, period):
+    return np.arange(first, stop, period)
+
+
+def write_dac_record(path, rises, stop, ack_at=(), dacsel=1.8, enable=0.2e-6, vdd=1.8):
+    """A DAC-mode record in wrdata layout: CLKR and CLK rise at the given times, FCW_ACK
+    toggles at ack_at."""
+    time = np.arange(0.0, stop, STEP)
+    clock = vdd * square(time, rises, 20e-9)
+    ack = np.zeros_like(time)
+    for moment in ack_at:
+        ack = np.where(time >= moment, 1.0 - ack, ack)
+    columns = {
+        "clk": clock, "out": np.full_like(time, 0.9), "x": np.full_like(time, 0.4),
+        "vm": np.full_like(time, 0.92), "en": np.where(time >= enable, vdd, 0.0),
+        "vtune": np.zeros_like(time), "vdd": np.full_like(time, vdd), "clkr": clock,
+        "fcw_ack": vdd * ack, "dacsel": np.full_like(time, dacsel),
+    }
+    data = np.column_stack([array for name in post.DAC_RECORD for array in (time, columns[name])])
+    np.savetxt(path, data)
+
+
+def figures(text):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+def test_words_taken_sees_both_directions():
+    time = np.arange(0.0, 4e-6, STEP)
+    ack = np.where((time >= 1e-6) & (time < 3e-6), 1.8, 0.0)
+    vectors = {"vdd": np.full_like(time, 1.8), "fcw_ack": ack}
+    taken = post.words_taken(time, vectors, 0.2e-6)
+    assert taken == pytest.approx([1e-6, 3e-6], abs=1e-9)
+
+
+def test_segment_needs_a_whole_pattern():
+    edges = np.arange(0.0, 3e-6, 1 / 6e6)
+    with pytest.raises(measure.MeasurementError):
+        post.segment(edges, 0.0, 3e-6, post.SETTLED, multiple=6, skip=2)
+    assert post.segment(edges, 0.0, 3e-6, post.SETTLED, multiple=8, skip=2) == pytest.approx(6e6, rel=1e-6)
+
+
+def test_dac_mode_known_answer(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rises = np.concatenate([edges_between(0.9e-6, 3.05e-6, 1 / 6e6), edges_between(3.1e-6, 6.5e-6, 1 / 17e6)])
+    write_dac_record(tmp_path / "dac_mode.txt", rises, 6.5e-6, ack_at=[3.0e-6])
+    assert post.main(["post", "dac_mode"]) == 0
+    said = figures(capsys.readouterr().out)
+    assert said["t_first_us"] == pytest.approx(0.7, abs=1e-3)
+    assert said["f_word_mhz"] == pytest.approx(6.0, rel=1e-3)
+    assert said["f_top_mhz"] == pytest.approx(17.0, rel=1e-3)
+
+
+def test_dac_mode_fails_without_a_word_taken(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_dac_record(tmp_path / "dac_mode.txt", edges_between(0.9e-6, 6.5e-6, 1 / 6e6), 6.5e-6)
+    assert post.main(["post", "dac_mode"]) == 1
+    assert "0 words taken" in capsys.readouterr().err
+
+
+def test_dac_mode_fails_outside_dac_mode(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_dac_record(tmp_path / "dac_mode.txt", edges_between(0.9e-6, 6.5e-6, 1 / 6e6), 6.5e-6,
+                     ack_at=[3e-6], dacsel=0.0)
+    assert post.main(["post", "dac_mode"]) == 1
+    assert "left DAC mode" in capsys.readouterr().err
+
+
+def test_dac_mode_stall_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_dac_record(tmp_path / "dac_mode.txt", [], 6.5e-6, ack_at=[3e-6])
+    assert post.main(["post", "dac_mode"]) == 1
+    assert "stalled" in capsys.readouterr().err
+
+
+def write_plain(path, frequency, stop=5e-6, first_edge=1.6e-6, enable=1e-6):
+    time = np.arange(0.0, stop, STEP)
+    clock = 1.8 * square(time, edges_between(first_edge, stop, 1 / frequency), 20e-9)
+    columns = {"clk": clock, "out": np.full_like(time, 0.9), "x": np.full_like(time, 0.4),
+               "vm": np.full_like(time, 0.92), "en": np.where(time >= enable, 1.8, 0.0),
+               "vtune": np.full_like(time, 0.4286), "vdd": np.full_like(time, 1.8)}
+    np.savetxt(path, np.column_stack([array for name in post.RECORD for array in (time, columns[name])]))
+
+
+@pytest.mark.parametrize("placed, alone, shift", [(6.0e6, 6.003e6, -0.04998), (6.003e6, 6.0e6, 0.05)])
+def test_dac_off_shift_in_both_orders(tmp_path, monkeypatch, capsys, placed, alone, shift):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_plain(tmp_path / "dac_off_placed.txt", placed)
+    write_plain(tmp_path / "dac_off_alone.txt", alone)
+    assert post.main(["post", "dac_off"]) == 0
+    said = figures(capsys.readouterr().out)
+    assert said["shift_pct"] == pytest.approx(shift, abs=0.01)
+
+
+def test_dac_off_fails_on_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_plain(tmp_path / "dac_off_placed.txt", 6e6)
+    assert post.main(["post", "dac_off"]) == 1

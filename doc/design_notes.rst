@@ -628,3 +628,37 @@ Toggle beside the undivided clock
    CLKR's. The toggle is now held clear while the select is undivided, and
    the select releases it only while CLKR and the toggle are both low.
 
+
+Dump node at low codes
+   The DAC's dump node first sat on two mirror-sized PMOS diodes. At low
+   codes it carries nearly full scale, and at ss, −40 °C and 1.62 V it fell
+   to about 0.3 V, where the split cascodes sharing the binary segment's sink
+   starved the dumped units; the unit sums, read at code 1023 where the dump
+   is idle, did not show it. The dump load is now sixteen vtoi mirror units,
+   so DUMP at code 1 sits where MIRIN sits at full scale (0.446 against
+   0.445 V at ss), and ``tdac_dc`` also reads the output current directly at
+   codes 1, 25, 31, 32, 512 and 1023 and at the code below each.
+
+Cascode bias follower out of headroom
+   A follower on VCN, with a diode-connected twin above the cascode replica
+   to take back its VGS, needs VCN plus a low-VT VGS of about 0.64 V (body
+   effect included) plus the PMOS source's saturation voltage below VDD. At
+   ss, −40 °C and 1.62 V that left the source 29 to 35 mV of VDS against
+   73 mV of saturation voltage, so R_C's current fell from 0.9 to 0.5 µA and
+   the sinks kept 27 mV of saturation margin; the binary segment then
+   weighed 1.5 % more than an MSB unit (DNL 0.22 LSB). VCN is again the
+   replica diode over R_C, which leaves the sinks 154 mV at that corner.
+
+Start of the DAC's gate line
+   VGN carries about 50 pF of sink gates and was charged by the replicas'
+   3.6 µA, so after EN I1 came within 1 % of its final value only 7.35 µs
+   later at tt (``tdac_start``, code 355). A follower from VDD with its gate
+   on the replica's drain, damped by an R-C on that node, charged VGN in
+   tens of ns, but it can only push: its 1.25 µA bias is the only pull-down,
+   and VGN overshot by 0.1 to 0.2 V (the replica and the cascodes lag the
+   slew), whatever the R-C (240 kΩ with 0.5 pF, 500 kΩ with 0.1 pF), with
+   the follower's current held to 100 or 200 µA and with an MSB sink as a
+   diode on VGN. Decaying at 25 to 80 mV/µs it passed the target and the
+   follower kicked again, a slow relaxation oscillation. The diode stays;
+   the start path (a pull-down that tracks the replica, or a class-AB
+   follower) is in signoff/pending as dac_ref_start.

@@ -501,6 +501,7 @@ def tdac_dc():
         thermometer = dac.read_printed(folder / "tdac_therm.txt")
         binary = dac.read_printed(folder / "tdac_binary.txt")
         figures = dac.linearity(thermometer, binary)
+        direct = dac.direct_linearity(thermometer, binary, dac.read_direct(folder / "tdac_direct.txt"))
     except (OSError, ValueError) as error:
         raise measure.MeasurementError(f"unit currents: {error}") from error
     report("dnl_lsb", figures["dnl_lsb"])
@@ -509,11 +510,34 @@ def tdac_dc():
     report("inl_code", figures["inl_code"])
     report("monotonic", figures["monotonic"])
     report("lsb_na", figures["lsb_current"] * 1e9)
+    for name, value in direct.items():
+        report(name, value)
+
+
+START_SHARE = 0.01
+START_COLUMNS = ["i1", "en", "vgn", "vcn", "vreff"]
+
+
+def tdac_start():
+    time, vectors = measure.read_wrdata(run_folder() / "tdac_start.txt", START_COLUMNS)
+    start = enable_time(time, vectors["en"])
+    try:
+        times = {name: dac.settling_time(time, vectors[name], start, START_SHARE) for name in ("i1", "vgn", "vcn")}
+    except ValueError as error:
+        raise measure.MeasurementError(f"start: {error}") from error
+    before = np.interp(start, time, vectors["vreff"])
+    after = time >= start
+    report("i1_start_us", times["i1"] * 1e6)
+    report("vgn_start_us", times["vgn"] * 1e6)
+    report("vcn_start_us", times["vcn"] * 1e6)
+    report("i1_final_ua", vectors["i1"][-1] * 1e6)
+    report("vreff_kick_mv", float(np.max(np.abs(vectors["vreff"][after] - before))) * 1e3)
 
 
 BENCHES = {"osc6": osc6, "settle": settle, "span": span, "spantop": spantop, "supply": supply_sweep, "cmpbias": cmpbias,
            "power": power, "linearity": linearity, "div2": div2, "div2_switch": div2_switch, "review_core": review_core,
-           "noise": noise, "startlow": startlow, "tdac_dc": tdac_dc}
+           "noise": noise, "startlow": startlow, "tdac_dc": tdac_dc,
+           "tdac_start": tdac_start}
 
 
 def main(argv):

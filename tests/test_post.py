@@ -364,3 +364,35 @@ def test_div2_switch_sees_a_runt(tmp_path, monkeypatch, capsys):
     assert post.main(["post", "div2_switch"]) == 0
     said = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(said["pulse_margin_ns"]) < -20
+
+
+def write_start(path, tau=0.2e-6, enable=0.5e-6, stop=4e-6):
+    """A DAC start record in wrdata layout: I1, VGN and VCN rise exponentially after EN."""
+    time = np.linspace(0.0, stop, 4001)
+    rise = np.where(time < enable, 0.0, 1 - np.exp(-(time - enable) / tau))
+    columns = {"i1": 10e-6 * rise, "en": np.where(time >= enable, 1.8, 0.0), "vgn": 0.72 * rise,
+               "vcn": 0.97 * rise, "vreff": 0.4 + np.where(np.abs(time - 0.6e-6) < 0.01e-6, 0.3e-3, 0.0)}
+    data = np.column_stack([array for name in post.START_COLUMNS for array in (time, columns[name])])
+    np.savetxt(path, data)
+
+
+def test_tdac_start_reads_the_settling_and_the_reference_kick(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_start(tmp_path / "tdac_start.txt")
+    assert post.main(["post", "tdac_start"]) == 0
+    found = figures(capsys.readouterr().out)
+    assert found["i1_start_us"] == pytest.approx(0.2 * np.log(100), rel=0.01)
+    assert found["vgn_start_us"] == pytest.approx(0.2 * np.log(100), rel=0.01)
+    assert found["i1_final_ua"] == pytest.approx(10, rel=1e-3)
+    assert found["vreff_kick_mv"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_tdac_start_fails_on_a_record_that_has_not_settled(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_start(tmp_path / "tdac_start.txt", tau=1.5e-6)
+    assert post.main(["post", "tdac_start"]) == 1
+
+
+def test_tdac_start_fails_without_its_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post", "tdac_start"]) == 1

@@ -17,8 +17,22 @@ ren en_pin en 1k
 vdiv2 div2_pin 0 0
 rdiv2 div2_pin div2 1k
 
-* oscillator and its clock load
-xdut vdd 0 vtune vref ibias icmp en div2 clk hingeramp
+* whole IP with the tuning DAC and its clock load
+* fdac is not simulated: with EN low and TUNESEL low it holds DACSEL low, and its code
+* outputs are tied low here, since the DAC reference is off and no unit carries current.
+vdacsel dacsel_pin 0 0
+rdacsel dacsel_pin dacsel 1k
+vcode code_pin 0 0
+rcode code_pin code 1k
+xdut vdd 0 vtune vref ibias icmp en div2 dacsel
++ code code code code code code code code code code
++ code code code code code code code code code code
++ code code code code code code code code code code
++ code code code code code code code code code code
++ code code code code code code code code code code
++ code code code code code code code code code code
++ code code code code code code code
++ clk clkr hingeramp
 xload1 clk 0 0 vdd vdd clk1 sky130_fd_sc_hd__inv_2
 xload2 clk1 0 0 vdd vdd clk2 sky130_fd_sc_hd__inv_4
 cload clk2 0 20f

@@ -589,6 +589,7 @@ def dac_off():
                                   ("f_alone_mhz", "the oscillator alone", alone)])
     report("shift_pct", 100 * (frequencies[0] / frequencies[1] - 1))
 
+
 BENCHES = {"osc6": osc6, "settle": settle, "span": span, "spantop": spantop, "supply": supply_sweep, "cmpbias": cmpbias,
            "power": power, "linearity": linearity, "div2": div2, "div2_switch": div2_switch, "review_core": review_core,
            "noise": noise, "startlow": startlow, "tdac_dc": tdac_dc,

@@ -130,8 +130,11 @@ def fixture():
 
 
 # word sequences
+# The DAC's full scale is 17.25 MHz at tt (tdac_dc), so the LSB is 16.85 kHz.
 SIX_MHZ_WORD = 357.0
+TWELVE_MHZ_WORD = 712.5
 TOP_WORD = 1023.0
+STEP_LSB = 64
 
 SEQUENCES = {
     # start on the 6 MHz word, then the top of the code
@@ -139,6 +142,14 @@ SEQUENCES = {
                  Load(3000, TOP_WORD, MODULATOR_OFF, True)],
     # VTUNE mode: the word the modulator holds while the DAC is off
     "dac_off": [Load(0, SIX_MHZ_WORD, MASH, False)],
+    # the 12 MHz word in MASH mode, for the supply current
+    "dac_power": [Load(0, TWELVE_MHZ_WORD, MASH, False)],
+    # k + 1/2 from EN, then k, k + 1 and a 64-LSB step, first order; each load comes about
+    # 1.3 to 2 us before the word is taken, while the previous word's window still runs
+    "dac_modulator": [Load(0, SIX_MHZ_WORD + 0.5, FIRST_ORDER, False),
+                      Load(4500, SIX_MHZ_WORD, FIRST_ORDER, True),
+                      Load(9500, SIX_MHZ_WORD + 1, FIRST_ORDER, True),
+                      Load(14500, SIX_MHZ_WORD + 1 + STEP_LSB, FIRST_ORDER, True)],
 }
 
 

@@ -60,7 +60,7 @@ def unchecked(hz):
     return float("inf")
 
 
-def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_periods=8, skip=2):
+def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_periods=8, skip=2, multiple=4):
     """Figures of one oscillator run over its latest window; a frequency only where that window settled.
 
     A stall, a run that ended before enough edges and an unsettled window are each said apart,
@@ -83,7 +83,8 @@ def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_per
     if edges.size >= 2:
         result["shortest_period_s"] = float(np.min(np.diff(edges)))
     try:
-        window = measure.settled_window(edges, skip=skip, window_s=window_s, min_periods=min_periods)
+        window = measure.settled_window(edges, skip=skip, window_s=window_s, min_periods=min_periods,
+                                        multiple=multiple)
     except measure.TooFewEdges as error:
         print(f"{label}: {error} (the run ended first; this is not a stall)")
         return result
@@ -98,7 +99,8 @@ def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_per
         peaks.append(vectors["out"][inside].max() - vectors["vm"][inside].mean())
     result["peak_margin_mv"] = 1e3 * min(peaks)
     try:
-        frequency = measure.settled_frequency(window, tolerance, skip=0, min_periods=min_periods)
+        frequency = measure.settled_frequency(window, tolerance, skip=0, min_periods=min_periods,
+                                              multiple=multiple)
     except measure.Unsettled as error:
         result["unsettled"] = error
         print(f"{label}: {error}")
@@ -217,9 +219,9 @@ def first_period_ratio(result, label):
     return shortest * required(result, "f_mhz", label) * 1e6
 
 
-def power():
-    result = oscillation(run_folder() / "power.txt", "power", extra=["isup"], window_s=FAST_WINDOW_S)
-    required(result, "f_mhz", "power")
+def supply_power(result, label):
+    """Frequency, supply current and power over a settled window of an oscillation with isup."""
+    required(result, "f_mhz", label)
     edges = result["window"]
     time = result["time"]
     window = (time >= edges[0]) & (time <= edges[-1])
@@ -229,6 +231,10 @@ def power():
     report("f_mhz", result["f_mhz"])
     report("i_ua", average * 1e6)
     report("p_mw", average * supply_voltage * 1e3)
+
+
+def power():
+    supply_power(oscillation(run_folder() / "power.txt", "power", extra=["isup"], window_s=FAST_WINDOW_S), "power")
 
 
 def linearity():
@@ -538,8 +544,9 @@ def tdac_start():
 DAC_RECORD = RECORD + ["clkr", "fcw_ack", "dacsel"]
 DAC_TOP_LIMIT_HZ = 12e6
 DAC_TOP = measure.margin_tolerance(DAC_TOP_LIMIT_HZ, SPAN_MARGIN_SHARE)
-# periods that the code takes to reach the DAC after FCW_ACK, and to settle there
-CODE_SETTLE_PERIODS = 12
+# periods that the code takes to reach the DAC after FCW_ACK (one DAC cycle, four raw
+# periods) and to settle there
+CODE_SETTLE_PERIODS = 8
 
 
 def words_taken(time, vectors, start):
@@ -578,6 +585,9 @@ def dac_mode():
         report("f_top_mhz", segment(edges, taken[0], time[-1], DAC_TOP, window_s=TOP_WINDOW_S) / 1e6)
     except measure.MeasurementError as error:
         print(f"dac_mode at the top word: {error}")
+    window = measure.settled_window(edges[edges > taken[0]], skip=CODE_SETTLE_PERIODS, window_s=TOP_WINDOW_S)
+    mean_period = (window[-1] - window[0]) / (window.size - 1)
+    report("odd_even_pct", 100 * measure.odd_even_difference(window, skip=0) / mean_period)
 
 
 
@@ -590,10 +600,82 @@ def dac_off():
     report("shift_pct", 100 * (frequencies[0] / frequencies[1] - 1))
 
 
+
+# MASH-1-1 at a half fraction repeats every four DAC cycles, sixteen raw periods
+MASH_PATTERN_PERIODS = 16
+
+
+def dac_power():
+    result = oscillation(run_folder() / "dac_power.txt", "dac_power", extra=["isup"],
+                         min_periods=2 * MASH_PATTERN_PERIODS, multiple=2 * MASH_PATTERN_PERIODS)
+    supply_power(result, "dac_power")
+
+
+
+# first order at a half fraction alternates every DAC cycle of four raw periods
+FIRST_ORDER_PATTERN_PERIODS = 8
+STEP_SHARE = 0.001
+
+
+def step_periods(edges, begin, before_hz, after_hz, share=STEP_SHARE):
+    """Ordinal of the first period from which every period lies within share of after_hz,
+    counting the first period after begin that is past half the step as the first."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > begin]
+    if edges.size < 3:
+        raise measure.MeasurementError("step: fewer than two periods after the word was taken")
+    rates = 1 / np.diff(edges)
+    past_half = np.nonzero(np.abs(rates - before_hz) > 0.5 * abs(after_hz - before_hz))[0]
+    if past_half.size == 0:
+        raise measure.MeasurementError("step: the frequency never passed half the step")
+    outside = np.nonzero(np.abs(rates - after_hz) > share * after_hz)[0]
+    last_outside = outside[-1] if outside.size else -1
+    if last_outside >= rates.size - 1:
+        raise measure.MeasurementError("step: the last period is still outside the band")
+    return int(max(last_outside + 1, past_half[0]) - past_half[0] + 1)
+
+
+def dac_modulator():
+    time, vectors = measure.read_wrdata(run_folder() / "dac_modulator.txt", DAC_RECORD)
+    start = enable_time(time, vectors["en"])
+    edges, _ = clock_edges(time, vectors, "clkr", start)
+    if edges.size == 0:
+        raise measure.MeasurementError("dac_modulator: stalled, no CLKR edge after enable")
+    taken = words_taken(time, vectors, start)
+    if taken.size != 3:
+        raise measure.MeasurementError(f"dac_modulator: {taken.size} words taken after enable, 3 expected")
+    pattern = 2 * FIRST_ORDER_PATTERN_PERIODS
+
+    def settled(begin, end, multiple, label):
+        try:
+            return segment(edges, begin, end, SETTLED, multiple=multiple)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"dac_modulator at {label}: {error}") from error
+
+    half = settled(start, taken[0], pattern, "k + 1/2")
+    low = settled(taken[0], taken[1], pattern, "k")
+    high = settled(taken[1], taken[2], pattern, "k + 1")
+    final = settled(taken[2], time[-1], 4, "k + 65")
+    report("f_half_mhz", half / 1e6)
+    report("f_low_mhz", low / 1e6)
+    report("f_high_mhz", high / 1e6)
+    report("f_step_mhz", final / 1e6)
+    report("lsb_khz", (high - low) / 1e3)
+    report("fraction_lsb", (half - 0.5 * (low + high)) / (high - low))
+    report("step_periods", step_periods(edges, taken[2], high, final))
+
+    # divided CLK over the final word's window
+    rises, falls = clock_edges(time, vectors, "clk", start)
+    window = measure.settled_window(edges[edges > taken[2]], skip=CODE_SETTLE_PERIODS)
+    inside = rises[(rises >= window[0]) & (rises <= window[-1])]
+    report("duty_pct", measure.duty_percent(inside, falls))
+
+
 BENCHES = {"osc6": osc6, "settle": settle, "span": span, "spantop": spantop, "supply": supply_sweep, "cmpbias": cmpbias,
            "power": power, "linearity": linearity, "div2": div2, "div2_switch": div2_switch, "review_core": review_core,
            "noise": noise, "startlow": startlow, "tdac_dc": tdac_dc,
-           "tdac_start": tdac_start, "dac_mode": dac_mode, "dac_off": dac_off}
+           "tdac_start": tdac_start, "dac_mode": dac_mode, "dac_off": dac_off,
+           "dac_power": dac_power, "dac_modulator": dac_modulator}
 
 
 def main(argv):

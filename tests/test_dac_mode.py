@@ -19,16 +19,22 @@ def edges_between(first, stop, period):
     return np.arange(first, stop, period)
 
 
-def write_dac_record(path, rises, stop, ack_at=(), dacsel=1.8, enable=0.2e-6, vdd=1.8):
-    """A DAC-mode record in wrdata layout: CLKR and CLK rise at the given times, FCW_ACK
-    toggles at ack_at."""
+def write_dac_record(path, rises, stop, ack_at=(), dacsel=1.8, enable=0.2e-6, vdd=1.8, name="dac_mode",
+                     divided=False):
+    """A DAC-mode record in wrdata layout: CLKR rises at the given times and CLK with it, or
+    high for one raw period in two if divided; FCW_ACK toggles at ack_at."""
     time = np.arange(0.0, stop, STEP)
     clock = vdd * square(time, rises, 20e-9)
+    clk = clock
+    if divided:
+        clk = np.zeros_like(time)
+        for rise, fall in zip(rises[0::2], rises[1::2]):
+            clk[(time >= rise) & (time < fall)] = vdd
     ack = np.zeros_like(time)
     for moment in ack_at:
         ack = np.where(time >= moment, 1.0 - ack, ack)
     columns = {
-        "clk": clock, "out": np.full_like(time, 0.9), "x": np.full_like(time, 0.4),
+        "clk": clk, "out": np.full_like(time, 0.9), "x": np.full_like(time, 0.4),
         "vm": np.full_like(time, 0.92), "en": np.where(time >= enable, vdd, 0.0),
         "vtune": np.zeros_like(time), "vdd": np.full_like(time, vdd), "clkr": clock,
         "fcw_ack": vdd * ack, "dacsel": np.full_like(time, dacsel),
@@ -113,3 +119,57 @@ def test_dac_off_fails_on_a_missing_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_plain(tmp_path / "dac_off_placed.txt", 6e6)
     assert post.main(["post", "dac_off"]) == 1
+
+
+def test_step_periods_known_answer_up_and_down():
+    before = np.arange(1e-6, 1e-6 + 10 / 6e6, 1 / 6e6)
+    rates = [6.9e6, 7.08e6, 7.095e6] + [7.1e6] * 8
+    after = before[-1] + np.cumsum([1 / rate for rate in rates])
+    edges = np.concatenate([before, after])
+    assert post.step_periods(edges, 1e-6, 6e6, 7.1e6) == 3
+    down = [6.2e6, 6.02e6, 6.004e6] + [6.0e6] * 8
+    base = np.arange(1e-6, 1e-6 + 10 / 7.1e6, 1 / 7.1e6)
+    edges = np.concatenate([base, base[-1] + np.cumsum([1 / rate for rate in down])])
+    assert post.step_periods(edges, 1e-6, 7.1e6, 6e6) == 3
+
+
+def test_step_periods_fails_without_a_step_or_a_settled_end():
+    edges = np.arange(1e-6, 3e-6, 1 / 6e6)
+    with pytest.raises(measure.MeasurementError, match="never passed half"):
+        post.step_periods(edges, 1e-6, 6e6, 7.1e6)
+    edges = np.concatenate([edges, edges[-1] + np.cumsum([1 / 6.9e6, 1 / 7.0e6])])
+    with pytest.raises(measure.MeasurementError, match="still outside"):
+        post.step_periods(edges, 1e-6, 6e6, 7.1e6)
+
+
+def modulator_edges(half, low, high, final):
+    """Edges of the four words: k + 1/2 to 6 us, k to 10.5 us, k + 1 to 15 us, then the step."""
+    pieces = [edges_between(0.9e-6, 6.05e-6, 1 / half)]
+    for begin, end, frequency in ((6.1e-6, 10.55e-6, low), (10.6e-6, 15.05e-6, high), (15.1e-6, 18e-6, final)):
+        pieces.append(edges_between(begin, end, 1 / frequency))
+    return np.concatenate(pieces)
+
+
+@pytest.mark.parametrize("fraction", [0.05, -0.05])
+def test_dac_modulator_fraction_in_both_directions(tmp_path, monkeypatch, capsys, fraction):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # a wide LSB keeps the record's 0.25 ns sampling out of the fraction
+    low, high = 6.0e6, 6.3e6
+    half = 0.5 * (low + high) + fraction * (high - low)
+    rises = modulator_edges(half, low, high, 7.08e6)
+    write_dac_record(tmp_path / "dac_modulator.txt", rises, 18e-6, ack_at=[6e-6, 10.5e-6, 15e-6],
+                     divided=True)
+    assert post.main(["post", "dac_modulator"]) == 0
+    said = figures(capsys.readouterr().out)
+    assert said["fraction_lsb"] == pytest.approx(fraction, abs=0.01)
+    assert said["lsb_khz"] == pytest.approx(300, rel=0.01)
+    assert said["step_periods"] == 1
+    assert said["duty_pct"] == pytest.approx(50.0, abs=0.2)
+
+
+def test_dac_modulator_fails_on_a_missing_load(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    rises = modulator_edges(6.0084e6, 6.0e6, 6.0168e6, 7.08e6)
+    write_dac_record(tmp_path / "dac_modulator.txt", rises, 18e-6, ack_at=[6e-6, 10.5e-6])
+    assert post.main(["post", "dac_modulator"]) == 1
+    assert "2 words taken" in capsys.readouterr().err

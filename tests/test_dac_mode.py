@@ -144,10 +144,13 @@ def test_step_periods_fails_without_a_step_or_a_settled_end():
 
 def modulator_edges(half, low, high, final):
     """Edges of the four words: k + 1/2 to 6 us, k to 10.5 us, k + 1 to 15 us, then the step."""
-    pieces = [edges_between(0.9e-6, 6.05e-6, 1 / half)]
-    for begin, end, frequency in ((6.1e-6, 10.55e-6, low), (10.6e-6, 15.05e-6, high), (15.1e-6, 18e-6, final)):
-        pieces.append(edges_between(begin, end, 1 / frequency))
-    return np.concatenate(pieces)
+    edges = []
+    moment = 0.9e-6
+    for until, frequency in ((6.0e-6, half), (10.5e-6, low), (15.0e-6, high), (18e-6, final)):
+        while moment < until:
+            edges.append(moment)
+            moment += 1 / frequency
+    return np.array(edges)
 
 
 @pytest.mark.parametrize("fraction", [0.05, -0.05])

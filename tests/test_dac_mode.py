@@ -8,11 +8,16 @@ from hingeramp import measure, post
 STEP = 0.25e-9
 
 
-def square(time, rises, high):
-    wave = np.zeros_like(time)
+def square(time, rises, high, edge=1e-9):
+    """Pulses of the given high time with linear 1 ns edges, so crossings fall exactly on the
+    given times whatever the sampling."""
+    if len(rises) == 0:
+        return np.zeros_like(time)
+    corners, levels = [], []
     for rise in rises:
-        wave[(time >= rise) & (time < rise + high)] = 1.0
-    return wave
+        corners += [rise - edge / 2, rise + edge / 2, rise + high - edge / 2, rise + high + edge / 2]
+        levels += [0.0, 1.0, 1.0, 0.0]
+    return np.interp(time, corners, levels, left=0.0, right=0.0)
 
 
 def edges_between(first, stop, period):
@@ -29,7 +34,7 @@ def write_dac_record(path, rises, stop, ack_at=(), dacsel=1.8, enable=0.2e-6, vd
     if divided:
         clk = np.zeros_like(time)
         for rise, fall in zip(rises[0::2], rises[1::2]):
-            clk[(time >= rise) & (time < fall)] = vdd
+            clk = np.maximum(clk, vdd * square(time, [rise], fall - rise))
     ack = np.zeros_like(time)
     for moment in ack_at:
         ack = np.where(time >= moment, 1.0 - ack, ack)

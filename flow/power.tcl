@@ -1,16 +1,18 @@
-# Power of a routed design at tt
+# Power of the routed modulator at tt
 #
-# Reads the routed design with the typical Liberty corner, extracts its
-# parasitics with the nominal rules, sets CLKD to 6 MHz (the divided clock of
-# the 12 MHz setting) and prints power_tt_uw, the total of report_power.
-# Activity: every net that is not a clock makes 0.5 transitions per CLKD
-# period. An LFSR bit changes on half the periods, and the word, the
-# synchronisers and most thermometer outputs stay still for many, so the
-# figure is meant as an upper estimate.
-# Environment: POWER_ODB, POWER_SDC, POWER_LIBERTY, POWER_RCX_RULES and
-# POWER_SPEF for the parasitics written.
+# Reads the routed design with the typical Liberty corner and the design's
+# SDC, sets CLKR to 12 MHz (the 12 MHz word), extracts the parasitics with
+# the nominal rules and prints fdac_power_mw, the total of report_power.
+# Activity: the switching of every net and pin comes from a VCD of an Icarus
+# run of this run's own gate-level netlist (tb/fdac_power_tb.sv: word 702.5,
+# MASH-1-1, DAC mode, CLKR at 12 MHz, a window of settled DAC edges), read
+# with read_vcd; the few pins that it does not annotate are propagated by the
+# timer from the annotated ones.
+# Environment: POWER_ODB, POWER_SDC, POWER_LIBERTY, POWER_RCX_RULES,
+# POWER_SPEF for the parasitics written, POWER_VCD and POWER_SCOPE, the
+# instance path of fdac in the VCD.
 
-foreach name {POWER_ODB POWER_SDC POWER_LIBERTY POWER_RCX_RULES POWER_SPEF} {
+foreach name {POWER_ODB POWER_SDC POWER_LIBERTY POWER_RCX_RULES POWER_SPEF POWER_VCD POWER_SCOPE} {
   if { ![info exists ::env($name)] || $::env($name) eq "" } {
     error "$name is not set"
   }
@@ -21,9 +23,8 @@ read_db $::env(POWER_ODB)
 read_liberty $::env(POWER_LIBERTY)
 read_sdc $::env(POWER_SDC)
 
-# Divided clock of the 12 MHz setting
-set clkd_period [expr { 1000.0 / 6.0 }]
-create_clock -name CLKD -period $clkd_period [get_ports CLKD]
+# Raw clock of the 12 MHz word; the DAC clock follows it
+create_clock -name CLKR -period [expr { 1000.0 / 12.0 }] [get_ports CLKR]
 set_propagated_clock [all_clocks]
 
 # Parasitics of the routed nets
@@ -32,14 +33,32 @@ extract_parasitics -ext_model_file $::env(POWER_RCX_RULES)
 write_spef $::env(POWER_SPEF)
 read_spef $::env(POWER_SPEF)
 
-# Stated activity
-set_power_activity -global -activity 0.5 -duty 0.5
-set_power_activity -input -activity 0.5 -duty 0.5
+# Activity of the gate-level run
+sta::with_output_to_variable vcd_report { read_vcd -scope $::env(POWER_SCOPE) $::env(POWER_VCD) }
+puts $vcd_report
+if { ![regexp {Annotated ([0-9]+) pin activities} $vcd_report -> annotated] } {
+  error "read_vcd reported no annotation"
+}
 
-report_power -digits 3
+# Every signal pin of a functional cell annotated
+set pins 0
+foreach instance [get_cells *] {
+  foreach pin [get_pins -of_objects $instance] {
+    set direction [get_property $pin direction]
+    if { $direction eq "input" || $direction eq "output" } {
+      incr pins
+    }
+  }
+}
+puts "annotated pins = $annotated of $pins"
+if { $annotated < 0.9 * $pins } {
+  error "the VCD annotates $annotated of $pins signal pins"
+}
+
+report_power -digits 6
 set power [sta::design_power [sta::cmd_scene]]
 set total [lindex $power 3]
 if { ![string is double -strict $total] || $total <= 0.0 } {
   error "no total power: $power"
 }
-puts [format "power_tt_uw = %.3f" [expr { $total * 1e6 }]]
+puts [format "fdac_power_mw = %.5f" [expr { $total * 1e3 }]]

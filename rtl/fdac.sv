@@ -1,20 +1,25 @@
 // hingeramp frequency-word modulator
+`timescale 1ns / 1ps
 
 // A code of zero stops the oscillator for good, so the code is clamped to
-// 1 to 1023 and every output register loads from its pin while EN is low.
+// 1 to 1023. While EN is low the mode and the code come from latches that
+// follow the pins; the first DAC clock edge takes the word over into the
+// modulator, and from the second edge on the outputs come from flops.
 
-module fdac (
-    input  wire        CLKD,
+module fdac #(
+    // DAC clock = CLKR / 2^PRESCALE_BITS
+    parameter int PRESCALE_BITS = 2
+) (
+    input  wire        CLKR,
     input  wire        EN,
+    input  wire        TUNESEL,
     input  wire [23:0] FCW,
     input  wire        FCW_LOAD,
     input  wire [1:0]  SD_MODE,
-    input  wire        TUNESEL,
     output wire [62:0] THERM,
     output wire [3:0]  BIN,
     output wire        FCW_ACK,
-    output wire        DAC_ON,
-    output wire        VT_OFF
+    output wire        DAC_MODE
 );
 
     localparam int INTEGER_BITS = 10;
@@ -27,10 +32,8 @@ module fdac (
     localparam int CODE_MAX = 1023;
 
     // clamped code of a sum offset by one
-    // The clamp is written with masks, not as a choice between constants:
-    // Yosys's opt dropped a constant choice in front of a flop with an
-    // asynchronous load (opt -nosdff kept it), and the netlist then gave
-    // code 0 for word 0.
+    // Written with masks: Yosys's opt once dropped a choice between constants
+    // here and the netlist gave code 0 for word 0 (doc/design_notes.rst).
     function automatic logic [9:0] clamp_code(input logic [11:0] sum_plus_one);
         logic       low;
         logic       high;
@@ -48,64 +51,110 @@ module fdac (
     endfunction
 
     // ------------------------------------------------------------------
-    // registers loaded while EN is low
+    // configuration latches, transparent while EN is low
+    // ------------------------------------------------------------------
+
+    logic        mode_latched;
+    logic [1:0]  sd_mode_latched;
+    logic [23:0] word_latched;
+    logic        load_latched;
+    always_latch begin
+        if (!EN) begin
+            mode_latched = TUNESEL;
+            sd_mode_latched = SD_MODE;
+            word_latched = FCW;
+            load_latched = FCW_LOAD;
+        end
+    end
+    assign DAC_MODE = mode_latched;
+
+    // start code, the latched word's integer part clamped
+    wire [9:0] start_code = clamp_code(12'(word_latched[23:FRACTION_BITS]) + 12'd1);
+
+    // ------------------------------------------------------------------
+    // DAC clock
+    // ------------------------------------------------------------------
+
+    // Runs only while EN is high in DAC mode; every flop of the DAC clock
+    // is cleared by its fall.
+    wire run = EN & mode_latched;
+    wire dac_clock;
+    generate
+        if (PRESCALE_BITS == 0) begin : undivided
+            // CLKR is low while EN is low, so the gate opens between pulses
+            assign dac_clock = CLKR & run;
+        end else begin : prescaled
+            // starts one count below the MSB, so the first CLKR edge is a
+            // DAC edge
+            localparam logic [PRESCALE_BITS-1:0] START = (1 << (PRESCALE_BITS - 1)) - 1;
+            logic [PRESCALE_BITS-1:0] prescaler;
+            always_ff @(posedge CLKR or negedge run) begin
+                if (!run) prescaler <= START;
+                else prescaler <= prescaler + 1'b1;
+            end
+            // the gate after the register carries the generated clock
+            assign dac_clock = prescaler[PRESCALE_BITS-1] & run;
+        end
+    endgenerate
+
+    // first and second DAC edges
+    logic started_first;
+    logic started;
+    always_ff @(posedge dac_clock or negedge run) begin
+        if (!run) begin
+            started_first <= 1'b0;
+            started <= 1'b0;
+        end else begin
+            started_first <= 1'b1;
+            started <= started_first;
+        end
+    end
+
+    // ------------------------------------------------------------------
+    // word load
     // ------------------------------------------------------------------
 
     // load synchroniser and echo
+    // The first edge takes the latched level, so a toggle while EN was low
+    // counts as taken.
     logic load_capture;
     logic load_synced;
-    wire  load_seen = (load_synced != FCW_ACK);
-    fdac_load_register #(.WIDTH(3)) load_sync (
-        .CLK(CLKD), .EN(EN),
-        .LOAD_VALUE({3{FCW_LOAD}}),
-        .D({FCW_LOAD, load_capture, load_synced}),
-        .Q({load_capture, load_synced, FCW_ACK})
-    );
+    logic load_echo;
+    always_ff @(posedge dac_clock) begin
+        load_capture <= FCW_LOAD;
+        load_synced <= started_first ? load_capture : load_latched;
+        load_echo <= started_first ? load_synced : load_latched;
+    end
+    wire load_seen = (load_synced != load_echo);
 
-    // word register
+    // word register, the latched word on the first edge
+    // Clocked only on the edges that load it.
+    wire  word_enable = !started_first || load_seen;
+    wire  word_clock;
+    logic word_enable_latched;
+    always_latch begin
+        if (!dac_clock) word_enable_latched = word_enable;
+    end
+    assign word_clock = dac_clock & word_enable_latched;
     logic [23:0] word;
-    fdac_load_register #(.WIDTH(24)) word_register (
-        .CLK(CLKD), .EN(EN),
-        .LOAD_VALUE(FCW),
-        .D(load_seen ? FCW : word),
-        .Q(word)
-    );
+    always_ff @(posedge word_clock or negedge run) begin
+        if (!run) word <= '0;
+        else word <= started_first ? FCW : word_latched;
+    end
     wire [INTEGER_BITS-1:0]  word_integer = word[23:FRACTION_BITS];
     wire [FRACTION_BITS-1:0] word_fraction = word[FRACTION_BITS-1:0];
 
-    // tune path synchroniser and switch
-    logic tunesel_capture;
-    logic tunesel_synced;
-    fdac_load_register #(.WIDTH(4)) tune_path (
-        .CLK(CLKD), .EN(EN),
-        .LOAD_VALUE({4{TUNESEL}}),
-        .D({TUNESEL, tunesel_capture, tunesel_synced | VT_OFF, tunesel_synced & DAC_ON}),
-        .Q({tunesel_capture, tunesel_synced, DAC_ON, VT_OFF})
-    );
-
     // ------------------------------------------------------------------
-    // modulator, cleared while EN is low
+    // modulator
     // ------------------------------------------------------------------
 
-    // mode synchroniser
-    logic [1:0] mode_capture;
-    logic [1:0] mode;
-    always_ff @(posedge CLKD or negedge EN) begin
-        if (!EN) begin
-            mode_capture <= 2'd0;
-            mode <= 2'd0;
-        end else begin
-            mode_capture <= SD_MODE;
-            mode <= mode_capture;
-        end
-    end
-    wire mode_first = (mode == 2'd1);
-    wire mode_mash = mode[1];
+    wire mode_first = (sd_mode_latched == 2'd1);
+    wire mode_mash = sd_mode_latched[1];
 
     // dither LFSR, x^15 + x^14 + 1
     logic [LFSR_BITS-1:0] lfsr;
-    always_ff @(posedge CLKD or negedge EN) begin
-        if (!EN) lfsr <= LFSR_SEED;
+    always_ff @(posedge dac_clock or negedge run) begin
+        if (!run) lfsr <= LFSR_SEED;
         else lfsr <= {lfsr[LFSR_BITS-2:0], lfsr[14] ^ lfsr[13]};
     end
     wire dither = lfsr[LFSR_BITS-1];
@@ -120,8 +169,8 @@ module fdac (
     wire                         first_carry = first_sum[ACCUMULATOR_BITS];
     wire  [ACCUMULATOR_BITS:0]   second_sum = {1'b0, second_accumulator} + {1'b0, first_residue};
     wire                         second_carry = second_sum[ACCUMULATOR_BITS];
-    always_ff @(posedge CLKD or negedge EN) begin
-        if (!EN) begin
+    always_ff @(posedge dac_clock or negedge run) begin
+        if (!run) begin
             first_accumulator <= '0;
             second_accumulator <= '0;
             second_carry_previous <= 1'b0;
@@ -142,48 +191,35 @@ module fdac (
             modulated_plus_one = modulated_plus_one + 12'(first_carry) + 12'(second_carry)
                                - 12'(second_carry_previous);
     end
-    wire [9:0] code = clamp_code(modulated_plus_one);
+    wire [9:0] modulated_code = clamp_code(modulated_plus_one);
 
     // ------------------------------------------------------------------
-    // decoder outputs, loaded with the word's integer part while EN is low
+    // output flops and the start path
     // ------------------------------------------------------------------
 
-    wire [9:0] load_code = clamp_code(12'(FCW[23:FRACTION_BITS]) + 12'd1);
-    fdac_load_register #(.WIDTH(67)) decoder (
-        .CLK(CLKD), .EN(EN),
-        .LOAD_VALUE({thermometer(load_code[9:4]), load_code[3:0]}),
-        .D({thermometer(code[9:4]), code[3:0]}),
-        .Q({THERM, BIN})
-    );
-
-endmodule
-
-// Register with an asynchronous load while EN is low
-//
-// One asynchronous load a flop, which synthesis maps to a flop with set and
-// clear, so that the flop follows LOAD_VALUE while EN is low without a clock.
-module fdac_load_register #(
-    parameter int WIDTH = 1
-) (
-    input  wire             CLK,
-    input  wire             EN,
-    input  wire [WIDTH-1:0] LOAD_VALUE,
-    input  wire [WIDTH-1:0] D,
-    output reg  [WIDTH-1:0] Q
-);
-
-    always @(posedge CLK or negedge EN) begin
-        if (!EN) Q <= LOAD_VALUE;
-        else Q <= D;
+    // The flops take the start code on the first edge, so on the second,
+    // where the select moves to them, both sides of the select agree.
+    wire [9:0] code_next = started_first ? modulated_code : start_code;
+    logic [5:0]  units_retimed;
+    logic [3:0]  bin_retimed;
+    always_ff @(posedge dac_clock) begin
+        units_retimed <= code_next[9:4];
+        bin_retimed <= code_next[3:0];
     end
 
-`ifndef SYNTHESIS
-    // An edge-triggered process takes LOAD_VALUE at the EN fall only. The
-    // mapped set and clear follow it for as long as EN is low, and so does
-    // simulation with this process.
-    always @(LOAD_VALUE) begin
-        if (EN === 1'b0) Q <= LOAD_VALUE;
+    // thermometer flops, clocked only on the edges that change them
+    wire  therm_enable = !started_first || (code_next[9:4] != units_retimed);
+    wire  therm_clock;
+    logic therm_enable_latched;
+    always_latch begin
+        if (!dac_clock) therm_enable_latched = therm_enable;
     end
-`endif
+    assign therm_clock = dac_clock & therm_enable_latched;
+    logic [62:0] therm_retimed;
+    always_ff @(posedge therm_clock) therm_retimed <= thermometer(code_next[9:4]);
+
+    assign THERM = started ? therm_retimed : thermometer(start_code[9:4]);
+    assign BIN = started ? bin_retimed : start_code[3:0];
+    assign FCW_ACK = started ? load_echo : load_latched;
 
 endmodule

@@ -1,22 +1,27 @@
 // Frequency-word modulator bench
 //
-// Self-checking bench of fdac on a 6 MHz divided clock. Every case prints
-// "case NAME: pass" or "case NAME: MISS"; the run ends with
-// "fdac_tb failures = N", the number of failed checks. A monitor checks at
-// every CLKD edge while EN is high that THERM is a thermometer code, that the
-// code is within 1 to 1023 and that VT_OFF is never high with DAC_ON low, and
-// that no output changes between CLKD edges.
+// Self-checking bench of fdac on a 12 MHz CLKR, for the RTL and for the
+// flow's gate-level netlist. Every case prints "case NAME: pass" or
+// "case NAME: MISS"; the run ends with "fdac_tb failures = N", the number of
+// failed checks. The DAC clock is CLKR / DIVIDE inside fdac, and the first
+// CLKR edge after EN is its first edge. A monitor samples the outputs
+// SETTLE_NS after every DAC edge while EN is high and checks that THERM is a
+// thermometer code and the code is within 1 to 1023, and it checks that no
+// output changes while EN is high except within SETTLE_NS of a DAC edge.
 `timescale 1ns / 1ps
 
 module fdac_tb;
 
-    localparam real HALF_PERIOD_NS = 83.333;
-    localparam int FRACTION_BITS = 14;
-    // cycles of a mean, and its tolerance of 2^-16 in units of 2^-14
-    localparam int MEAN_CYCLES = 1 << 18;
+    localparam real CLKR_HALF_PERIOD_NS = 41.667;
+    // PRESCALE_BITS = 2 in rtl/fdac.sv
+    localparam int  DIVIDE = 4;
+    localparam real SETTLE_NS = 20.0;
+    localparam int  FRACTION_BITS = 14;
+    // DAC edges of a mean, and its tolerance of 2^-16 in units of 2^-14
+    localparam int  MEAN_EDGES = 1 << 18;
 
     // stimulus
-    reg        CLKD = 1'b0;
+    reg        CLKR = 1'b0;
     reg        clock_running = 1'b0;
     // EN starts unknown, so that its first low is an edge
     reg        EN;
@@ -27,16 +32,14 @@ module fdac_tb;
     wire [62:0] THERM;
     wire [3:0]  BIN;
     wire        FCW_ACK;
-    wire        DAC_ON;
-    wire        VT_OFF;
+    wire        DAC_MODE;
 
-    // divided clock, low while stopped
-    always #(HALF_PERIOD_NS) if (clock_running) CLKD = ~CLKD;
+    // raw clock, low while stopped
+    always #(CLKR_HALF_PERIOD_NS) if (clock_running) CLKR = ~CLKR;
 
     fdac modulator (
-        .CLKD(CLKD), .EN(EN), .FCW(FCW), .FCW_LOAD(FCW_LOAD), .SD_MODE(SD_MODE),
-        .TUNESEL(TUNESEL), .THERM(THERM), .BIN(BIN), .FCW_ACK(FCW_ACK),
-        .DAC_ON(DAC_ON), .VT_OFF(VT_OFF)
+        .CLKR(CLKR), .EN(EN), .TUNESEL(TUNESEL), .FCW(FCW), .FCW_LOAD(FCW_LOAD),
+        .SD_MODE(SD_MODE), .THERM(THERM), .BIN(BIN), .FCW_ACK(FCW_ACK), .DAC_MODE(DAC_MODE)
     );
 
     // bookkeeping
@@ -77,101 +80,123 @@ module fdac_tb;
 
     wire integer code = code_of(THERM, BIN);
 
-    // statistics over CLKD edges
+    // statistics over DAC edges
     longint code_sum = 0;
-    longint code_cycles = 0;
+    longint code_edges = 0;
     integer code_min = 2000;
     integer code_max = -2000;
     bit     seen [0:1023];
 
     task automatic clear_statistics;
         code_sum = 0;
-        code_cycles = 0;
+        code_edges = 0;
         code_min = 2000;
         code_max = -2000;
         for (int value = 0; value < 1024; value++) seen[value] = 1'b0;
     endtask
 
-    // monitor at every edge
-    realtime last_edge = 0;
-    always @(posedge CLKD) begin
-        last_edge = $realtime;
-        #1;
+    // CLKR edges since EN rose, and the DAC edges among them
+    integer  clkr_edges = 0;
+    realtime dac_edge_time = -1.0e9;
+    event    dac_sampled;
+    always @(posedge EN) clkr_edges = 0;
+    always @(posedge CLKR) begin
         if (EN === 1'b1) begin
-            check(code >= 1 && code <= 1023, $sformatf("code %0d at %0t", code, $time));
-            check(!(VT_OFF === 1'b1 && DAC_ON !== 1'b1), "VT_OFF high with DAC_ON low");
-            code_sum = code_sum + code;
-            code_cycles = code_cycles + 1;
-            if (code < code_min) code_min = code;
-            if (code > code_max) code_max = code;
-            if (code >= 0 && code < 1024) seen[code] = 1'b1;
+            clkr_edges = clkr_edges + 1;
+            if (DAC_MODE === 1'b1 && (clkr_edges - 1) % DIVIDE == 0) begin
+                dac_edge_time = $realtime;
+                #(SETTLE_NS);
+                if (EN === 1'b1) begin
+                    check(code >= 1 && code <= 1023, $sformatf("code %0d at %0t", code, $time));
+                    code_sum = code_sum + code;
+                    code_edges = code_edges + 1;
+                    if (code < code_min) code_min = code;
+                    if (code > code_max) code_max = code;
+                    if (code >= 0 && code < 1024) seen[code] = 1'b1;
+                end
+                -> dac_sampled;
+            end
         end
     end
 
-    // outputs change only on a CLKD edge while EN is high
-    always @(THERM or BIN or FCW_ACK or DAC_ON or VT_OFF) begin
-        if (EN === 1'b1 && $realtime != last_edge)
-            check(1'b0, $sformatf("output changed between CLKD edges at %0t", $time));
+    // outputs change only just after a DAC edge while EN is high
+    always @(THERM or BIN or FCW_ACK or DAC_MODE) begin
+        if (EN === 1'b1 && $realtime > dac_edge_time + SETTLE_NS)
+            check(1'b0, $sformatf("output changed away from a DAC edge at %0t", $time));
     end
 
+    // n DAC edges, outputs settled after the last
     task automatic edges(input integer number);
-        repeat (number) @(posedge CLKD);
-        #2;
+        repeat (number) @(dac_sampled);
+    endtask
+
+    task automatic raw_edges(input integer number);
+        repeat (number) @(posedge CLKR);
+        #(SETTLE_NS);
     endtask
 
     // host load: word, toggle, wait for the echo
     task automatic load_word(input [23:0] word, output integer edges_to_ack);
         FCW = word;
-        #(HALF_PERIOD_NS / 2);
+        #(CLKR_HALF_PERIOD_NS);
         FCW_LOAD = ~FCW_LOAD;
         edges_to_ack = 0;
         while (FCW_ACK !== FCW_LOAD && edges_to_ack < 10) begin
-            @(posedge CLKD);
-            #2;
+            edges(1);
             edges_to_ack = edges_to_ack + 1;
         end
     endtask
 
-    // enable from a defined state with the clock starting after EN
-    task automatic enable(input [23:0] word, input [1:0] mode);
+    // disable, set the pins, enable, start CLKR after EN as the oscillator does
+    task automatic enable(input [23:0] word, input [1:0] mode, input bit tunesel = 1'b1);
         clock_running = 1'b0;
-        CLKD = 1'b0;
+        #(2 * CLKR_HALF_PERIOD_NS);
+        CLKR = 1'b0;
         EN = 1'b0;
         FCW = word;
         SD_MODE = mode;
+        TUNESEL = tunesel;
         #100;
         EN = 1'b1;
         #500;
         clock_running = 1'b1;
-        edges(4);
     endtask
 
     // mean of the code against the word, within 2^-16
     task automatic check_mean(input [23:0] word, input [1:0] mode, input string what);
         longint error_scaled;
         enable(word, mode);
+        edges(4);
         clear_statistics();
-        edges(MEAN_CYCLES);
-        // sum * 2^14 - cycles * word, in units of 2^-14 per cycle
-        error_scaled = code_sum * (1 << FRACTION_BITS) - code_cycles * longint'(word);
+        edges(MEAN_EDGES);
+        // sum * 2^14 - edges * word, in units of 2^-14 per edge
+        error_scaled = code_sum * (1 << FRACTION_BITS) - code_edges * longint'(word);
         if (error_scaled < 0) error_scaled = -error_scaled;
-        $display("  %s: mean error %0.3g of 2^-16 over %0d cycles", what,
-                 $itor(error_scaled) * 4.0 / $itor(code_cycles), code_cycles);
-        check(error_scaled * 4 <= code_cycles, $sformatf("%s: mean outside 2^-16", what));
+        $display("  %s: mean error %0.3g of 2^-16 over %0d edges", what,
+                 $itor(error_scaled) * 4.0 / $itor(code_edges), code_edges);
+        check(code_edges == MEAN_EDGES, $sformatf("%s: %0d edges counted", what, code_edges));
+        check(error_scaled * 4 <= code_edges, $sformatf("%s: mean outside 2^-16", what));
+    endtask
+
+    // a range of codes over a number of DAC edges
+    task automatic check_codes(input [23:0] word, input [1:0] mode, input integer low, input integer high,
+                               input string what);
+        enable(word, mode);
+        edges(2);
+        clear_statistics();
+        edges(4000);
+        check(code_min == low && code_max == high,
+              $sformatf("%s: codes %0d to %0d, expected %0d to %0d", what, code_min, code_max, low, high));
     endtask
 
     integer edges_to_ack;
-    integer first_code;
-    integer rise_dac;
-    integer rise_vt;
-    integer fall_dac;
-    integer fall_vt;
     integer index;
+    integer held_code;
 
     initial begin
         clear_statistics();
 
-        // EN low: outputs follow the pins without a clock
+        // EN low: outputs follow the pins through the latches
         begin_case("enable_loading");
         #1 EN = 1'b0;
         FCW = word_of(300, 4096);
@@ -185,28 +210,30 @@ module fdac_tb;
         FCW_LOAD = 1'b0;
         #10 check(FCW_ACK === 1'b0, "EN low: FCW_ACK follows FCW_LOAD low");
         TUNESEL = 1'b1;
-        #10 check(DAC_ON === 1'b1 && VT_OFF === 1'b1, "EN low, TUNESEL high: DAC_ON and VT_OFF high");
+        #10 check(DAC_MODE === 1'b1, "EN low, TUNESEL high: DAC_MODE high");
         TUNESEL = 1'b0;
-        #10 check(DAC_ON === 1'b0 && VT_OFF === 1'b0, "EN low, TUNESEL low: DAC_ON and VT_OFF low");
-        // first codes after enable are the word's
+        #10 check(DAC_MODE === 1'b0, "EN low, TUNESEL low: DAC_MODE low");
+        // the word's integer part from EN to the second DAC edge
         FCW = word_of(517, 8192);
         SD_MODE = 2'd2;
+        TUNESEL = 1'b1;
         #10 EN = 1'b1;
         #500 check(code == 517, $sformatf("EN high, before the first edge: code %0d", code));
+        check(DAC_MODE === 1'b1, "EN high: DAC_MODE held high");
         clock_running = 1'b1;
-        @(posedge CLKD);
-        #2 first_code = code;
-        check(first_code == 517, $sformatf("first code after enable %0d", first_code));
+        edges(1);
+        check(code == 517, $sformatf("first DAC edge: code %0d", code));
         edges(20);
-        check(code_min >= 516 && code_max <= 519, "codes after enable within 516 to 519");
+        check(code_min >= 516 && code_max <= 519, $sformatf("codes after enable %0d to %0d", code_min, code_max));
         end_case();
 
         // load and acknowledge
         begin_case("load_ack");
         enable(word_of(200, 0), 2'd0);
-        check(code == 200, "word 200 before the load");
+        edges(4);
+        check(code == 200, $sformatf("word 200 before the load: code %0d", code));
         load_word(word_of(640, 0), edges_to_ack);
-        check(edges_to_ack >= 2 && edges_to_ack <= 3, $sformatf("FCW_ACK after %0d edges", edges_to_ack));
+        check(edges_to_ack >= 2 && edges_to_ack <= 3, $sformatf("FCW_ACK after %0d DAC edges", edges_to_ack));
         edges(1);
         check(code == 640, $sformatf("code %0d after the load of 640", code));
         // a word without a toggle is not taken
@@ -219,44 +246,30 @@ module fdac_tb;
         check(FCW_ACK === FCW_LOAD, "FCW_ACK equals FCW_LOAD");
         end_case();
 
-        // modulator off
-        begin_case("mode_off");
+        // each SD_MODE
+        begin_case("modes");
+        check_codes(word_of(333, 12345), 2'd0, 333, 333, "off");
+        check_codes(word_of(333, 12345), 2'd1, 333, 334, "first order");
+        check_codes(word_of(333, 12345), 2'd2, 332, 335, "MASH-1-1");
+        for (index = 332; index <= 335; index++) check(seen[index], $sformatf("MASH code %0d never seen", index));
+        check_codes(word_of(333, 12345), 2'd3, 332, 335, "mode 3");
+        end_case();
+
+        // SD_MODE held from EN rising
+        begin_case("sd_mode_held");
         enable(word_of(333, 12345), 2'd0);
+        edges(2);
+        SD_MODE = 2'd2;
         clear_statistics();
-        edges(1000);
-        check(code_min == 333 && code_max == 333, $sformatf("codes %0d to %0d", code_min, code_max));
-        end_case();
-
-        // first order: codes k and k + 1
-        begin_case("mode_first");
-        enable(word_of(333, 12345), 2'd1);
-        clear_statistics();
-        edges(4000);
-        check(code_min == 333 && code_max == 334, $sformatf("codes %0d to %0d", code_min, code_max));
-        end_case();
-
-        // MASH-1-1: codes k - 1 to k + 2, all four in use
-        begin_case("mode_mash");
-        enable(word_of(333, 12345), 2'd2);
-        clear_statistics();
-        edges(4000);
-        check(code_min == 332 && code_max == 335, $sformatf("codes %0d to %0d", code_min, code_max));
-        for (index = 332; index <= 335; index++) check(seen[index], $sformatf("code %0d never seen", index));
-        end_case();
-
-        // mode 3 behaves as MASH-1-1
-        begin_case("mode_three");
-        enable(word_of(333, 12345), 2'd3);
-        clear_statistics();
-        edges(4000);
-        check(code_min == 332 && code_max == 335, $sformatf("codes %0d to %0d", code_min, code_max));
+        edges(2000);
+        check(code_min == 333 && code_max == 333, $sformatf("SD_MODE changed while running: codes %0d to %0d", code_min, code_max));
         end_case();
 
         // mean code within 2^-16 of the word
         begin_case("mean_code");
         check_mean(word_of(600, 8192), 2'd1, "600.5 first order");
         check_mean(word_of(2, 16383), 2'd1, "2.99994 first order");
-        check_mean(word_of(600, 8192), 2'd2, "600.5 MASH");
+        check_mean(word_of(702, 8192), 2'd2, "702.5 MASH");
         check_mean(word_of(1021, 16383), 2'd2, "1021.99994 MASH");
         check_mean(word_of(750, 5461), 2'd2, "750.333 MASH");
         end_case();
@@ -264,82 +277,73 @@ module fdac_tb;
         // clamp at both ends
         begin_case("clamp");
         enable(word_of(0, 0), 2'd2);
+        edges(1);
         clear_statistics();
         edges(4000);
         check(code_min >= 1 && code_max <= 3, $sformatf("word 0 MASH: codes %0d to %0d", code_min, code_max));
         enable(word_of(1, 0), 2'd2);
+        edges(1);
         clear_statistics();
         edges(4000);
         check(code_min >= 1 && code_max <= 3, $sformatf("word 1 MASH: codes %0d to %0d", code_min, code_max));
         enable(word_of(1022, 12288), 2'd2);
+        edges(1);
         clear_statistics();
         edges(4000);
         check(code_min >= 1021 && code_max == 1023, $sformatf("word 1022.75 MASH: codes %0d to %0d", code_min, code_max));
-        enable(word_of(1023, 8192), 2'd1);
-        clear_statistics();
-        edges(4000);
-        check(code_min == 1023 && code_max == 1023, $sformatf("word 1023.5 first order: codes %0d to %0d", code_min, code_max));
-        enable(word_of(0, 8192), 2'd0);
-        clear_statistics();
-        edges(100);
-        check(code_min == 1 && code_max == 1, $sformatf("word 0.5 off: codes %0d to %0d", code_min, code_max));
+        check_codes(word_of(1023, 8192), 2'd1, 1023, 1023, "word 1023.5 first order");
+        check_codes(word_of(0, 8192), 2'd0, 1, 1, "word 0.5 off");
         end_case();
 
-        // make-before-break on the divided clock
-        begin_case("tunesel_sequence");
+        // TUNESEL held from EN rising
+        begin_case("tunesel_held");
         enable(word_of(400, 0), 2'd2);
-        #(HALF_PERIOD_NS * 0.7);
-        TUNESEL = 1'b1;
-        rise_dac = -1;
-        rise_vt = -1;
-        for (index = 1; index <= 8; index++) begin
-            edges(1);
-            if (DAC_ON === 1'b1 && rise_dac < 0) rise_dac = index;
-            if (VT_OFF === 1'b1 && rise_vt < 0) rise_vt = index;
-        end
-        check(rise_dac >= 2 && rise_dac <= 3, $sformatf("DAC_ON rose on edge %0d", rise_dac));
-        check(rise_vt == rise_dac + 1, $sformatf("VT_OFF rose on edge %0d, DAC_ON on %0d", rise_vt, rise_dac));
-        #(HALF_PERIOD_NS * 0.3);
+        edges(3);
         TUNESEL = 1'b0;
-        fall_dac = -1;
-        fall_vt = -1;
-        for (index = 1; index <= 8; index++) begin
-            edges(1);
-            if (DAC_ON === 1'b0 && fall_dac < 0) fall_dac = index;
-            if (VT_OFF === 1'b0 && fall_vt < 0) fall_vt = index;
-        end
-        check(fall_vt >= 2 && fall_vt <= 3, $sformatf("VT_OFF fell on edge %0d", fall_vt));
-        check(fall_dac == fall_vt + 1, $sformatf("DAC_ON fell on edge %0d, VT_OFF on %0d", fall_dac, fall_vt));
-        // pulses of one and two periods keep the order
-        for (index = 1; index <= 2; index++) begin
-            TUNESEL = 1'b1;
-            #(2.0 * HALF_PERIOD_NS * index);
-            TUNESEL = 1'b0;
-            edges(8);
-            check(DAC_ON === 1'b0 && VT_OFF === 1'b0, $sformatf("back to VTUNE after a %0d-period pulse", index));
-        end
+        clear_statistics();
+        edges(50);
+        check(DAC_MODE === 1'b1, "TUNESEL low while running: DAC_MODE fell");
+        check(code_edges == 50 && code_min >= 399 && code_max <= 402,
+              $sformatf("TUNESEL low while running: %0d edges, codes %0d to %0d", code_edges, code_min, code_max));
+        // the next enable in VTUNE mode: no DAC clock, the outputs stand still
+        EN = 1'b0;
+        #10 check(DAC_MODE === 1'b0, "EN low: DAC_MODE follows TUNESEL low");
+        // the pins move once the latches have closed
+        EN = 1'b1;
+        #10 held_code = code;
+        TUNESEL = 1'b1;
+        FCW = word_of(800, 0);
+        FCW_LOAD = ~FCW_LOAD;
+        clear_statistics();
+        raw_edges(100);
+        check(DAC_MODE === 1'b0, "TUNESEL high while running in VTUNE mode: DAC_MODE rose");
+        check(code_edges == 0 && code == held_code && FCW_ACK !== FCW_LOAD,
+              $sformatf("VTUNE mode: %0d DAC edges, code %0d against %0d, FCW_ACK %b", code_edges, code, held_code, FCW_ACK));
+        // and the one after in DAC mode
+        EN = 1'b0;
+        #10 check(DAC_MODE === 1'b1 && code == 800 && FCW_ACK === FCW_LOAD,
+                  $sformatf("EN low: DAC_MODE %b, code %0d, FCW_ACK %b", DAC_MODE, code, FCW_ACK));
+        EN = 1'b1;
+        edges(3);
+        check(DAC_MODE === 1'b1 && code >= 799 && code <= 802, $sformatf("DAC mode again: code %0d", code));
         end_case();
 
         // EN low while running reloads without a clock
         begin_case("enable_low_reload");
         enable(word_of(420, 9000), 2'd2);
-        TUNESEL = 1'b1;
         edges(6);
         clock_running = 1'b0;
-        CLKD = 1'b0;
+        #(2 * CLKR_HALF_PERIOD_NS);
+        CLKR = 1'b0;
         EN = 1'b0;
         #10 check(code == 420, $sformatf("EN low: code %0d, word 420.55", code));
         FCW = word_of(88, 0);
         #10 check(code == 88, $sformatf("EN low, word changed to 88: code %0d", code));
-        TUNESEL = 1'b0;
-        #10 check(DAC_ON === 1'b0 && VT_OFF === 1'b0, "EN low: tune path follows TUNESEL");
-        TUNESEL = 1'b1;
         #10 EN = 1'b1;
         #500 clock_running = 1'b1;
         clear_statistics();
         edges(1);
-        check(code == 88 && DAC_ON === 1'b1 && VT_OFF === 1'b1,
-              $sformatf("first edge after enable: code %0d, DAC_ON %b, VT_OFF %b", code, DAC_ON, VT_OFF));
+        check(code == 88 && DAC_MODE === 1'b1, $sformatf("first edge after enable: code %0d, DAC_MODE %b", code, DAC_MODE));
         end_case();
 
         clock_running = 1'b0;

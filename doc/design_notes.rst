@@ -618,8 +618,40 @@ Clamp of the modulator lost in synthesis
    the oscillator for good. The clamp is now written with masks, and the
    SystemVerilog bench and the cocotb bench pass on a Yosys netlist of the
    final RTL with the kit's cell models (run outside CI). The stock flow also
-   leaves flops with an asynchronous load unmapped, so flow/fdac_cells_dff.v
-   maps them to flops with set and clear.
+   leaves flops with an asynchronous load unmapped, so a flip-flop map turned
+   them into flops with set and clear. The revised fdac has no such flop
+   (next note), and its bench runs on the routed netlist in CI.
+
+Modulator start without asynchronous loads
+   The first fdac loaded its code and mode into flops asynchronously while EN
+   was low, which simulated only through a process hidden from synthesis,
+   and ran on a divided clock that does not exist while DIV2 is low. fdac
+   now takes CLKR and divides it by four inside. Latches that are
+   transparent while EN is low hold TUNESEL, SD_MODE, the word and
+   FCW_LOAD; before the second DAC edge the outputs come from the latches
+   through a select, and the output flops take the latched code on the first
+   edge, so that both sides of the select agree when it moves to the flops.
+   Every flop either resets to a constant or first loads on the first DAC
+   edge.
+
+Power of the modulator's clocks
+   fdac's first routed netlist of the revised plan drew 56.9 µW at tt at the
+   12 MHz word with the DAC clock at CLKR / 4 (flow/power.tcl with the
+   activity of that run's own gate-level netlist). Half of it was the clock
+   trees: the stock flow built them of clkbuf_16 only, three of them for
+   the prescaler's two flops at 12 MHz, and added dummy loads at the leaves.
+   A tree of clkbuf_2 and clkbuf_4 without dummy loads (CTS_ARGS in
+   fdac_config.mk) brought it to 38.1 µW, above the 30 µW that the DAC-mode
+   budget leaves fdac. Most of the rest was the clock energy of 150 flops,
+   and 87 of them, the word register and the thermometer flops, change on
+   few edges. Clock gates on those two groups bring fdac to 26.1 µW.
+
+Latches in the timer
+   With the configuration latches' D-to-Q arcs timed, OpenSTA 3.1 (in
+   OpenROAD) crashed in its check of a common clock path while it worked out
+   the time a path borrows through a latch. The latches are transparent only
+   while EN is low and the DAC clock stands still, so fdac_constraint.sdc
+   disables their D-to-Q arcs and times them as closed, launched by EN.
 
 Toggle beside the undivided clock
    With the toggle of clkdiv running while DIV2 was low, its switching moved

@@ -6,8 +6,7 @@
 # Activity: the switching of every net and pin comes from a VCD of an Icarus
 # run of this run's own gate-level netlist (tb/fdac_power_tb.sv: word 702.5,
 # MASH-1-1, DAC mode, CLKR at 12 MHz, a window of settled DAC edges), read
-# with read_vcd; the few pins that it does not annotate are propagated by the
-# timer from the annotated ones.
+# with read_vcd. Every signal pin must be annotated from it.
 # Environment: POWER_ODB, POWER_SDC, POWER_LIBERTY, POWER_RCX_RULES,
 # POWER_SPEF for the parasitics written, POWER_VCD and POWER_SCOPE, the
 # instance path of fdac in the VCD.
@@ -26,6 +25,8 @@ read_sdc $::env(POWER_SDC)
 # Raw clock of the 12 MHz word; the DAC clock follows it
 create_clock -name CLKR -period [expr { 1000.0 / 12.0 }] [get_ports CLKR]
 set_propagated_clock [all_clocks]
+# The report brings the generated clock's period up to date.
+report_clock_properties
 
 # Parasitics of the routed nets
 define_process_corner -ext_model_index 0 typical
@@ -40,19 +41,11 @@ if { ![regexp {Annotated ([0-9]+) pin activities} $vcd_report -> annotated] } {
   error "read_vcd reported no annotation"
 }
 
-# Every signal pin of a functional cell annotated
-set pins 0
-foreach instance [get_cells *] {
-  foreach pin [get_pins -of_objects $instance] {
-    set direction [get_property $pin direction]
-    if { $direction eq "input" || $direction eq "output" } {
-      incr pins
-    }
-  }
-}
-puts "annotated pins = $annotated of $pins"
-if { $annotated < 0.9 * $pins } {
-  error "the VCD annotates $annotated of $pins signal pins"
+# Every signal pin annotated
+sta::with_output_to_variable annotation { report_activity_annotation }
+puts $annotation
+if { ![regexp {unannotated\s+([0-9]+)} $annotation -> unannotated] || $unannotated != 0 } {
+  error "pins without activity from the VCD: $annotation"
 }
 
 report_power -digits 6

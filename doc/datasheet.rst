@@ -484,16 +484,35 @@ Frequency-word modulator
 ------------------------
 
 rtl/fdac.sv is synthesisable SystemVerilog for sky130hd that turns a
-frequency word into the tuning DAC's code in DAC mode. It runs on the
-divided clock CLKD. A 24-bit word of 10 integer and 14 fraction bits goes
-through a first-order or MASH-1-1 sigma-delta modulator with an LFSR dither
-bit (x^15 + x^14 + 1, seed 1) at the LSB of the first accumulator, which
-carries 4 bits below the word's LSB, so the dither moves the mean by 2^-19
-only. The code is clamped to 1 to 1023, since a code of zero stops the
-oscillator for good, and decoded into 63 thermometer units of 16 LSB and 4
-binary LSBs. The DAC's bank of LSB/4 units is not driven: the code changes
-in whole LSBs only, so in first order the mean of codes k and k + 1 lands on
-the midpoint of their frequencies whatever the DAC's step there.
+frequency word into the tuning DAC's code in DAC mode. A 24-bit word of 10
+integer and 14 fraction bits goes through a first-order or MASH-1-1
+sigma-delta modulator with an LFSR dither bit (x^15 + x^14 + 1, seed 1) at
+the LSB of the first accumulator, which carries 4 bits below the word's LSB,
+so the dither moves the mean by 2^-19 only. The code is clamped to 1 to 1023,
+since a code of zero stops the oscillator for good, and decoded into 63
+thermometer units of 16 LSB and 4 binary LSBs. The DAC's bank of LSB/4 units
+is not driven: the code changes in whole LSBs only, so in first order the
+mean of codes k and k + 1 lands on the midpoint of their frequencies whatever
+the DAC's step there.
+
+fdac takes the raw clock CLKR, which runs in both output modes, and makes
+its DAC clock from it with a prescaler: the DAC clock is CLKR / 4, and its
+first edge is the first CLKR edge after EN. The DAC clock runs only while EN
+is high in DAC mode; in VTUNE mode it stands still and the outputs with it.
+
+While EN is low, latches follow TUNESEL, SD_MODE, FCW and FCW_LOAD, and the
+outputs follow them without a clock: DAC_MODE is TUNESEL, FCW_ACK is
+FCW_LOAD, and THERM and BIN carry the word's integer part, clamped to 1 or
+more. So the oscillator starts in the selected mode at the selected word.
+EN rising closes the latches: the mode and SD_MODE are held until EN falls,
+and a change of TUNESEL or SD_MODE while running takes effect at the next
+enable. The first DAC edge takes the latched word over into the modulator
+and the output flops, and from the second edge on THERM, BIN and FCW_ACK come
+from flops that retime them, since tdac has no latches. No flop loads a
+variable asynchronously: EN low clears the modulator's flops to constants.
+The word register and the 63 thermometer flops are clocked only on the DAC
+edges that change them, through clock gates of a latch, transparent while
+the DAC clock is low, and an AND gate.
 
 .. list-table::
    :header-rows: 1
@@ -501,41 +520,41 @@ the midpoint of their frequencies whatever the DAC's step there.
    * - Pin
      - Direction
      - Notes
-   * - CLKD
+   * - CLKR
      - in
-     - divided clock, up to 12 MHz; every output changes on its rising edge
+     - raw clock from outbuf, 1 to about 18 MHz; the DAC clock is CLKR / 4
    * - EN
      - in
-     - low: the outputs follow the pins without a clock (code of the word's
-       integer part, clamped; FCW_ACK = FCW_LOAD; DAC_ON = VT_OFF = TUNESEL)
-       and the modulator is cleared
+     - low: the latches follow the pins and the outputs follow the latches
+       (code of the word's integer part, clamped to 1 or more;
+       FCW_ACK = FCW_LOAD; DAC_MODE = TUNESEL), and the modulator is cleared;
+       rising: the pins are held as latched
+   * - TUNESEL
+     - in
+     - low: VTUNE sets the frequency; high: the word does; followed while EN is
+       low, held while EN is high; keep it steady while EN rises
    * - FCW[23:0]
      - in
-     - word, 10 integer and 14 fraction bits; hold it from the FCW_LOAD
-       toggle until FCW_ACK follows
+     - word, 10 integer and 14 fraction bits; while running, hold it from the
+       FCW_LOAD toggle until FCW_ACK follows
    * - FCW_LOAD
      - in
-     - either edge loads FCW, through two synchroniser flops
-   * - FCW_ACK
-     - out
-     - FCW_LOAD's level once the word is taken, 2 to 3 CLKD edges after the toggle
+     - either edge loads FCW while running, through two synchroniser flops
    * - SD_MODE[1:0]
      - in
      - 0 off (code = integer part), 1 first order, 2 MASH-1-1, 3 behaves as 2;
-       through two synchroniser flops, so the first two codes after enable
-       are the integer part
-   * - TUNESEL
-     - in
-     - low: VTUNE; high: the word; through two synchroniser flops
+       followed while EN is low, held while EN is high
    * - THERM[62:0], BIN[3:0]
      - out
-     - code[9:4] as a thermometer, code[3:0] binary
-   * - DAC_ON
+     - code[9:4] as a thermometer, code[3:0] binary; from flops after the
+       second DAC edge, each change within 20 ns of a DAC edge
+   * - FCW_ACK
      - out
-     - DAC units enabled; rises one CLKD edge before VT_OFF, falls one edge after it
-   * - VT_OFF
+     - FCW_LOAD's level once the word is taken, 2 to 3 DAC edges after the
+       toggle; the code follows one DAC edge later
+   * - DAC_MODE
      - out
-     - VTUNE path held off; never high while DAC_ON is low
+     - TUNESEL as latched; drives vtoi's TUNESEL and enables the DAC reference
 
 Keep the word within the legal range of its mode. Outside it the clamp keeps
 the code legal, but the mean code is no longer the word.
@@ -556,28 +575,73 @@ the code legal, but the mean code is no longer the word.
      - k − 1 to k + 2
      - 2.0 to 1021.99994
 
-To load a word, set FCW, toggle FCW_LOAD and wait until FCW_ACK equals
-FCW_LOAD before you change FCW again. A word set while EN is low is taken at
-once, so the first code after enable is the word's. To switch to the word,
-raise TUNESEL: the DAC units are enabled on one CLKD edge and the VTUNE path
-is held off on the next, so the oscillator never runs from neither.
+Set TUNESEL, SD_MODE and the word while EN is low; they are taken at once,
+so the first code after enable is the word's. To load a word while running,
+set FCW, toggle FCW_LOAD and wait until FCW_ACK equals FCW_LOAD before you
+change FCW again. To change the mode, take EN low, set TUNESEL and raise EN
+again.
 
 The benches (bench ``fdac``, tb/fdac_run.py) are a self-checking
 SystemVerilog bench, a cocotb bench and an Icarus reset test. Their cases
-cover loading while EN is low, the load and its echo, each SD_MODE, the
-mean code within 2^-16 of the word over 2^18 edges, the clamp at words 0, 1,
-1022.75 and 1023.5, TUNESEL toggled at eight phases of a period, and a word
-loaded mid-period. The modulator goes through the stock OpenROAD flow
-(bench ``fdac_flow``, ``flow/run.sh fdac``) at the same corners, derate and
-hold margin as the controller, CLKD at 12 MHz, host inputs timed as if
-launched a quarter period after an edge and outputs due half a period after
-it. Flops with an asynchronous load are legalised to flops with set and
-clear (flow/fdac_cells_dff.v), whose removal checks the flow times. The
-bench prints the router's violations, the setup and hold slack at both
-corners and the power of the routed netlist at tt on a 6 MHz CLKD, with
-every net making 0.5 transitions a period. That power is meant as an upper
-estimate, since the word, the synchronisers and most thermometer outputs
-stay still for many periods.
+cover the outputs while EN is low and before the first DAC edge, the load and
+its echo, each SD_MODE and SD_MODE held while running, the mean code within
+2^-16 of the word over 2^18 DAC edges, the clamp at words 0, 1, 1022.75 and
+1023.5, TUNESEL changed while running and taking effect at the next enable,
+the DAC clock standing still in VTUNE mode, and a word loaded mid-period. The
+modulator goes through the stock OpenROAD flow (bench ``fdac_flow``,
+``flow/run.sh fdac``) at the controller's corners, derate and hold margin,
+with CLKR at 18 MHz and the DAC clock generated on the gate after the
+prescaler. The latches are timed as closed: their D is checked at the
+closing edge and their Q launched by the opening one. Host inputs are timed
+as if launched a quarter DAC period after a DAC edge while running, and
+outputs are due half a DAC period after it. After the flow the same bench
+runs the SystemVerilog bench on the routed gate-level netlist with the kit's
+cell models (functional, unit-delay flops) and prints its failed checks, and
+it prints the power of the routed design at tt from OpenSTA, with the
+switching of every pin taken from an Icarus run of that netlist at the 12 MHz
+word. The figures below are from ``signoff sim`` of ``fdac_flow`` at tt on
+this RTL; the rows at CLKR / 2 and CLKR come from the same bench on copies of
+it with the prescaler set so, and show why the DAC clock is CLKR / 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fdac_flow figure
+     - Limit
+     - Value
+   * - Router violations (fdac_routed)
+     - at most 0
+     - 0
+   * - Setup slack, slow corner, 5 % derate (fdac_setup_slow)
+     - at least 0 ns
+     - 53.16 ns
+   * - Hold slack, slow corner (fdac_hold_slow)
+     - at least 0 ns
+     - 0.578 ns
+   * - Setup slack, fast corner, 5 % derate (fdac_setup_fast)
+     - at least 0 ns
+     - 54.32 ns
+   * - Hold slack, fast corner (fdac_hold_fast)
+     - at least 0 ns
+     - 0.137 ns
+   * - Failed checks of the bench on the routed netlist (fdac_bench_netlist)
+     - at most 0
+     - 0
+   * - Power at tt, 12 MHz CLKR, word 702.5, MASH-1-1 (fdac_power)
+     - at most 0.030 mW
+     - 0.0261 mW
+
+.. list-table::
+   :header-rows: 1
+
+   * - DAC clock
+     - fdac power at tt, 12 MHz CLKR, word 702.5, MASH-1-1
+   * - CLKR / 4
+     - 0.0261 mW
+   * - CLKR / 2
+     - 0.0434 mW
+   * - CLKR
+     - 0.0866 mW
 
 Integration
 -----------

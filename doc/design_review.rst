@@ -362,3 +362,130 @@ README's results table gives the figures.
        row's margin.
      - own row tap_kick at VTUNE = 0.04, 0.43 and 1.25 V; span rows from
        settled windows
+
+Review of the modes
+-------------------
+
+The plan of the two modes was read against the netlists (M1 to M5), and the
+first build of the tuning DAC, clkdiv and fdac was then read as netlists,
+logic, benches and waveforms, with tdac_dc's deck run as a transient at tt
+(R19 to R29). The revised plan of the DAC was read once more (M6 to M10). The
+fixes of R25 to R29 belong to the repairs of the core and the measurements
+and are not in this build yet; signoff/pending lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - A DAC code of zero stops the oscillator for good, since the guard
+       current is I1/8, and a modulator at integer 1 or above 1022 reaches it.
+     - blocks DAC mode
+     - fdac clamps its output to 1 to 1023, and the code from EN onwards comes
+       from the clamped word.
+     - fdac cocotb cases at words 0, 1 and 1022.75 in MASH mode (fdac_cocotb);
+       planted fault fdac_code_zero_passes
+   * - M3
+     - DAC-mode power came to 0.765 mW against 0.75 mW, and fdac in d_cosim
+       draws no supply current, so no bench would see its share.
+     - blocks the DAC-mode power row
+     - The vtoi amplifier and R are off in DAC mode, the full scale is 17.25
+       MHz, and fdac's share comes from OpenSTA on its routed netlist.
+     - rows dac_power_analog and fdac_power, and the goal dac_power_mw, their
+       sum, at 0.70 mW
+   * - M4
+     - The modes' rows as first sketched added about 88 core-minutes of
+       whole-oscillator runs and 13,312 DC solutions.
+     - blocks the CI aim
+     - DNL and INL come from one operating point that prints every unit's
+       current; the DIV2 changes run on clkdiv alone; the fraction is one run
+       with three word loads.
+     - CI time printed by .ci/run; doc/cpu_time.rst
+   * - R19
+     - fdac and tdac's latches took a divided clock that clkdiv holds clear
+       while DIV2 is low, so the DAC had no clock in the undivided mode.
+     - blocks every DAC row with DIV2 low
+     - fdac takes CLKR, which runs in both output modes, and divides it by
+       four for its DAC clock; clkdiv is unchanged.
+     - dac_mode with DIV2 low at every corner (dac_startup, dac_top,
+       odd_even_dac); dac_modulator with DIV2 high (div2_duty_dac)
+   * - R20
+     - The DAC's gate line starts at VSS and is charged by 3.6 µA, so I1 was
+       within 1 % only 9.6 µs after the DAC came on.
+     - blocks start-up in DAC mode
+     - A start path for tdacref's reference and gate lines (see the pending
+       list for its state).
+     - own row dac_ref_start (tdac_start, every corner); dac_startup
+   * - R21
+     - 154 flops of fdac on a 12 MHz clock cost about 96 µW of clock power,
+       beside a 0.66 mW analog share.
+     - blocks dac_power
+     - A DAC clock of CLKR/4, clock gates on the word register and the
+       thermometer flops; fdac's power from OpenSTA with the activity of an
+       Icarus run of its routed netlist at the 12 MHz word in MASH mode.
+     - row fdac_power (fdac_flow); goal dac_power_mw
+   * - R22
+     - fdac loaded variables asynchronously while EN was low, which
+       simulated only through a process hidden from synthesis, and the
+       netlist once gave code 0 for word 0.
+     - hazard: a stopped oscillator in silicon
+     - Latches transparent while EN is low hold TUNESEL, SD_MODE, the word
+       and FCW_LOAD; flops reset to constants only; the outputs come from the
+       latched word until the second DAC edge.
+     - the SystemVerilog bench on the RTL (fdac_bench) and on the routed
+       netlist (fdac_bench_netlist); fdac_reset
+   * - R23
+     - tdac's LSB/4 dither bank was driven by nothing and read 19 % low.
+     - wrong figure; undriven nodes
+     - The bank is removed.
+     - tdac_dc rows
+   * - R24
+     - tdac and tdacref held about 1,140 devices, and every whole-oscillator
+       run would pay for them.
+     - blocks the CI aim
+     - tdac keeps units, switches and one driver pair a unit (561 MOSFETs,
+       596 with tdacref); the VTUNE-mode rows run the oscillator without the
+       DAC; the supply bench steps VDD in one run a temperature; the model
+       fits from fewer runs.
+     - core-minutes printed at the end of .ci/run; doc/cpu_time.rst
+   * - M6
+     - A TUNESEL change while running brought the incoming path up before the
+       outgoing one went off, so both sank from the mirror input.
+     - a locked-up part
+     - TUNESEL is a configuration pin, latched while EN is low.
+     - fdac cocotb case: a change while running takes effect at the next
+       enable
+   * - M7
+     - Flops reset to constants and clocked by the oscillator cannot start
+       the part on the DAC.
+     - a part that never starts
+     - Mode and code come through latches transparent while EN is low; the
+       first DAC edge takes the word over.
+     - dac_startup (dac_mode, every corner); startup in VTUNE mode (osc6)
+   * - M8
+     - Dummy devices stepped from logic cannot track the tap kick, which is
+       mostly the pair's overlap charge.
+     - blocks tap_kick as planned
+     - The plan asks for a cancellation that tracks the corner.
+     - not built yet: tap_kick in the whole oscillator is in the pending list
+   * - M9
+     - tdac's dump sat on two mirror units and collapsed at low codes, while
+       DNL and INL were read at code 1023 only.
+     - rows that pass falsely
+     - A dump load of sixteen mirror units; DNL and INL also read directly at
+       codes 1, 25, 31, 32, 512 and 1023.
+     - rows dac_dnl_direct, dac_inl_direct and dac_monotonic_direct
+       (tdac_dc, every corner and ten samples)
+   * - M10
+     - Every MOSFET costs about the same per time point, so the placed DAC
+       makes every whole-oscillator run about 2.2 times dearer.
+     - blocks the CPU budget
+     - The VTUNE-mode benches run the oscillator without the DAC, once
+       dac_off shows that the placed DAC, off, changes nothing.
+     - row dac_off (ff, 125 °C); osc6 at tt took 83 s alone and 183 s with
+       the DAC placed and off (doc/cpu_time.rst)

@@ -36,7 +36,9 @@ xcmp2 cmp_bar 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.05n 500n
+* Steps of at most 0.5 ns: the error control sets the steps through each reversal, and the
+* 0.05 ns limit that the step alone once set only slowed the idle gaps (doc/cpu_time.rst).
+tran 0.05n 500n 0 0.5n
 wrdata model_packet.txt i(vx) v(sxa) v(sxb) v(sga) v(sgb) v(cmp)
 .endc
 .end

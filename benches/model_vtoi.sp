@@ -16,8 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* law
-dc vtune_src 0 1.25 0.01
+* law, 51 points for a quadratic fit
+dc vtune_src 0 1.25 0.025
 wrdata model_vtoi.txt i(vx)
 
 * tap pole at the 6 MHz setting

@@ -1,10 +1,11 @@
 """Model fit: block runs, the fitted real-number model and the transistors
 
 The command bench `model`. At the corner that signoff sets, through $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, it simulates the amplifier's virtual-ground level, vtoi's tuning current
-over VTUNE with its tap pole, and the core's packet against X held at that level
-(benches/model_level.sp, model_vtoi.sp and model_packet.sp, at the corner and at shifted
-supply and temperature), the noise estimate (benches/noise.sp) and the whole oscillator at
+$SIGNOFF_NETLIST, it simulates the amplifier's virtual-ground level and the core's packet
+against X held at that level (benches/model_level.sp and model_packet.sp) at the corner and
+at shifted supply and temperature, vtoi's tuning current over VTUNE with its tap pole at
+the corner (model_vtoi.sp) and at the 6 MHz setting alone at the shifts (model_current.sp),
+the noise estimate (benches/noise.sp) and the whole oscillator at
 the 6 MHz setting (benches/osc6.sp) and at VTUNE = 1.25 V (benches/spantop.sp). It fits the
 model's parameters, writes them as fit.svh, runs model/hingeramp.sv in Icarus, and prints
 f_error_pct, top_error_pct and kvco_mhz_v. A transistor frequency counts only from a settled
@@ -113,13 +114,29 @@ def table(path, names):
     return [data[:, header.index(name)] for name in names]
 
 
-def blocks(folder, header, netlist):
-    """Tuning law, tap pole and packet at one supply and temperature."""
+def blocks(folder, header, netlist, law=True):
+    """Level, packet and tuning current at one supply and temperature.
+
+    With law, the whole law over VTUNE and the tap pole as well; without, only the current at
+    the 6 MHz setting, which is all that the supply and temperature terms take.
+    """
     simulate(folder / "level", "benches/model_level.sp", header, netlist)
     vx, out = (float(column[0]) for column in table(folder / "level/model_level.txt", ["v(x)", "v(out)"]))
     if abs(out - 1.0) > 0.05:
         raise FitError(f"{folder}: the servo left OUT at {out:.4g} V instead of 1.0 V")
     held = f".param vx={vx:.9g}"
+
+    simulate(folder / "packet", "benches/model_packet.sp", header, netlist, held)
+    packets = packet_charges(folder / "packet/model_packet.txt")
+    result = {"vx": vx, "packet": float(np.mean(packets)), "odd_even": float(packets[0] - packets[1])}
+
+    if not law:
+        simulate(folder / "current", "benches/model_current.sp", header, netlist, held)
+        vtune, i1 = table(folder / "current/model_current.txt", ["v(vtune)", "i(vx)"])
+        if abs(float(vtune[0]) - VTUNE_6MHZ) > 1e-6:
+            raise FitError(f"{folder}: the current run sat at VTUNE = {float(vtune[0]):.6g} V")
+        result["i1_6mhz"] = float(i1[0])
+        return result
 
     simulate(folder / "vtoi", "benches/model_vtoi.sp", header, netlist, held)
     vtune, i1 = table(folder / "vtoi/model_vtoi.txt", ["v-sweep", "i(vx)"])
@@ -127,12 +144,9 @@ def blocks(folder, header, netlist):
     corner = measure.crossings(frequency, magnitude, magnitude[0] / np.sqrt(2), rising=False)
     if corner.size == 0:
         raise FitError(f"{folder}: the tuning current never falls 3 dB below its low-frequency value")
-    tap_tau = 1 / (2 * np.pi * corner[0])
-
-    simulate(folder / "packet", "benches/model_packet.sp", header, netlist, held)
-    packets = packet_charges(folder / "packet/model_packet.txt")
-    return {"vx": vx, "vtune": vtune, "i1": i1, "tap_tau": tap_tau, "packet": float(np.mean(packets)),
-            "odd_even": float(packets[0] - packets[1])}
+    result.update({"vtune": vtune, "i1": i1, "tap_tau": 1 / (2 * np.pi * corner[0]),
+                   "i1_6mhz": float(np.interp(VTUNE_6MHZ, vtune, i1))})
+    return result
 
 
 def packet_charges(path):
@@ -161,8 +175,19 @@ def fit_law(vtune, i1):
     return gain, curve, offset, worst
 
 
-def law_frequency(run, v):
-    return float(np.interp(v, run["vtune"], run["i1"])) / run["packet"]
+def law_frequency(run):
+    """I1 over the packet at the 6 MHz setting."""
+    return run["i1_6mhz"] / run["packet"]
+
+
+def sensitivities(runs):
+    """Relative frequency change per volt of supply and per degree, from the shifted block runs."""
+    f_nominal = law_frequency(runs["nominal"])
+    supply_per_v = (law_frequency(runs["supply_high"])
+                    - law_frequency(runs["supply_low"])) / (2 * SUPPLY_STEP_V * f_nominal)
+    temp_per_c = (law_frequency(runs["temp_high"])
+                  - law_frequency(runs["temp_low"])) / (2 * TEMP_STEP_C * f_nominal)
+    return supply_per_v, temp_per_c
 
 
 def transistor_oscillator(folder, header, netlist):
@@ -256,7 +281,7 @@ def main():
         top_run = pool.submit(transistor_top, folder / "spantop", header_text, netlist)
         oscillator_run = pool.submit(transistor_oscillator, folder / "osc6", header_text, netlist)
         block_runs = {label: pool.submit(blocks, folder / f"blocks_{label}",
-                                         shifted_header(header_text, *shift), netlist)
+                                         shifted_header(header_text, *shift), netlist, law=label == "nominal")
                       for label, shift in shifts.items()}
         noise_run = pool.submit(noise_jitter, folder / "noise", header_text, netlist)
     runs = {label: run.result() for label, run in block_runs.items()}
@@ -267,11 +292,8 @@ def main():
 
     # law, tap and sensitivities
     gain, curve, offset, worst = fit_law(nominal["vtune"], nominal["i1"])
-    f_nominal = law_frequency(nominal, VTUNE_6MHZ)
-    supply_per_v = (law_frequency(runs["supply_high"], VTUNE_6MHZ)
-                    - law_frequency(runs["supply_low"], VTUNE_6MHZ)) / (2 * SUPPLY_STEP_V * f_nominal)
-    temp_per_c = (law_frequency(runs["temp_high"], VTUNE_6MHZ)
-                  - law_frequency(runs["temp_low"], VTUNE_6MHZ)) / (2 * TEMP_STEP_C * f_nominal)
+    f_nominal = law_frequency(nominal)
+    supply_per_v, temp_per_c = sensitivities(runs)
 
     parameters = {"I1_GAIN_A_V": gain, "I1_CURVE_A_V2": curve, "I1_OFFSET_A": offset,
                   "PACKET_C": nominal["packet"], "TAP_TAU_S": nominal["tap_tau"],

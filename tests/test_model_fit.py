@@ -30,6 +30,25 @@ def test_fit_law_recovers_a_quadratic():
     assert worst < 1e-15
 
 
+def test_sensitivities_from_the_shifted_runs():
+    """Supply raises I1 by 1 % across the two shifts, temperature raises the packet by 1 %."""
+    packet = 1.65e-12
+    runs = {"nominal": {"i1_6mhz": 10e-6, "packet": packet},
+            "supply_low": {"i1_6mhz": 9.95e-6, "packet": packet},
+            "supply_high": {"i1_6mhz": 10.05e-6, "packet": packet},
+            "temp_low": {"i1_6mhz": 10e-6, "packet": packet / 1.005},
+            "temp_high": {"i1_6mhz": 10e-6, "packet": packet * 1.005}}
+    supply_per_v, temp_per_c = model_fit.sensitivities(runs)
+    assert supply_per_v == pytest.approx(0.01 / (2 * model_fit.SUPPLY_STEP_V), rel=1e-6)
+    assert temp_per_c == pytest.approx((1 / 1.005 - 1.005) / (2 * model_fit.TEMP_STEP_C), rel=1e-6)
+
+
+def test_sensitivities_need_every_shift():
+    runs = {"nominal": {"i1_6mhz": 10e-6, "packet": 1.65e-12}}
+    with pytest.raises(KeyError):
+        model_fit.sensitivities(runs)
+
+
 def test_table_reads_named_columns(tmp_path):
     path = tmp_path / "law.txt"
     path.write_text(" v-sweep i(vx) \n 0.0 1e-7\n 0.5 1.1e-5\n")

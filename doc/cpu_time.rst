@@ -101,6 +101,199 @@ Eight benches held most of the work of that release. In its KLU run they summed 
      - 3
      - 221 s
 
+Supply steps inside one run
+---------------------------
+
+The plan asked the supply bench to step VDD through 1.62, 1.8 and 1.98 V in
+one transient a temperature, with EN once, instead of its three transients.
+The bench keeps its three transients, because a step of VDD moves the vtoi
+tap, and the tap settles far more slowly than the dwell that would save time.
+
+The input pair of the vtoi OTA has its wells at VDD, and a cancellation
+capacitor ties the tap to PBIAS, which follows VDD. A 0.18 V step of VDD in
+0.1 µs (read after the fixture's 0.5 Ω) therefore lifts the 42 pF tap by
+about 0.23 mV, 0.16 % of its 143 mV at the 6 MHz setting, and the tap returns
+with its own time constant of 10 to 15 µs. VREFF, VL, VM, PBIAS and the
+bench's IBIAS node, each averaged over four periods, are within 0.01 mV of
+their final values 0.3 µs after the step. The frequency follows
+the tap, while the two halves of a 2 µs window agree within 0.015 % from 3 µs
+after the step on, so the settling test passes long before the figure is
+true. Runs of the supply deck with one step from 1.62 to 1.8 V at 4.4 µs
+(0.2 µs after EN plus 4.2 µs, as today's runs end) and 40 µs at 1.8 V gave,
+against today's separate run at 1.8 V of the same corner (``supply``,
+schematic blocks, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window of 2 µs ending
+     - ss, −40 °C
+     - ff, 125 °C
+   * - 3 µs after the step
+     - +0.148 %
+     - +0.107 %
+   * - 7 µs after the step
+     - +0.127 %
+     - +0.042 %
+   * - 15 µs after the step
+     - +0.100 %
+     - −0.033 %
+   * - 39 µs after the step
+     - +0.068 %
+     - −0.090 %
+   * - Largest difference of the halves, 3 to 39 µs
+     - 0.005 %
+     - 0.015 %
+   * - Tap before the step, then 39 µs after it
+     - 142.690, 142.783 mV
+     - 142.878, 142.759 mV
+
+At ff and 125 °C the stepped run passes today's figure about 11 µs after
+the step and ends below it, because the tap still carries the kick of EN
+4.4 µs after EN (the datasheet's Limitations give this kick from ``make
+settle``), and that kick decays beneath the step's. A three-level run with 6 µs
+at each level (16.6 µs) gave shifts of 0.30 % at ss and −40 °C and 0.19 % at
+ff and 125 °C, against today's 0.088 % and 0.155 %. It took 291 s and 373 s,
+more than today's three runs at the same corners (228 s and 268 s, 13.2 µs
+simulated), and a dwell that let the tap settle to a tenth of the supply's
+own effect would be several times longer still. Today's figures of the row,
+from ``signoff sim signoff/hingeramp.toml supply`` on this release (schematic
+blocks, extracted core, nine runs, 2223 CPU seconds while other runs shared
+the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - tt
+     - 0.128 %
+     - 0.139 %
+     - 0.146 %
+   * - ss
+     - 0.088 %
+     - 0.117 %
+     - 0.144 %
+   * - ff
+     - 0.182 %
+     - 0.172 %
+     - 0.155 %
+
+Model fit runs
+--------------
+
+The model bench runs eighteen ngspice runs at each corner, three at a time.
+Only the corner's own fit uses vtoi's whole law and its tap pole; the four
+runs at shifted supply and temperature give the supply and temperature terms,
+which take vtoi's current at the 6 MHz setting alone. The packet run's print
+step of 0.05 ns had also set its largest time step, so the 100 ns gaps
+between the four comparator events cost as much as the events. The bench now
+takes the shifted currents from one operating point (benches/model_current.sp),
+sweeps the law in 25 mV steps (51 points) instead of 10 mV, and limits the
+packet run's step to 0.5 ns. The runs at tt, with their wall times from the
+run folders (three at a time, while other runs shared the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Before
+     - After
+   * - model_level.sp, five conditions
+     - operating point
+     - 0 to 1 s each
+     - 0 to 1 s each
+   * - model_vtoi.sp, five conditions before, the corner's own after
+     - law over VTUNE, tap pole from an AC sweep
+     - 8 to 10 s each
+     - 4 s
+   * - model_current.sp, four shifted conditions
+     - operating point at VTUNE = 0.4286 V
+     - (not run)
+     - 0 to 1 s each
+   * - model_packet.sp, five conditions
+     - 500 ns, four comparator events
+     - 21 to 25 s each
+     - 6 to 8 s each
+   * - noise.sp
+     - operating point and three .noise sweeps
+     - 4 s
+     - 3 s
+   * - osc6.sp
+     - 5 µs
+     - 75 s
+     - 74 s
+   * - spantop.sp
+     - 2.4 µs
+     - 91 s
+     - 95 s
+
+The DC sweep of the law costs about 70 ms a point, because ngspice starts a
+dynamic gmin stepping at every point. Alone on a core at tt, the packet run
+took 21.6 s with the 0.05 ns limit, 9.6 s with 0.2 ns and 7.3 s with 0.5 ns,
+and its mean packet moved by at most 1.5·10⁻⁵ (1.650215, 1.650190 and
+1.650217 pC). The whole-oscillator runs osc6 and spantop now hold three
+quarters of the bench, and each is the transistor side of a row. The bench
+took, in user and system time of ``signoff sim signoff/hingeramp.toml model``
+(schematic blocks, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 332 s
+     - 221 s
+   * - ss
+     - 330 s
+     - 203 s
+   * - ff
+     - 364 s
+     - 260 s
+
+Its rows and the terms that moved read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before and after
+     - ss, before and after
+     - ff, before and after
+   * - f_error_pct (model_agreement, at most 2 %)
+     - 0.182, 0.183
+     - 0.362, 0.375
+     - 0.103, 0.106
+   * - top_error_pct (model_top, at most 2 %)
+     - 0.635, 0.635
+     - 0.870, 0.856
+     - 0.032, 0.032
+   * - kvco_mhz_v (model_gain at tt, 12.6 to 15.4 MHz/V)
+     - 13.547, 13.547
+     - 11.082, 11.079
+     - 16.685, 16.685
+   * - i1_gain_ua_v
+     - 22.285, 22.282
+     - 20.597, 20.603
+     - 24.251, 24.245
+   * - supply_pct_v
+     - 0.185, 0.194
+     - −0.166, −0.164
+     - 0.145, 0.126
+
+The supply term is the small difference of two packets 0.18 V apart, about
+280 ppm at tt, and the solver's tolerance (``reltol=1e-4``) spreads that
+difference by more than the step limit does: the packets at tt gave 295, 278,
+271 and 278 ppm with limits of 0.05, 0.1, 0.2 and 0.5 ns. The planted fault
+c2_three_units, applied with ``patch -p1`` to a copy of this tree and
+extracted with ``make extract``, still fails model_gain at tt with the new
+bench: 18.03 MHz/V, a packet of 1.240 pC.
+
 A larger maximum time step does not save time. osc6 at tt with a 4 ns
 limit ran only 10 % faster, because the integrator's own error control sets
 most steps, and its odd/even figure rose from 0.020 % to 0.150 %.

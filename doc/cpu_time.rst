@@ -294,6 +294,48 @@ c2_three_units, applied with ``patch -p1`` to a copy of this tree and
 extracted with ``make extract``, still fails model_gain at tt with the new
 bench: 18.03 MHz/V, a packet of 1.240 pC.
 
+Proposals for the other benches
+-------------------------------
+
+CPU seconds of one run move by up to a fifth with the load of the machine:
+two osc6 runs at tt side by side took 79 s and 96 s, and the faster one had
+more time points. The number of time points that ngspice reports (``No. of
+Data Rows`` in the run's log) does not depend on the load, and the figures
+below use it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and change
+     - Measured
+     - Saving
+   * - spantop (row span_top_mismatch, ss and 125 °C only): stop at 2.0 µs
+       instead of 2.4 µs
+     - three mismatch samples run to 4.4 µs: the 1 µs window ending at 2.0 µs
+       is within 1.3 kHz of the window ending at 4.4 µs (12.607 to 12.668 MHz),
+       and its halves are at most 2.4 kHz apart against 61 to 67 kHz allowed;
+       the first edge comes 0.45 µs after EN
+     - about a sixth of the bench's 689 s; the model fit runs the same deck at
+       ss and −40 °C, where the vtoi OTA needs the 2.4 µs, so the row needs a
+       deck or a stop time of its own
+   * - osc6: EN at 0.2 µs and stop at 4.2 µs instead of 1 µs and 5 µs, the
+       same 3 µs window from 1 µs after EN
+     - at tt 10,791 time points instead of 11,601; f 5.87855 against
+       5.87853 MHz, drift −0.0023 % against −0.0022 %, odd_even −0.014 %
+       against −0.024 %
+     - 7 % of each osc6 run, in the bench and in the model fit
+
+cmpbias, span and linearity have no such slack: each window starts at about
+the first settled period of the slowest corner that runs the deck, and
+cmp_bias, a difference of two runs, is judged at the 0.1 % tolerance.
+
+A window's two halves do not show a slow offset of the tap. After a supply
+step (above) they agreed within 0.015 % while the frequency still stood
+0.1 % from its final value, and after EN the tap carries the kick that the
+row tap_kick bounds at 0.3 mV, up to 0.2 % at the 6 MHz setting, which
+decays with the same 10 to 15 µs. The tolerance of the halves bounds the
+drift inside a window, not the distance from the settled frequency.
+
 A larger maximum time step does not save time. osc6 at tt with a 4 ns
 limit ran only 10 % faster, because the integrator's own error control sets
 most steps, and its odd/even figure rose from 0.020 % to 0.150 %.

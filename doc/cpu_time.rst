@@ -115,11 +115,10 @@ capacitor ties the tap to PBIAS, which follows VDD. A 0.18 V step of VDD in
 about 0.23 mV, 0.16 % of its 143 mV at the 6 MHz setting, and the tap returns
 with its own time constant of 10 to 15 µs. VREFF, VL, VM, PBIAS and the
 bench's IBIAS node, each averaged over four periods, are within 0.01 mV of
-their final values 0.3 µs after the step. The frequency follows
-the tap, while the two halves of a 2 µs window agree within 0.015 % from 3 µs
-after the step on, so the settling test passes long before the figure is
-true. Runs of the supply deck with one step from 1.62 to 1.8 V at 4.4 µs
-(0.2 µs after EN plus 4.2 µs, as today's runs end) and 40 µs at 1.8 V gave,
+their final values 0.3 µs after the step. The frequency follows the tap,
+while the two halves of a 2 µs window agree within 0.015 % from 3 µs after
+the step on, so the settling test passes long before the figure is true. Runs of the supply deck with EN at 0.2 µs, one step from 1.62 to
+1.8 V at 4.4 µs, where today's runs end, and 40 µs at 1.8 V gave,
 against today's separate run at 1.8 V of the same corner (``supply``,
 schematic blocks, extracted core):
 

@@ -234,7 +234,9 @@ The DC sweep of the law costs about 70 ms a point, because ngspice starts a
 dynamic gmin stepping at every point. Alone on a core at tt, the packet run
 took 21.6 s with the 0.05 ns limit, 9.6 s with 0.2 ns and 7.3 s with 0.5 ns,
 and its mean packet moved by at most 1.5·10⁻⁵ (1.650215, 1.650190 and
-1.650217 pC). The whole-oscillator runs osc6 and spantop now hold three
+1.650217 pC). The current into X through each reversal lies on the same
+curve with either limit, and the charge of all four reversals reads 6.600907
+and 6.600851 pC. The whole-oscillator runs osc6 and spantop now hold three
 quarters of the bench, and each is the transistor side of a row. The bench
 took, in user and system time of ``signoff sim signoff/hingeramp.toml model``
 (schematic blocks, extracted core):

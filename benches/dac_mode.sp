@@ -10,7 +10,7 @@ dac_mode whole IP in DAC mode, 6 MHz word from EN, then the top word
 set num_threads=1
 shell iverilog -g2012 -o fdac.vvp $ROOT/rtl/fdac.sv $ROOT/benches/fdac_cosim.sv
 save v(clk) v(xdut.xosc.out) v(xdut.xosc.x) v(xdut.xosc.vm) v(en) v(vtune) v(vdd) v(clkr) v(fcw_ack) v(dacsel)
-tran 1n 6.5u
+tran 1n 4.6u
 wrdata dac_mode.txt v(clk) v(xdut.xosc.out) v(xdut.xosc.x) v(xdut.xosc.vm) v(en) v(vtune) v(vdd) v(clkr) v(fcw_ack) v(dacsel)
 .endc
 .end

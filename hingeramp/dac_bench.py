@@ -137,9 +137,10 @@ TOP_WORD = 1023.0
 STEP_LSB = 64
 
 SEQUENCES = {
-    # start on the 6 MHz word, then the top of the code
+    # start on the 6 MHz word, then the top of the code: the load comes just after EN and is
+    # taken on the third DAC edge, eight raw periods after the first
     "dac_mode": [Load(0, SIX_MHZ_WORD, MODULATOR_OFF, False),
-                 Load(3000, TOP_WORD, MODULATOR_OFF, True)],
+                 Load(400, TOP_WORD, MODULATOR_OFF, True)],
     # VTUNE mode: the word the modulator holds while the DAC is off
     "dac_off": [Load(0, SIX_MHZ_WORD, MASH, False)],
     # the 12 MHz word in MASH mode, for the supply current

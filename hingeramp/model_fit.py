@@ -87,6 +87,8 @@ def simulate(folder, deck, header, netlist, params=""):
     """One ngspice run of a bench deck under a header, in a folder of its own."""
     folder.mkdir(parents=True, exist_ok=True)
     title, _, body = inline(ROOT / deck).partition("\n")
+    # decks name the project's root as $ROOT, which signoff fills in for its own runs
+    body = body.replace("$ROOT", str(ROOT))
     text = "\n".join([title, header, f".include {netlist}", params, body])
     (folder / "run.sp").write_text(text + "\n")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")

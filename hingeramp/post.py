@@ -591,14 +591,6 @@ def dac_mode():
 
 
 
-def dac_off():
-    folder = run_folder()
-    placed = oscillation(folder / "dac_off_placed.txt", "dac_off with the DAC placed", window_s=OSC6_WINDOW_S)
-    alone = oscillation(folder / "dac_off_alone.txt", "dac_off alone", window_s=OSC6_WINDOW_S)
-    frequencies = frequencies_of([("f_placed_mhz", "the oscillator with the DAC placed", placed),
-                                  ("f_alone_mhz", "the oscillator alone", alone)])
-    report("shift_pct", 100 * (frequencies[0] / frequencies[1] - 1))
-
 
 
 # MASH-1-1 at a half fraction repeats every four DAC cycles, sixteen raw periods
@@ -674,7 +666,7 @@ def dac_modulator():
 BENCHES = {"osc6": osc6, "settle": settle, "span": span, "spantop": spantop, "supply": supply_sweep, "cmpbias": cmpbias,
            "power": power, "linearity": linearity, "div2": div2, "div2_switch": div2_switch, "review_core": review_core,
            "noise": noise, "startlow": startlow, "tdac_dc": tdac_dc,
-           "tdac_start": tdac_start, "dac_mode": dac_mode, "dac_off": dac_off,
+           "tdac_start": tdac_start, "dac_mode": dac_mode,
            "dac_power": dac_power, "dac_modulator": dac_modulator}
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from hingeramp import measure, post
+from hingeramp import dac_off, measure, post
 
 STEP = 0.25e-9
 
@@ -101,29 +101,15 @@ def test_dac_mode_stall_fails(tmp_path, monkeypatch, capsys):
     assert "stalled" in capsys.readouterr().err
 
 
-def write_plain(path, frequency, stop=5e-6, first_edge=1.6e-6, enable=1e-6):
-    time = np.arange(0.0, stop, STEP)
-    clock = 1.8 * square(time, edges_between(first_edge, stop, 1 / frequency), 20e-9)
-    columns = {"clk": clock, "out": np.full_like(time, 0.9), "x": np.full_like(time, 0.4),
-               "vm": np.full_like(time, 0.92), "en": np.where(time >= enable, 1.8, 0.0),
-               "vtune": np.full_like(time, 0.4286), "vdd": np.full_like(time, 1.8)}
-    np.savetxt(path, np.column_stack([array for name in post.RECORD for array in (time, columns[name])]))
+@pytest.mark.parametrize("placed, alone, shift", [(6.0, 6.003, -0.04998), (6.003, 6.0, 0.05)])
+def test_dac_off_difference_in_both_orders(placed, alone, shift):
+    assert dac_off.difference_percent(placed, alone) == pytest.approx(shift, abs=1e-4)
 
 
-@pytest.mark.parametrize("placed, alone, shift", [(6.0e6, 6.003e6, -0.04998), (6.003e6, 6.0e6, 0.05)])
-def test_dac_off_shift_in_both_orders(tmp_path, monkeypatch, capsys, placed, alone, shift):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_plain(tmp_path / "dac_off_placed.txt", placed)
-    write_plain(tmp_path / "dac_off_alone.txt", alone)
-    assert post.main(["post", "dac_off"]) == 0
-    said = figures(capsys.readouterr().out)
-    assert said["shift_pct"] == pytest.approx(shift, abs=0.01)
-
-
-def test_dac_off_fails_on_a_missing_run(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_plain(tmp_path / "dac_off_placed.txt", 6e6)
-    assert post.main(["post", "dac_off"]) == 1
+def test_dac_off_fails_without_signoff(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert dac_off.main() == 2
 
 
 def test_step_periods_known_answer_up_and_down():

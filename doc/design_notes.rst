@@ -694,3 +694,48 @@ Start of the DAC's gate line
    follower kicked again, a slow relaxation oscillation. The diode stays;
    the start path (a pull-down that tracks the replica, or a class-AB
    follower) is in signoff/pending as dac_ref_start.
+
+Tuning DAC in the whole IP
+--------------------------
+
+These notes come from placing tdacref, tdac and fdac in the top and running
+DAC mode in ngspice with fdac in Icarus through d_cosim.
+
+Code ports of the modulator stayed still
+   fdac's 69 outputs first left d_cosim as one 69-bit port. ngspice's Icarus
+   shim then changed no output of a port wider than 32 bits, or stalled the
+   run at 100 % of a core: a test wrapper with a 33-bit output port drove
+   nothing, and one with a 64-bit port drove only its low half. The wrapper
+   benches/fdac_cosim.sv now takes one 30-bit input port and gives the code
+   through three output ports of at most 32 bits, which d_cosim maps in
+   order, each MSB first.
+
+First edge 4.2 µs after EN in DAC mode
+   The first whole-IP run in DAC mode at tt, on tdacref without a start
+   path, gave its first CLK edge 4.25 µs after EN at the 6 MHz word, and the
+   periods then shortened from 300 to 177 ns over 2 µs while VGN charged on
+   the replicas' current. That is R20 seen in the oscillator, and the start
+   path of the DAC's reference is built for it.
+
+Two oscillators in one transient
+   dac_off first held the IP with the DAC placed and a second oscillator on
+   sources of its own in one deck. The two free-running oscillators share
+   every time point, so each point cost both circuits and the points of both
+   added up: the run at ff had taken 18 CPU-minutes and was still running
+   when it was stopped, where the two runs apart take about 4.5 at tt. The
+   bench is now a command, hingeramp/dac_off.py, that runs the two decks side
+   by side.
+
+Supply stepped inside one run
+   The plan's cut for the supply bench, VDD stepped 1.62, 1.8 and 1.98 V
+   inside one transient a temperature, reads wrong figures with this
+   circuit. A 0.18 V step lifts the vtoi tap by about 0.23 mV through the
+   input pair's wells at VDD and the capacitor from the tap to PBIAS, and
+   the tap recovers with its own 10 to 15 µs time constant. The two halves
+   of a 2 µs window agree within 0.015 % from 3 µs after the step, so every
+   window passes the settling test, yet the frequency is still 0.148 % (ss,
+   −40 °C) and 0.107 % (ff, 125 °C) from the separate 1.8 V run's, and the
+   stepped run reads the supply shift as 0.30 % at ss, −40 °C against
+   0.088 %. The supply bench keeps its three transients (doc/cpu_time.rst
+   has the runs). The settling test cannot see a slow offset of the tap,
+   which signoff/pending lists.

@@ -3,6 +3,12 @@ tdac_start tuning DAC start at the 6 MHz code
 * before EN rises at 0.5 us. X, OUT and the guard input are held as in tdac_dc. The post reads
 * the time from EN until I1 stays within 1 % of its final value, and the same for VGN and VCN.
 
+* integrate with Gear
+* With the trapezoidal rule the current of the ideal source at X rang from sample to sample,
+* 0.4 % of I1 at ff and -40 C for the whole record, which the post reads as a start that never
+* settles. Gear's damping removes the ringing and leaves the mean unchanged.
+.option method=gear
+
 * supplies and bench references
 vsup VDD 0 {vdd}
 vref_src VREFS 0 0.4

@@ -649,16 +649,43 @@ Cascode bias follower out of headroom
    weighed 1.5 % more than an MSB unit (DNL 0.22 LSB). VCN is again the
    replica diode over R_C, which leaves the sinks 154 mV at that corner.
 
-Start of the DAC's gate line
-   VGN carries about 50 pF of sink gates and was charged by the replicas'
+Start of the DAC's gate lines
+   VGN carries about 40 pF of sink gates and was charged by the replicas'
    3.6 µA, so after EN I1 came within 1 % of its final value only 7.35 µs
    later at tt (``tdac_start``, code 355). A follower from VDD with its gate
-   on the replica's drain, damped by an R-C on that node, charged VGN in
-   tens of ns, but it can only push: its 1.25 µA bias is the only pull-down,
-   and VGN overshot by 0.1 to 0.2 V (the replica and the cascodes lag the
-   slew), whatever the R-C (240 kΩ with 0.5 pF, 500 kΩ with 0.1 pF), with
-   the follower's current held to 100 or 200 µA and with an MSB sink as a
-   diode on VGN. Decaying at 25 to 80 mV/µs it passed the target and the
-   follower kicked again, a slow relaxation oscillation. The diode stays;
-   the start path (a pull-down that tracks the replica, or a class-AB
-   follower) is in signoff/pending as dac_ref_start.
+   on the replica's drain charged VGN in tens of ns, but it can only push: its
+   1.25 µA bias was the only pull-down, VGN overshot by 0.1 to 0.2 V and
+   relaxed into a slow oscillation.
+
+   tdacref now starts in two timed phases. In phase 1, 0.12 to 0.17 µs after
+   EN, a 30 µA NBIAS copy beside R_D's current boosts the PMOS mirror about
+   nine times, so the feeds charge VGN on about 250 µA and VCN to about
+   1.5 V. In phase 2, up to 0.9 to 1.2 µs after EN, 28 more replica units on
+   their own mirror units (VGB) and twelve more cascode replicas over one R_C
+   strip (VCB) join VGN and VCN at the replicas' own density, so the levels
+   are the final ones and VGN settles eight times faster. The boost nodes
+   then part from VGN and VCN at their own levels, the boost feeds' gates
+   part from PDIODE, and about 0.14 µs later the feeds are cut. Cutting the
+   feeds in their drains while their gates were still on PDIODE kicked
+   PDIODE by 30 mV and VGN by 6 mV, and switch transistors in the feeds'
+   drains near 1 V starved VCB at 1.62 V; both are gone from the circuit.
+
+   I1 now settles 0.70 µs after EN at tt, 1.03 µs at ss, 0.89 µs at ff,
+   1.29 µs at ss and 125 °C and 0.81 µs at ff and −40 °C, against the row's
+   0.5 µs. Three effects remain. With VGN and VCN stepped to their final
+   values at EN by ideal sources, I1 still needs 0.33 to 0.41 µs, because
+   the DAC's current must first pull vtoi's mirror input from about 1.5 V
+   (where vtoi's own start pulse leaves it) to 0.8 V. In phase 2 VGN settles
+   on about 0.1 µs, 0.2 µs at ss and 125 °C, so the 20 mV by which phase 1
+   misses VGN's level takes most of a microsecond. While the DAC's current
+   comes up, the gate charge of its cascodes drags VCN by tens of millivolts,
+   and VGN's level follows VCN. The row stays in signoff/pending.
+
+Ringing in the start bench
+   With the trapezoidal rule the current of the bench's ideal source at X
+   alternated by 0.4 % of I1 from one time point to the next for the whole
+   record at ff and −40 °C, so the post read a start that never settled.
+   ``tdac_start`` now integrates with Gear, which removes the ringing and
+   leaves the mean of I1 unchanged. The start times at the other corners
+   moved by 0.01 µs or less, and by 0.11 µs at ss and 125 °C, where the
+   ringing had kept samples outside the 1 % band.

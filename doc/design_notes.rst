@@ -659,27 +659,33 @@ Start of the DAC's gate lines
 
    tdacref now starts in two timed phases. In phase 1, 0.12 to 0.17 µs after
    EN, a 30 µA NBIAS copy beside R_D's current boosts the PMOS mirror about
-   nine times, so the feeds charge VGN on about 250 µA and VCN to about
-   1.5 V. In phase 2, up to 0.9 to 1.2 µs after EN, 28 more replica units on
-   their own mirror units (VGB) and twelve more cascode replicas over one R_C
-   strip (VCB) join VGN and VCN at the replicas' own density, so the levels
-   are the final ones and VGN settles eight times faster. The boost nodes
-   then part from VGN and VCN at their own levels, the boost feeds' gates
-   part from PDIODE, and about 0.14 µs later the feeds are cut. Cutting the
-   feeds in their drains while their gates were still on PDIODE kicked
-   PDIODE by 30 mV and VGN by 6 mV, and switch transistors in the feeds'
-   drains near 1 V starved VCB at 1.62 V; both are gone from the circuit.
+   nine times, so the feeds charge VGN on about 250 µA and VCN to about 1.5 V.
+   In phase 2, up to 0.95 to 1.5 µs after EN, 28 more replica units on their
+   own mirror units (VGB) and twelve more cascode replicas over one R_C strip
+   (VCB) join VGN and VCN at the replicas' own density, so the levels are the
+   final ones and VGN settles eight times faster. The boost nodes then part
+   from VGN and VCN at their own levels, which steps I1 by 0.1 to 0.25 %, the
+   boost feeds' gates part from PDIODE, and 0.13 to 0.2 µs later the feeds are
+   cut. Cutting the feeds in their drains while their gates were still on
+   PDIODE kicked PDIODE by 30 mV and VGN by 6 mV, and switch transistors in
+   the feeds' drains near 1 V starved VCB at 1.62 V; both are gone from the
+   circuit. A 4 µm switch between VGB and VGN left VGB 0.1 V ahead of VGN at
+   the end of phase 1, and the switch is now 16 µm wide. The start path adds
+   2984 µm² of gate area (2960 µm² of it in the boost units), 2000 µm² of MIM
+   and one R_C strip, and draws about 72 pC more than the steady current per
+   start at tt, with a peak of 346 µA.
 
-   I1 now settles 0.70 µs after EN at tt, 1.03 µs at ss, 0.89 µs at ff,
-   1.29 µs at ss and 125 °C and 0.81 µs at ff and −40 °C, against the row's
+   I1 now settles 0.69 µs after EN at tt, 0.94 µs at ss, 0.88 µs at ff,
+   1.15 µs at ss and 125 °C and 0.80 µs at ff and −40 °C, against the row's
    0.5 µs. Three effects remain. With VGN and VCN stepped to their final
-   values at EN by ideal sources, I1 still needs 0.33 to 0.41 µs, because
-   the DAC's current must first pull vtoi's mirror input from about 1.5 V
-   (where vtoi's own start pulse leaves it) to 0.8 V. In phase 2 VGN settles
-   on about 0.1 µs, 0.2 µs at ss and 125 °C, so the 20 mV by which phase 1
-   misses VGN's level takes most of a microsecond. While the DAC's current
-   comes up, the gate charge of its cascodes drags VCN by tens of millivolts,
-   and VGN's level follows VCN. The row stays in signoff/pending.
+   values at EN by ideal sources, I1 still needs 0.33 to 0.41 µs, because the
+   DAC's current must first pull vtoi's mirror input from about 1.5 V (where
+   vtoi's own start pulse leaves it) to 0.8 V. In phase 2 VGN settles on about
+   0.1 µs, 0.2 µs at ss and 125 °C, so the −70 to +30 mV by which phase 1
+   misses VGN's level (short at ff, over at ss) takes most of a microsecond.
+   While the DAC's current comes up, the gate charge of its cascodes drags VCN
+   by tens of millivolts, and VGN's level follows VCN. The row stays in
+   signoff/pending.
 
 Ringing in the start bench
    With the trapezoidal rule the current of the bench's ideal source at X

@@ -88,15 +88,15 @@ XCR1 RAMP1 VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.24 pF: phase 1 ends 0.12
 XMR1R RAMP1 OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the ramp while off
 XMR1P A1 RAMP1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long inverter limits crossing current on the ramp
 XMR1N A1 RAMP1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long inverter
-XMR2C RAMP2 PBIAS R2S VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PBIAS copy as ramp 1
+XMR2C RAMP2 PBIAS R2S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow PBIAS copy, about 0.75 uA, keeps the long ramps' MIMs small
 XMR2S R2S OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stops the copy while off
-XCR2 RAMP2 VSS sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5 $ 2.5 pF: phase 2 ends 0.9 to 1.2 us after EN, once the DAC's current has pulled vtoi's mirror input down
+XCR2 RAMP2 VSS sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6 $ 1.75 pF: phase 2 ends 0.95 to 1.5 us after EN, once the DAC's current has pulled vtoi's mirror input down
 XMR2R RAMP2 OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the ramp while off
 XMR2P A2 RAMP2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long inverter
 XMR2N A2 RAMP2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long inverter
-XMR3C RAMP3 PBIAS R3S VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PBIAS copy as ramp 1
+XMR3C RAMP3 PBIAS R3S VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ PBIAS copy as ramp 2
 XMR3S R3S OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stops the copy while off
-XCR3 RAMP3 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF: the boost feeds stop 0.13 to 0.16 us after phase 2
+XCR3 RAMP3 VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF: the boost feeds stop 0.1 to 0.2 us after phase 2
 XMR3R RAMP3 OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the ramp while off
 XMR3P A3 RAMP3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long inverter
 XMR3N A3 RAMP3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long inverter
@@ -124,7 +124,8 @@ XMQ3N P3 P3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * phase 1: boosted mirror
 * An NBIAS copy beside R_D's current pulls PDIODE down, so every mirror unit carries
 * about 9 times its current and the 32 VGN feeds charge VGN and VGB on about 250 uA.
-* The phase is timed to end near VGN's level: 20 mV short at tt, 20 mV over at ss, 125 C.
+* The phase is timed to end near VGN's level, which it misses by -70 to +30 mV over the
+* corners (short at ff, over at ss).
 XMXP PDIODE P1 XPA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ phase 1 switch, a few mV at 30 uA
 XMXI XPA NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA NBIAS copy beside R_D's 3.6 uA
 
@@ -133,12 +134,13 @@ XMXI XPA NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58
 * joins VGN until phase 2 ends. At the replica's own current density they keep VGN's level
 * and bring eight times the replica's gm: VGN settles on tau near 0.1 us, 0.2 us at ss and
 * 125 C, where the sinks' gm is lowest. When the switch opens, VGB carries its own feed and
-* stays at VGN's level, so no current steps onto VGN. The boost feeds' gates PDB leave PDIODE at the same time; about 0.1 us later
-* PDB is pulled to VDD, which stops the feeds, and VGB is emptied. Cut in their drains
-* while on PDIODE, the feeds' channel charge kicked PDIODE by 30 mV and VGN by 6 mV.
-XMPB PDIODE P2 PDB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ joins the boost feeds' gates PDB to PDIODE; 0.5 kohm on their 4 pF
+* stays at VGN's level, so I1 steps by only 0.1 to 0.25 %. The boost feeds' gates PDB leave
+* PDIODE at the same time; 0.13 to 0.2 us later PDB is pulled to VDD, which stops the
+* feeds, and VGB is emptied. Cut in their drains while on PDIODE, the feeds' channel charge
+* kicked PDIODE by 30 mV and VGN by 6 mV.
+XMPB PDIODE P2 PDB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ joins the boost feeds' gates PDB to PDIODE; 0.5 kohm on their 5 pF
 XMPH PDB P3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the boost feeds off after the start and while off
-XMSW VGN P2 VGB VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.4 kohm in the boost diode's path; a few fC onto VGN
+XMSW VGN P2 VGB VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 0.1 kohm: at w=4 the 250 uA of phase 1 left VGB 0.1 V ahead of VGN; about 5 fC onto VGN
 XMGB VGB P3B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties VGB after the start and while off
 XMBF1 VGB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost feed: the mirror unit
 XMBF2 VGB PDB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ boost feed

@@ -664,7 +664,7 @@ Start of the DAC's gate lines
    own mirror units (VGB) and twelve more cascode replicas over one R_C strip
    (VCB) join VGN and VCN at the replicas' own density, so the levels are the
    final ones and VGN settles eight times faster. The boost nodes then part
-   from VGN and VCN at their own levels, which steps I1 by 0.1 to 0.25 %, the
+   from VGN and VCN at their own levels, which steps I1 by at most 0.25 %, the
    boost feeds' gates part from PDIODE, and 0.13 to 0.2 µs later the feeds are
    cut. Cutting the feeds in their drains while their gates were still on
    PDIODE kicked PDIODE by 30 mV and VGN by 6 mV, and switch transistors in

@@ -134,7 +134,7 @@ XMXI XPA NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58
 * joins VGN until phase 2 ends. At the replica's own current density they keep VGN's level
 * and bring eight times the replica's gm: VGN settles on tau near 0.1 us, 0.2 us at ss and
 * 125 C, where the sinks' gm is lowest. When the switch opens, VGB carries its own feed and
-* stays at VGN's level, so I1 steps by only 0.1 to 0.25 %. The boost feeds' gates PDB leave
+* stays at VGN's level, so I1 steps by at most 0.25 %. The boost feeds' gates PDB leave
 * PDIODE at the same time; 0.13 to 0.2 us later PDB is pulled to VDD, which stops the
 * feeds, and VGB is emptied. Cut in their drains while on PDIODE, the feeds' channel charge
 * kicked PDIODE by 30 mV and VGN by 6 mV.

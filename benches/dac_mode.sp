@@ -8,6 +8,9 @@ dac_mode whole IP in DAC mode, 6 MHz word from EN, then the top word
 
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE device sits, which doubled the time
+* points of every reversal; xtrtol keeps the integration of the VTUNE-mode benches.
+set xtrtol=7
 shell iverilog -g2012 -o fdac.vvp $ROOT/rtl/fdac.sv $ROOT/benches/fdac_cosim.sv
 save v(clk) v(xdut.xosc.out) v(xdut.xosc.x) v(xdut.xosc.vm) v(en) v(vtune) v(vdd) v(clkr) v(fcw_ack) v(dacsel)
 tran 1n 4.6u

@@ -7,6 +7,9 @@ dac_modulator whole IP in DAC mode at tt: the fraction, a 64-LSB step and the di
 
 .control
 set num_threads=1
+* ngspice cuts trtol from 7 to 1 wherever an XSPICE device sits, which doubled the time
+* points of every reversal; xtrtol keeps the integration of the VTUNE-mode benches.
+set xtrtol=7
 shell iverilog -g2012 -o fdac.vvp $ROOT/rtl/fdac.sv $ROOT/benches/fdac_cosim.sv
 alter vdiv2 dc=1.8
 save v(clk) v(xdut.xosc.out) v(xdut.xosc.x) v(xdut.xosc.vm) v(en) v(vtune) v(vdd) v(clkr) v(fcw_ack) v(dacsel)

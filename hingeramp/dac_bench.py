@@ -132,7 +132,7 @@ def fixture():
 # word sequences
 # The DAC's full scale is 17.25 MHz at tt (tdac_dc), so the LSB is 16.85 kHz.
 SIX_MHZ_WORD = 357.0
-TWELVE_MHZ_WORD = 712.5
+TWELVE_MHZ_WORD = 712.0
 TOP_WORD = 1023.0
 STEP_LSB = 64
 
@@ -143,7 +143,8 @@ SEQUENCES = {
                  Load(400, TOP_WORD, MODULATOR_OFF, True)],
     # VTUNE mode: the word the modulator holds while the DAC is off
     "dac_off": [Load(0, SIX_MHZ_WORD, MASH, False)],
-    # the 12 MHz word in MASH mode, for the supply current
+    # the 12 MHz word in MASH mode, for the supply current; at an integer word the code stands
+    # still while the modulator runs, so a short window holds the average
     "dac_power": [Load(0, TWELVE_MHZ_WORD, MASH, False)],
     # k + 1/2 from EN, then k, k + 1 and a 64-LSB step, first order; each load comes about
     # 1.3 to 2 us before the word is taken, while the previous word's window still runs

@@ -549,6 +549,12 @@ DAC_TOP = measure.margin_tolerance(DAC_TOP_LIMIT_HZ, SPAN_MARGIN_SHARE)
 CODE_SETTLE_PERIODS = 8
 
 
+def odd_even_percent(window):
+    """Mean odd period less mean even period over a window, in percent of the mean period."""
+    mean_period = (window[-1] - window[0]) / (window.size - 1)
+    return 100 * measure.odd_even_difference(window, skip=0) / mean_period
+
+
 def words_taken(time, vectors, start):
     """Times after enable at which FCW_ACK changes, each a word taken by the modulator."""
     level = float(np.mean(vectors["vdd"][time > start])) / 2
@@ -586,20 +592,14 @@ def dac_mode():
     except measure.MeasurementError as error:
         print(f"dac_mode at the top word: {error}")
     window = measure.settled_window(edges[edges > taken[0]], skip=CODE_SETTLE_PERIODS, window_s=TOP_WINDOW_S)
-    mean_period = (window[-1] - window[0]) / (window.size - 1)
-    report("odd_even_pct", 100 * measure.odd_even_difference(window, skip=0) / mean_period)
+    report("odd_even_top_pct", odd_even_percent(window))
 
 
 
-
-
-# MASH-1-1 at a half fraction repeats every four DAC cycles, sixteen raw periods
-MASH_PATTERN_PERIODS = 16
 
 
 def dac_power():
-    result = oscillation(run_folder() / "dac_power.txt", "dac_power", extra=["isup"],
-                         min_periods=2 * MASH_PATTERN_PERIODS, multiple=2 * MASH_PATTERN_PERIODS)
+    result = oscillation(run_folder() / "dac_power.txt", "dac_power", extra=["isup"], window_s=FAST_WINDOW_S)
     supply_power(result, "dac_power")
 
 
@@ -655,6 +655,10 @@ def dac_modulator():
     report("lsb_khz", (high - low) / 1e3)
     report("fraction_lsb", (half - 0.5 * (low + high)) / (high - low))
     report("step_periods", step_periods(edges, taken[2], high, final))
+
+    # odd and even periods at the integer word k, where the code stands still
+    report("odd_even_pct", odd_even_percent(measure.settled_window(
+        edges[(edges > taken[0]) & (edges < taken[1])], skip=CODE_SETTLE_PERIODS, multiple=pattern)))
 
     # divided CLK over the final word's window
     rises, falls = clock_edges(time, vectors, "clk", start)

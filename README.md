@@ -30,17 +30,23 @@ Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8, nfet_01v8
 | EN | in | logic from any rail of 1.62 to 1.98 V, buffered on VDD; low stops the oscillator, holds CLK low and parks the switches |
 | DIV2 | in | logic from any rail of 1.62 to 1.98 V, buffered on VDD; high divides CLK by two with 50 % duty, may change while running |
 | CLK | out | full-swing clock |
+| TUNESEL | in | low: VTUNE sets the frequency; high: the frequency word does. Taken while EN is low and held while EN is high; keep it steady while EN rises |
+| FCW[23:0], FCW_LOAD | in | frequency word in LSB of the DAC (10 integer, 14 fraction bits), loaded on each toggle of FCW_LOAD |
+| SD_MODE[1:0] | in | modulator off, first order, MASH-1-1 (2 or 3); taken while EN is low |
+| FCW_ACK | out | echo of FCW_LOAD once the word is taken |
+
+TUNESEL, FCW, FCW_LOAD, SD_MODE and FCW_ACK are pins of the frequency-word modulator fdac, which is logic on the kit's standard cells; the rest are pins of the analog top. Inside the IP, fdac takes the raw clock CLKR and gives the analog top the mode (DACSEL) and the code (THERM0 to THERM62, BIN0 to BIN3).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file (bias, vtoi, core, lift, loopcmp, phases, outbuf, clkdiv, and the tuning DAC's tdacref and tdac with tdac_netlist.py, which writes tdac.spice) and the top hingeramp |
-| benches/ | ngspice decks, one per figure group, fixture.sp with the sources and the CLK load, and the model fit's decks (model_level, model_vtoi, model_packet, with their shared model_references) |
+| spice/ | one block a file (bias, vtoi, core, lift, loopcmp, phases, outbuf, clkdiv, and the tuning DAC's tdacref and tdac with tdac_netlist.py, which writes tdac.spice) and the tops oscillator (every block but the DAC) and hingeramp (the oscillator, tdacref and tdac) |
+| benches/ | ngspice decks, one per figure group; sources.sp with the supplies, references and the CLK load; fixture.sp with the oscillator alone; dac_fixture.sp with the whole IP and fdac in Icarus through d_cosim (fdac_cosim.sv), with the DAC benches' word sequences (*.words), both written by hingeramp/dac_bench.py; and the model fit's decks (model_level, model_vtoi, model_current, model_packet, with their shared model_references) |
 | hingeramp/ | Python measurements (frequency from a settled window of an edge train, line deviation, tuning gain), the phase-noise conversions, post scripts, design-review runner, model fit and records, the law-spread record, datasheet plots and table |
 | model/ | real-number model hingeramp.sv, the fit's bench model_tb.sv and the records bench records_tb.sv |
 | rtl/, tb/ | test-mode controller tmc.sv and frequency-word modulator fdac.sv; their SystemVerilog benches, cocotb benches, reset tests and the runners tb/run.py and tb/fdac_run.py |
-| flow/ | the stock OpenROAD flow on sky130hd for tmc (config.mk, constraint.sdc) and fdac (fdac_config.mk, fdac_constraint.sdc, its flip-flop map), run.sh and its slack, violation and power scripts |
+| flow/ | the stock OpenROAD flow on sky130hd for tmc (config.mk, constraint.sdc) and fdac (fdac_config.mk, fdac_constraint.sdc), run.sh and its slack, violation and power scripts; for fdac, run.sh also runs the SystemVerilog bench and an activity run on the routed netlist |
 | layout/ | Magic script of the drawn core, its extraction configuration and the layout plot |
 | signoff/ | sign-off configurations of the oscillator (hingeramp.toml) and the drawn core (core.toml), the specification's locked rows and the pending list |
 | records/ | configurations of the long runs outside CI (`make settle`, `make crossings`, the enable figure) and the model's records (records/model, `make model-records`) |

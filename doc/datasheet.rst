@@ -103,6 +103,14 @@ Ports
    * - CLK
      - out
      - full-swing clock, rising edge at the VM crossing
+   * - TUNESEL
+     - in
+     - low: VTUNE sets the frequency; high: the frequency word does. Taken
+       while EN is low and held while EN is high; keep it steady while EN
+       rises
+   * - FCW[23:0], FCW_LOAD, SD_MODE[1:0], FCW_ACK
+     - in, in, in, out
+     - the frequency-word modulator's pins (Frequency-word modulator)
 
 Operating conditions
 --------------------
@@ -490,10 +498,9 @@ sigma-delta modulator with an LFSR dither bit (x^15 + x^14 + 1, seed 1) at
 the LSB of the first accumulator, which carries 4 bits below the word's LSB,
 so the dither moves the mean by 2^-19 only. The code is clamped to 1 to 1023,
 since a code of zero stops the oscillator for good, and decoded into 63
-thermometer units of 16 LSB and 4 binary LSBs. The DAC's bank of LSB/4 units
-is not driven: the code changes in whole LSBs only, so in first order the
-mean of codes k and k + 1 lands on the midpoint of their frequencies whatever
-the DAC's step there.
+thermometer units of 16 LSB and 4 binary LSBs. The code changes in whole
+LSBs only, so in first order the mean of codes k and k + 1 lands on the
+midpoint of their frequencies whatever the DAC's step there.
 
 fdac takes the raw clock CLKR, which runs in both output modes, and makes
 its DAC clock from it with a prescaler: the DAC clock is CLKR / 4, and its

@@ -151,7 +151,11 @@ rtl/tmc.sv counts CLK while a window of 1024 reference cycles is open, saturates
 
 The divide-by-two output is built and placed in the top. spice/clkdiv.spice takes the raw clock CLKR from outbuf and passes it to CLK while DIV2 is low. With DIV2 high, a static master-slave toggle on CLKR's rising edge gives CLK high for one raw period and low for the next. DIV2 is buffered on the IP's VDD and passes two flops on CLKR's falling edge, which load from DIV2 while the IP is disabled, and the output select changes only while CLKR and the toggle are both low. The bench `div2` runs the whole oscillator with DIV2 high from before EN, at the 6 MHz setting and at VTUNE = 1.25 V (rows div2_duty and div2_startup). The bench `clkdiv_tran` runs clkdiv alone with a 12 MHz raw clock from kit inverters and CLK's own load: the rise-fall skew of the divided path (div2_skew) and sixteen DIV2 changes at eight phases of a period in both directions (div2_switch_runt, div2_switch_cases, div2_switch_on, div2_switch_off). `make div2-switch` makes the same sixteen changes in the whole oscillator at the 12 MHz setting; a corner takes 7 to 13 minutes, so it is a record outside CI. In the clean-clone CI run just before this release's, on the same circuit, it read every change done by the third raw edge and the shortest CLK pulse 0.097, 0.195 and 0.055 ns longer than CLKR's shortest at tt, ss and ff.
 
-The fractional tuning DAC is built in part. spice/tdacref.spice forces VREFF across R_D (110 kΩ) with a copy of the vtoi OTA, so the unit current is VREFF/R_D. spice/tdac.spice, written by spice/tdac_netlist.py, has 63 thermometer units of 16 LSB, a binary segment of 8, 4, 2 and 1 LSB, and three LSB/4 dither units, all cascoded NMOS sinks steered between vtoi's mirror input MIRIN and a dump node, with static retiming latches. vtoi takes TUNESEL, which holds its pass device off and cuts its OTA. The bench `tdac_dc` reads every unit's current at its steering switch from one operating point and forms DNL and INL over all 1024 codes (rows dac_dnl, dac_inl, dac_monotonic, and the first two in ten mismatch samples). rtl/fdac.sv turns a 24-bit frequency word into the code through a first-order or MASH-1-1 modulator, with its SystemVerilog bench, cocotb bench, reset test and stock flow (fdac_* rows). The top still holds TUNESEL low and places no DAC, so DAC mode has not run in the whole oscillator; signoff/pending lists what is missing.
+The fractional tuning DAC is placed in the top and runs in the whole IP. With TUNESEL high the DAC's current, not vtoi's amplifier, sets the current into vtoi's mirror input MIRIN, so I1, the OUT sink and the guard all follow it, and f = code·k/(R_D·C2). spice/tdacref.spice forces VREFF across R_D (110 kΩ) with a copy of the vtoi amplifier, so the unit current is VREFF/R_D and VREF cancels from the law; a timed start path (a boosted mirror and 28 boost replicas) brings its gate lines up after EN. spice/tdac.spice, written by spice/tdac_netlist.py, has 63 thermometer units of 16 LSB and a binary segment of 8, 4, 2 and 1 LSB split from one unit by sixteen cascodes, all cascoded NMOS sinks steered between MIRIN and a dump node loaded like MIRIN, each through a driver pair from one of fdac's output flops; it has no latches of its own. rtl/fdac.sv runs on CLKR divided by four, only in DAC mode, and turns the 24-bit word into the code through a first-order or MASH-1-1 modulator clamped to 1 to 1023. Latches that are transparent while EN is low hold TUNESEL, SD_MODE, the word and FCW_LOAD, so the part starts in the selected mode at the selected word, and the first DAC edge takes the word over.
+
+The benches `dac_mode` (every corner), `dac_modulator`, `dac_power` (tt) and `dac_off` (ff) run the whole IP, with fdac compiled from rtl/fdac.sv into each run folder and simulated in Icarus through ngspice's d_cosim (benches/dac_fixture.sp). `dac_mode` starts on the 6 MHz word with TUNESEL high and then loads word 1023 (dac_startup, dac_top); `dac_modulator` runs the first-order modulator at k + ½, k, k + 1 and k + 65 with DIV2 high (dac_fraction, dac_step, div2_duty_dac, odd_even_dac); `dac_power` reads the supply power at the 12 MHz word, and the goal dac_power_mw adds fdac's share from `fdac_flow`. `tdac_dc` reads every unit's current at one operating point and the output current directly at codes 0, 1, 24, 25, 30, 31, 32, 511, 512, 1022 and 1023 (DNL, INL and monotonic rows, and the same in ten mismatch samples), and `tdac_start` times the DAC's reference after EN (dac_ref_start).
+
+Which netlist each bench runs: the benches of the VTUNE mode (osc6, span, linearity, supply, cmpbias, power, spantop, startlow, div2, div2_switch, noise, model and the review runs) simulate the subcircuit oscillator, every block but tdacref and tdac, on the strength of the row dac_off, which compares osc6 on the whole IP with the DAC placed and off against the oscillator alone at ff and 125 °C. A whole-IP run costs about 2.2 times as much (osc6 at tt: 83 s alone, 183 s with the DAC placed and off). The DAC benches and `disabled` simulate the whole IP, hingeramp.
 
 ## The drawn core
 

@@ -488,6 +488,112 @@ the ``clkdiv_tran`` figures of clkdiv alone, fed with a 12 MHz raw clock of a
 third high through kit inverters and loaded as CLK is, all from the
 sign-off run of the final CI.
 
+Tuning DAC
+----------
+
+With TUNESEL high the part runs in DAC mode. A current DAC sets the current
+into vtoi's mirror input, and vtoi's amplifier and R are off, so I1, the OUT
+sink and the guard current all follow the DAC, and
+
+.. math::
+
+   I_1 = \frac{\text{code} \cdot V_{REFF}}{128\,R_D}, \qquad
+   f = \frac{I_1}{2 C_2 V_{REF}} \approx \frac{\text{code}}{256\,R_D C_2}
+
+with the code in LSB: four units of 16 LSB carry VREFF/R_D, and the mirror
+gives I1 as half its input. VREF cancels, and R_D (110 kΩ, res_high_po) and
+C2 set the law: 17.25 MHz full scale at tt (``tdac_dc``), an LSB of about
+16.8 kHz. tdacref forces VREFF across R_D with a copy of the vtoi
+amplifier and gives the units' gate and cascode lines VGN and VCN; it is on
+only while EN and the latched mode are both high. tdac has 63 thermometer
+units of 16 LSB and a binary segment of 8, 4, 2 and 1 LSB, split from one
+unit by sixteen cascodes. Each unit is a cascoded NMOS sink steered between
+the mirror input and a dump node that sixteen mirror units load like the
+mirror input, so a unit's current does not depend on the code. Steered units
+draw full scale at every code. The frequency-word modulator fdac (next
+section) gives the code from its output flops through a driver pair a unit.
+
+After EN the DAC's lines start from VSS and carry about 40 pF of gates, so
+tdacref starts in two timed phases: a boosted mirror charges VGN and VCN for
+about 0.15 µs, and then 28 extra replica units at the units' own current
+density settle them before they are switched away.
+
+The figures below are from ``signoff sim`` runs of the whole IP (schematic
+blocks, extracted core) with fdac in Icarus, at the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row)
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - First CLK edge after EN, 6 MHz word (dac_startup)
+     - at most 2 µs
+     - 0.625 µs
+     - 0.673 µs
+     - 0.642 µs
+   * - Frequency at word 1023 (dac_top)
+     - at least 12 MHz
+     - 17.15 MHz
+     - 13.93 MHz
+     - 21.45 MHz
+   * - f at k + ½ against the midpoint of k and k + 1, first order (dac_fraction)
+     - within ±0.1 LSB
+     - −0.030 LSB
+     -
+     -
+   * - LSB at the 6 MHz word
+     -
+     - 16.81 kHz
+     -
+     -
+   * - Period from which a 64-LSB step is within 0.1 % (dac_step)
+     - at most 6
+     - 2
+     -
+     -
+   * - Odd against even periods at the 6 MHz word (odd_even_dac)
+     - within ±0.1 %
+     - 0.023 %
+     -
+     -
+   * - Duty of the divided CLK in DAC mode (div2_duty_dac)
+     - 49.5 to 50.5 %
+     - 50.01 %
+     -
+     -
+   * - Supply power at the 12 MHz word, bench currents included (dac_power_analog)
+     - at most 0.70 mW
+     - 0.669 mW
+     -
+     -
+   * - The same with fdac's 0.026 mW (goal dac_power_mw)
+     - at most 0.70 mW
+     - 0.695 mW
+     -
+     -
+   * - 6 MHz setting with the DAC placed and off, against the oscillator
+       alone (dac_off)
+     - within ±0.05 %
+     -
+     -
+     - +0.015 %
+   * - I1 within 1 % after EN, DAC and vtoi alone (dac_ref_start, not met)
+     - at most 0.5 µs
+     - 0.69 µs
+     - 0.94 µs
+     - 0.88 µs
+
+DNL, INL and monotonicity over all 1024 codes, from every unit's current at
+one operating point (``tdac_dc``), are in the characteristics table. At the
+top word the odd and even periods differ by up to 0.06 % at ss and ff
+(``dac_mode``), where the period is shortest. The DAC's own start limits the
+first periods in DAC mode: I1 reaches 1 % of its final value 0.69 µs after EN
+at tt and 1.15 µs at ss and 125 °C (``tdac_start``), later than the 0.5 µs
+that the project holds it to.
+
 Frequency-word modulator
 ------------------------
 

@@ -772,3 +772,18 @@ Supply stepped inside one run
    0.088 %. The supply bench keeps its three transients (doc/cpu_time.rst
    has the runs). The settling test cannot see a slow offset of the tap,
    which signoff/pending lists.
+
+Disabled current with the DAC placed
+   With tdac in the top the disabled current at ff read 1.65 µA against
+   1 µA: the 134 inverters of the units' driver pairs, at l = 0.15 and 0.18,
+   leaked about 0.72 µA with EN low. At l = 0.5 the IP reads 0.94 µA at ff
+   (``disabled``), against 0.91 µA without the DAC. fdac's standard cells are
+   not in this figure: at the kit's ff Liberty (100 °C, 1.95 V) they leak
+   about 7.2 µA, which signoff/pending lists.
+
+Whole-IP runs three times as dense in time points
+   The first DAC-mode runs took 35,907 time points for 4.6 µs at tt, against
+   about 2,950 a microsecond in osc6, and twice as many points a reversal:
+   ngspice cuts trtol from 7 to 1 wherever an XSPICE device sits. The DAC
+   benches set ``xtrtol`` to 7, the integration of every other bench, and
+   the same run took 18,745 points.

@@ -579,7 +579,7 @@ blocks, extracted core) with fdac in Icarus, at the corner named.
      - within ±0.05 %
      -
      -
-     - +0.015 %
+     - +0.014 %
    * - I1 within 1 % after EN, DAC and vtoi alone (dac_ref_start, not met)
      - at most 0.5 µs
      - 0.69 µs
@@ -588,8 +588,8 @@ blocks, extracted core) with fdac in Icarus, at the corner named.
 
 DNL, INL and monotonicity over all 1024 codes, from every unit's current at
 one operating point (``tdac_dc``), are in the characteristics table. At the
-top word the odd and even periods differ by up to 0.06 % at ss and ff
-(``dac_mode``), where the period is shortest. The DAC's own start limits the
+top word, where the period is shortest, the odd and even periods differ by
+0.10 % at tt and 0.06 % at ss and ff (``dac_mode``); no row holds them there. The DAC's own start limits the
 first periods in DAC mode: I1 reaches 1 % of its final value 0.69 µs after EN
 at tt and 1.15 µs at ss and 125 °C (``tdac_start``), later than the 0.5 µs
 that the project holds it to.

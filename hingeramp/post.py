@@ -570,19 +570,29 @@ def segment(edges, begin, end, tolerance, window_s=None, multiple=4, skip=CODE_S
     return measure.settled_frequency(inside, tolerance, skip=skip, window_s=window_s, multiple=multiple)
 
 
-def dac_mode():
-    time, vectors = measure.read_wrdata(run_folder() / "dac_mode.txt", DAC_RECORD)
+def dac_record(name, words):
+    """A DAC-mode run's record, enable time, CLKR edges and the times its words were taken.
+
+    Fails on a stall, on a part that left DAC mode while enabled, and on a count of words
+    taken other than words.
+    """
+    time, vectors = measure.read_wrdata(run_folder() / f"{name}.txt", DAC_RECORD)
     start = enable_time(time, vectors["en"])
     edges, _ = clock_edges(time, vectors, "clkr", start)
     if edges.size == 0:
-        raise measure.MeasurementError("dac_mode: stalled, no CLKR edge after enable")
+        raise measure.MeasurementError(f"{name}: stalled, no CLKR edge after enable")
     dacsel = float(np.min(vectors["dacsel"][time > start]))
     if dacsel < 0.5 * float(np.mean(vectors["vdd"])):
-        raise measure.MeasurementError("dac_mode: the part left DAC mode while enabled")
-    report("t_first_us", (edges[0] - start) * 1e6)
+        raise measure.MeasurementError(f"{name}: the part left DAC mode while enabled")
     taken = words_taken(time, vectors, start)
-    if taken.size != 1:
-        raise measure.MeasurementError(f"dac_mode: {taken.size} words taken after enable, 1 expected")
+    if taken.size != words:
+        raise measure.MeasurementError(f"{name}: {taken.size} words taken after enable, {words} expected")
+    return time, vectors, start, edges, taken
+
+
+def dac_mode():
+    time, _, start, edges, taken = dac_record("dac_mode", 1)
+    report("t_first_us", (edges[0] - start) * 1e6)
     try:
         report("f_word_mhz", segment(edges, start, taken[0], SETTLED, skip=2) / 1e6)
     except measure.MeasurementError as error:
@@ -595,13 +605,9 @@ def dac_mode():
     report("odd_even_top_pct", odd_even_percent(window))
 
 
-
-
-
 def dac_power():
     result = oscillation(run_folder() / "dac_power.txt", "dac_power", extra=["isup"], window_s=FAST_WINDOW_S)
     supply_power(result, "dac_power")
-
 
 
 # first order at a half fraction alternates every DAC cycle of four raw periods
@@ -628,14 +634,7 @@ def step_periods(edges, begin, before_hz, after_hz, share=STEP_SHARE):
 
 
 def dac_modulator():
-    time, vectors = measure.read_wrdata(run_folder() / "dac_modulator.txt", DAC_RECORD)
-    start = enable_time(time, vectors["en"])
-    edges, _ = clock_edges(time, vectors, "clkr", start)
-    if edges.size == 0:
-        raise measure.MeasurementError("dac_modulator: stalled, no CLKR edge after enable")
-    taken = words_taken(time, vectors, start)
-    if taken.size != 3:
-        raise measure.MeasurementError(f"dac_modulator: {taken.size} words taken after enable, 3 expected")
+    time, vectors, start, edges, taken = dac_record("dac_modulator", 3)
     pattern = 2 * FIRST_ORDER_PATTERN_PERIODS
 
     def settled(begin, end, multiple, label):

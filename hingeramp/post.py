@@ -594,10 +594,6 @@ def dac_mode():
     time, _, start, edges, taken = dac_record("dac_mode", 1)
     report("t_first_us", (edges[0] - start) * 1e6)
     try:
-        report("f_word_mhz", segment(edges, start, taken[0], SETTLED, skip=2) / 1e6)
-    except measure.MeasurementError as error:
-        print(f"dac_mode at the 6 MHz word: {error}")
-    try:
         report("f_top_mhz", segment(edges, taken[0], time[-1], DAC_TOP, window_s=TOP_WINDOW_S) / 1e6)
     except measure.MeasurementError as error:
         print(f"dac_mode at the top word: {error}")

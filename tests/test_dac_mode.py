@@ -75,7 +75,6 @@ def test_dac_mode_known_answer(tmp_path, monkeypatch, capsys):
     assert post.main(["post", "dac_mode"]) == 0
     said = figures(capsys.readouterr().out)
     assert said["t_first_us"] == pytest.approx(0.7, abs=1e-3)
-    assert said["f_word_mhz"] == pytest.approx(6.0, rel=1e-3)
     assert said["f_top_mhz"] == pytest.approx(17.0, rel=1e-3)
 
 

@@ -79,17 +79,31 @@ def status(row, corners):
     return "goal, not met" if row.get("stretch") else "missed"
 
 
+# where each bench's figures come from
+OSCILLATOR = "transistors, oscillator with the extracted core"
+WHOLE_IP = "transistors, whole IP with the extracted core, fdac in Icarus"
+SOURCES = {
+    "model": "model against transistors",
+    "tmc": "logic, Icarus", "fdac": "logic, Icarus",
+    "tmc_flow": "routed logic, OpenROAD", "fdac_flow": "routed logic, OpenROAD and Icarus",
+    "core_loop": "extracted core alone",
+    "dac_mode": WHOLE_IP, "dac_modulator": WHOLE_IP, "dac_power": WHOLE_IP,
+    "dac_off": "transistors, whole IP and oscillator alone, extracted core",
+    "disabled": "transistors, whole IP with the extracted core, fdac not simulated",
+    "tdac_dc": "schematic, DAC blocks with vtoi", "tdac_start": "schematic, DAC blocks with vtoi and bias",
+    "clkdiv_tran": "schematic, clkdiv alone", "vtoi_enable": "schematic, vtoi alone",
+    "review_phases": "schematic, phase logic alone", "csa_loop": "schematic blocks, extracted core, loop opened",
+    "vi_loop": "schematic, vtoi alone, loop opened", "noise": "transistors, extracted core, .noise estimate",
+}
+
+
 def source(config, row):
     bench = row["figure"].split(".")[0]
-    if bench == "model":
-        return "model against transistors"
-    if bench == "tmc":
-        return "logic, Icarus"
-    if bench == "tmc_flow":
-        return "routed logic, OpenROAD"
+    if bench in SOURCES:
+        return SOURCES[bench]
     if config == "core":
         return "extracted core alone"
-    return "transistors, extracted core"
+    return OSCILLATOR
 
 
 def main():

@@ -2,25 +2,82 @@ CPU time of the benches
 =======================
 
 The whole ``.ci/run`` of this release, on a clean clone with an empty HOME,
-took 34.9 minutes on 8 cores, over the 30 minutes that the project aims at.
-The steps of that run took:
+took 40.5 minutes on 8 cores and 238 core-minutes of user and system time,
+which .ci/run prints at its end. That is over the 30 minutes and the 180
+core-minutes that the project holds CI to, so that a 2-core machine stays
+well inside CI's limit of 120 minutes; signoff/pending lists it. The rows of
+``signoff run signoff/hingeramp.toml`` took 2157 s and its planted faults
+129 s. Summed over the run folders (the time from each deck's command to its
+log), the benches took:
 
 .. list-table::
    :header-rows: 1
 
-   * - Step
-     - Time
-   * - pytest, the layout and its extraction, ``make review`` and
-       ``signoff run signoff/core.toml``
-     - about 2.4 minutes (the total less the two steps below)
-   * - ``signoff run signoff/hingeramp.toml``, rows
-     - 1767 s
-   * - ``signoff run signoff/hingeramp.toml``, planted faults
-     - 185 s
+   * - Bench
+     - Runs
+     - Summed time
+   * - supply (three supplies at three temperatures and each corner)
+     - 9
+     - 2585 s
+   * - cmpbias (three corners and ten samples)
+     - 13
+     - 2240 s
+   * - span
+     - 6
+     - 1442 s
+   * - dac_mode (whole IP, every corner)
+     - 3
+     - 1389 s
+   * - linearity
+     - 3
+     - 1278 s
+   * - model (block fits, osc6 and spantop at each corner)
+     - 54
+     - 1235 s
+   * - dac_modulator (whole IP, 19 µs at tt)
+     - 1
+     - 1135 s
+   * - spantop (ten samples at ss and 125 °C)
+     - 10
+     - 677 s
+   * - div2
+     - 3
+     - 509 s
+   * - dac_off (whole IP and the oscillator alone at ff)
+     - 2
+     - 395 s
+   * - osc6
+     - 3
+     - 319 s
+   * - clkdiv_tran
+     - 3
+     - 296 s
+   * - dac_power (whole IP at tt)
+     - 1
+     - 293 s
+   * - tdac_dc, tdac_start, disabled, power, startlow and the rest
+     - 56
+     - 610 s
 
-The previous release took 23.1 minutes. Two changes of this release add
-the time. clkdiv sits in every whole-oscillator run, and osc6 at tt, run
-side by side with and without it, took 78.7 s and 57.9 s (11,601 against
+fdac_flow took 373 s and tmc_flow 195 s of wall time on up to 4 cores.
+
+The tuning DAC adds most of the rise. tdac and tdacref hold about 750
+MOSFETs, and every MOSFET costs about the same per time point whether it
+switches or idles: osc6 at tt took 83 s on the oscillator alone and 183 s
+on the whole IP with the DAC placed and off (``signoff sim``, one run each,
+side by side while other runs shared the machine). The VTUNE-mode benches therefore run the
+oscillator without the DAC, and the row dac_off holds the two within 0.05 %
+(+0.014 % at ff and 125 °C). The DAC-mode benches run the whole IP with fdac
+in Icarus. ngspice cuts trtol from 7 to 1 wherever an XSPICE device sits,
+which doubled the time points of every reversal (35,907 against 18,745 for
+dac_mode at tt), so those decks set ``xtrtol`` to 7, as every other bench
+integrates. dac_modulator, one run of 19 µs, is the longest single run and
+ends the rows' check: signoff starts it after the locked rows' benches, about
+14 minutes in.
+
+The release before took 34.9 minutes, and the one before that 23.1
+minutes. Two changes of that release added the time. clkdiv sits in every
+whole-oscillator run, and osc6 at tt, run side by side with and without it, took 78.7 s and 57.9 s (11,601 against
 10,884 time points): the divider's 104 devices make each time point
 dearer. The modes add the benches div2 (whole oscillator, two runs a
 corner), clkdiv_tran, tdac_dc, fdac and fdac_flow (about 4.4 minutes on 4

@@ -395,9 +395,10 @@ and are not in this build yet; signoff/pending lists them.
        draws no supply current, so no bench would see its share.
      - blocks the DAC-mode power row
      - The vtoi amplifier and R are off in DAC mode, the full scale is 17.25
-       MHz, and fdac's share comes from OpenSTA on its routed netlist.
-     - rows dac_power_analog and fdac_power, and the goal dac_power_mw, their
-       sum, at 0.70 mW
+       MHz, and fdac's share comes from OpenSTA on its routed netlist: 0.669
+       plus 0.026 mW at the 12 MHz word.
+     - rows dac_power_analog (dac_power) and fdac_power (fdac_flow), and the
+       goal dac_power_mw, their sum, at 0.70 mW
    * - M4
      - The modes' rows as first sketched added about 88 core-minutes of
        whole-oscillator runs and 13,312 DC solutions.
@@ -418,9 +419,14 @@ and are not in this build yet; signoff/pending lists them.
      - The DAC's gate line starts at VSS and is charged by 3.6 µA, so I1 was
        within 1 % only 9.6 µs after the DAC came on.
      - blocks start-up in DAC mode
-     - A start path for tdacref's reference and gate lines (see the pending
-       list for its state).
-     - own row dac_ref_start (tdac_start, every corner); dac_startup
+     - tdacref starts in two timed phases: a boosted mirror charges VGN and
+       VCN, then 28 replica units at the units' own density settle them. I1
+       is within 1 % 0.69 µs after EN at tt and 0.94 µs at ss, against the
+       0.5 µs that the plan asks; the part's first edge in DAC mode comes
+       0.63 to 0.67 µs after EN.
+     - own row dac_ref_start (tdac_start, every corner), not met after two
+       recorded attempts and in the pending list; dac_startup (dac_mode,
+       every corner)
    * - R21
      - 154 flops of fdac on a 12 MHz clock cost about 96 µW of clock power,
        beside a 0.66 mW analog share.
@@ -449,9 +455,11 @@ and are not in this build yet; signoff/pending lists them.
        run would pay for them.
      - blocks the CI aim
      - tdac keeps units, switches and one driver pair a unit (561 MOSFETs,
-       596 with tdacref); the VTUNE-mode rows run the oscillator without the
-       DAC; the supply bench steps VDD in one run a temperature; the model
-       fits from fewer runs.
+       750 with tdacref and its start path); the VTUNE-mode rows run the
+       oscillator without the DAC; the model fits from cheaper runs. Stepping
+       VDD inside one supply run reads the supply shift wrong (design notes),
+       so the supply bench keeps its three runs. CI still takes 238
+       core-minutes, which the pending list carries.
      - core-minutes printed at the end of .ci/run; doc/cpu_time.rst
    * - M6
      - A TUNESEL change while running brought the incoming path up before the

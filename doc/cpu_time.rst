@@ -63,31 +63,31 @@ fdac_flow took 373 s and tmc_flow 195 s of wall time on up to 4 cores.
 
 The tuning DAC adds most of the rise. tdac and tdacref hold about 750
 MOSFETs, and every MOSFET costs about the same per time point whether it
-switches or idles: osc6 at tt took 83 s on the oscillator alone and 183 s
-on the whole IP with the DAC placed and off (``signoff sim``, one run each,
-side by side while other runs shared the machine). The VTUNE-mode benches therefore run the
-oscillator without the DAC, and the row dac_off holds the two within 0.05 %
-(+0.014 % at ff and 125 °C). The DAC-mode benches run the whole IP with fdac
-in Icarus. ngspice cuts trtol from 7 to 1 wherever an XSPICE device sits,
-which doubled the time points of every reversal (35,907 against 18,745 for
-dac_mode at tt), so those decks set ``xtrtol`` to 7, as every other bench
-integrates. dac_modulator, one run of 19 µs, is the longest single run and
-ends the rows' check: signoff starts it after the locked rows' benches, about
-14 minutes in.
+switches or idles: osc6 at tt took 83 s on the oscillator alone and 183 s on
+the whole IP with the DAC placed and off (``signoff sim``, one run each,
+side by side while other runs shared the machine). The VTUNE-mode benches
+therefore run the oscillator without the DAC, and the row dac_off holds the
+two within 0.05 % (+0.014 % at ff and 125 °C). The DAC-mode benches run the
+whole IP with fdac in Icarus. ngspice cuts trtol from 7 to 1 wherever an
+XSPICE device sits, which doubled the time points of every reversal (35,907
+against 18,745 for dac_mode at tt), so those decks set ``xtrtol`` to 7, as
+every other bench integrates. dac_modulator, one run of 19 µs, is the
+longest single run and ends the rows' check: signoff starts it after the
+locked rows' benches, about 14 minutes in.
 
-The release before took 34.9 minutes, and the one before that 23.1
-minutes. Two changes of that release added the time. clkdiv sits in every
-whole-oscillator run, and osc6 at tt, run side by side with and without it, took 78.7 s and 57.9 s (11,601 against
-10,884 time points): the divider's 104 devices make each time point
-dearer. The modes add the benches div2 (whole oscillator, two runs a
-corner), clkdiv_tran, tdac_dc, fdac and fdac_flow (about 4.4 minutes on 4
-cores). signoff starts a bench with the first row that uses it, locked rows
-first, so div2, clkdiv_tran and fdac_flow start about 24 minutes into the
-rows' check and end it. The sixteen DIV2 changes in the whole oscillator
-(``make div2-switch``) took 7 to 13 minutes a corner and ran alone at the
-end of an earlier run of this circuit, whose rows took 1740 s with it, so
-they are a record outside CI and clkdiv_tran makes the same changes on the
-block alone.
+The release before took 34.9 minutes, and the one before that 23.1 minutes.
+Two changes of that release added the time. clkdiv sits in every
+whole-oscillator run, and osc6 at tt, run side by side with and without it,
+took 78.7 s and 57.9 s (11,601 against 10,884 time points): the divider's
+104 devices make each time point dearer. The modes add the benches div2
+(whole oscillator, two runs a corner), clkdiv_tran, tdac_dc, fdac and
+fdac_flow (about 4.4 minutes on 4 cores). signoff starts a bench with the
+first row that uses it, locked rows first, so div2, clkdiv_tran and
+fdac_flow start about 24 minutes into the rows' check and end it. The
+sixteen DIV2 changes in the whole oscillator (``make div2-switch``) took 7
+to 13 minutes a corner and ran alone at the end of an earlier run of this
+circuit, whose rows took 1740 s with it, so they are a record outside CI and
+clkdiv_tran makes the same changes on the block alone.
 
 The whole-oscillator benches (every deck that includes benches/fixture.sp)
 and the model fit's packet run solve their matrix with KLU. The noise bench
@@ -169,15 +169,16 @@ tap, and the tap settles far more slowly than the dwell that would save time.
 The input pair of the vtoi OTA has its wells at VDD, and a cancellation
 capacitor ties the tap to PBIAS, which follows VDD. A 0.18 V step of VDD in
 0.1 µs (read after the fixture's 0.5 Ω) therefore lifts the 42 pF tap by
-about 0.23 mV, 0.16 % of its 143 mV at the 6 MHz setting, and the tap returns
-with its own time constant of 10 to 15 µs. VREFF, VL, VM, PBIAS and the
-bench's IBIAS node, each averaged over four periods, are within 0.01 mV of
-their final values 0.3 µs after the step. The frequency follows the tap,
+about 0.23 mV, 0.16 % of its 143 mV at the 6 MHz setting, and the tap
+returns with its own time constant of 10 to 15 µs. VREFF, VL, VM, PBIAS and
+the bench's IBIAS node, each averaged over four periods, are within 0.01 mV
+of their final values 0.3 µs after the step. The frequency follows the tap,
 while the two halves of a 2 µs window agree within 0.015 % from 3 µs after
-the step on, so the settling test passes long before the figure is true. Runs of the supply deck with EN at 0.2 µs, one step from 1.62 to
-1.8 V at 4.4 µs, where today's runs end, and 40 µs at 1.8 V gave,
-against today's separate run at 1.8 V of the same corner (``supply``,
-schematic blocks, extracted core):
+the step on, so the settling test passes long before the figure is true.
+Runs of the supply deck with EN at 0.2 µs, one step from 1.62 to 1.8 V at
+4.4 µs, where today's runs end, and 40 µs at 1.8 V gave, against today's
+separate run at 1.8 V of the same corner (``supply``, schematic blocks,
+extracted core):
 
 .. list-table::
    :header-rows: 1

@@ -2,13 +2,15 @@ CPU time of the benches
 =======================
 
 The whole ``.ci/run`` of this release, on a clean clone with an empty HOME,
-took 40.5 minutes on 8 cores and 238 core-minutes of user and system time,
+took 43.2 minutes on 8 cores and 247 core-minutes of user and system time,
 which .ci/run prints at its end. That is over the 30 minutes and the 180
 core-minutes that the project holds CI to, so that a 2-core machine stays
 well inside CI's limit of 120 minutes; signoff/pending lists it. The rows of
-``signoff run signoff/hingeramp.toml`` took 2157 s and its planted faults
-129 s. Summed over the run folders (the time from each deck's command to its
-log), the benches took:
+``signoff run signoff/hingeramp.toml`` took 2297 s and its planted faults
+151 s. An earlier clean-clone run of the same circuits, before the last
+changes to the posts and the documents, took 40.5 minutes and 238
+core-minutes. Summed over the run folders of the later run (the time from
+each deck's command to its log), the benches took:
 
 .. list-table::
    :header-rows: 1
@@ -18,48 +20,48 @@ log), the benches took:
      - Summed time
    * - supply (three supplies at three temperatures and each corner)
      - 9
-     - 2585 s
+     - 2234 s
    * - cmpbias (three corners and ten samples)
      - 13
-     - 2240 s
-   * - span
-     - 6
-     - 1442 s
+     - 2063 s
    * - dac_mode (whole IP, every corner)
      - 3
-     - 1389 s
-   * - linearity
-     - 3
-     - 1278 s
-   * - model (block fits, osc6 and spantop at each corner)
-     - 54
-     - 1235 s
+     - 1601 s
    * - dac_modulator (whole IP, 19 µs at tt)
      - 1
-     - 1135 s
+     - 1388 s
+   * - model (block fits, osc6 and spantop at each corner)
+     - 54
+     - 1273 s
+   * - span
+     - 6
+     - 1141 s
+   * - linearity
+     - 3
+     - 1041 s
    * - spantop (ten samples at ss and 125 °C)
      - 10
-     - 677 s
+     - 749 s
    * - div2
      - 3
-     - 509 s
+     - 548 s
    * - dac_off (whole IP and the oscillator alone at ff)
      - 2
-     - 395 s
-   * - osc6
-     - 3
-     - 319 s
-   * - clkdiv_tran
-     - 3
-     - 296 s
+     - 461 s
    * - dac_power (whole IP at tt)
      - 1
-     - 293 s
+     - 355 s
+   * - clkdiv_tran
+     - 3
+     - 289 s
+   * - osc6
+     - 3
+     - 246 s
    * - tdac_dc, tdac_start, disabled, power, startlow and the rest
-     - 56
-     - 610 s
+     - 52
+     - 676 s
 
-fdac_flow took 373 s and tmc_flow 195 s of wall time on up to 4 cores.
+fdac_flow took 396 s and tmc_flow 178 s of wall time on up to 4 cores.
 
 The tuning DAC adds most of the rise. tdac and tdacref hold about 750
 MOSFETs, and every MOSFET costs about the same per time point whether it

@@ -518,8 +518,10 @@ tdacref starts in two timed phases: a boosted mirror charges VGN and VCN for
 about 0.15 µs, and then 28 extra replica units at the units' own current
 density settle them before they are switched away.
 
-The figures below are from ``signoff sim`` runs of the whole IP (schematic
-blocks, extracted core) with fdac in Icarus, at the corner named.
+The figures below are from the ``signoff run`` of this release's clean-clone
+CI: the whole IP (schematic blocks, extracted core) with fdac in Icarus, at
+the corner named, except dac_ref_start, which runs tdacref, tdac, vtoi and
+bias alone.
 
 .. list-table::
    :header-rows: 1

@@ -73,7 +73,7 @@ Longer records run outside CI. `make settle` runs the oscillator for 24 µs afte
 
 ## Results
 
-Every figure below was made by the `signoff run` of one `.ci/run` on a clean clone of the final circuits. The Bench column names the run of that sign-off that made it. The oscillator's rows are simulated with the drawn core extracted from its layout (Magic's netlist less the MIM overlap that its deck counts twice, see The drawn core) and every other block from its schematic; model_* rows compare the fitted model with those transistors, tmc_* rows are the controller's logic, and core_pm is the extracted core alone (signoff/core.toml). The corners are the specification's tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low); span and supply also run at the temperatures of their rows, and each figure is the one nearest its limit. Every frequency is taken from a settled window (its two halves agree within 0.1 %, or within a tenth of the row's margin for the span ends and the linearity runs). Rows marked own are the project's own, in signoff/hingeramp.toml; the others are the specification's, locked.
+Every figure below was made by the `signoff run` of one `.ci/run` on a clean clone of the final circuits. The Bench column names the run of that sign-off that made it. The oscillator's rows are simulated with the drawn core extracted from its layout (Magic's netlist less the MIM overlap that its deck counts twice, see The drawn core) and every other block from its schematic; the VTUNE-mode benches run the oscillator without the DAC and the dac_mode, dac_modulator, dac_power, dac_off and disabled benches the whole IP (see Divide-by-two output and tuning DAC). model_* rows compare the fitted model with those transistors, tmc_* and fdac_* rows are logic (Icarus, and the routed netlist for the flow's rows), tdac_dc, tdac_start, clkdiv_tran, vtoi_enable and review_phases are schematic blocks alone, and core_pm is the extracted core alone (signoff/core.toml). doc/characteristics.rst names the netlist of every row. The corners are the specification's tt (1.8 V, 27 °C), ss (1.62 V, −40 °C, resistors and capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low); span and supply also run at the temperatures of their rows, and each figure is the one nearest its limit. Every frequency is taken from a settled window (its two halves agree within 0.1 %, or within a tenth of the row's margin for the span ends and the linearity runs). Rows marked own are the project's own, in signoff/hingeramp.toml; the others are the specification's, locked.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -81,15 +81,15 @@ Every figure below was made by the `signoff run` of one `.ci/run` on a clean clo
 | function | 4 to 9 MHz | 5.879 | 4.781 | 7.287 | osc6 | met |
 | span_top | at least 12 MHz | 15.98 | 12.66 | 21.03 | span | met |
 | span_low | at most 1 MHz | 0.6772 | 0.5486 | 0.8529 | span | met |
-| linearity | at most 0.3 MHz | 0.001555 | 0.005336 | 0.005057 | linearity | met |
-| supply | at most 1.5 % | 0.1455 | 0.144 | 0.1816 | supply | met |
-| cmp_bias | at most 0.5 % | 0.004283 | 0.003287 | 0.001261 | cmpbias | met |
-| cmp_bias_mismatch | at most 0.5 %, every one of 10 samples | 0.008049 |  |  | cmpbias | met |
+| linearity | at most 0.3 MHz | 0.00158 | 0.005413 | 0.005076 | linearity | met |
+| supply | at most 1.5 % | 0.1451 | 0.1458 | 0.1821 | supply | met |
+| cmp_bias | at most 0.5 % | 0.0005948 | 0.002471 | 2.194e-05 | cmpbias | met |
+| cmp_bias_mismatch | at most 0.5 %, every one of 10 samples | 0.008504 |  |  | cmpbias | met |
 | csa_pm | at least 55 deg | 86.37 | 91.04 | 80.19 | csa_loop | met |
 | vi_pm | at least 55 deg | 75.04 | 76.69 | 73.95 | vi_loop | met |
 | startup | at most 2 us | 0.6239 | 0.72 | 0.5199 | osc6 | met |
 | power | at most 0.75 mW | 0.6208 |  |  | power | met |
-| model_agreement | at most 2 % | 0.1817 | 0.3619 | 0.1031 | model | met |
+| model_agreement | at most 2 % | 0.1829 | 0.377 | 0.1055 | model | met |
 | model_gain | 12.6 to 15.4 MHz/V | 13.55 |  |  | model | met |
 | phase_noise | at most -103 dBc/Hz (goal) | -95.79 | -96.33 | -94.86 | noise | goal, not met |
 | tmc_bench | at most 0 | 0 |  |  | tmc | met |
@@ -100,24 +100,38 @@ Every figure below was made by the `signoff run` of one `.ci/run` on a clean clo
 | tmc_hold_slow | at least 0 ns | 0.304 |  |  | tmc_flow | met |
 | tmc_setup_fast | at least 0 ns | 14.75 |  |  | tmc_flow | met |
 | tmc_hold_fast | at least 0 ns | 0.106 |  |  | tmc_flow | met |
+| dac_fraction (own) | -0.1 to 0.1 LSB | -0.03017 |  |  | dac_modulator | met |
+| dac_startup (own) | at most 2 us | 0.6251 | 0.6735 | 0.6419 | dac_mode | met |
+| dac_top (own) | at least 12 MHz | 17.15 | 13.93 | 21.45 | dac_mode | met |
+| odd_even_dac (own) | -0.1 to 0.1 % | 0.02253 |  |  | dac_modulator | met |
+| dac_off (own) | -0.05 to 0.05 % |  |  | 0.01369 | dac_off | met |
+| dac_step (own) | at most 6 | 2 |  |  | dac_modulator | met |
+| div2_duty_dac (own) | 49.5 to 50.5 % | 50.01 |  |  | dac_modulator | met |
+| dac_power_analog (own) | at most 0.7 mW | 0.6693 |  |  | dac_power | met |
 | start_from_low (own) | at least 12 MHz |  |  | 22.76 | startlow | met |
 | one_toggle (own) | 1 to 1 | 1 | 1 | 1 | review_phases | met |
 | glitch_immunity (own) | at most 0 | 0 | 0 | 0 | review_phases | met |
-| drift (own) | -0.2 to 0.2 % | -0.002179 | 0.004337 | -0.01467 | osc6 | met |
-| odd_even (own) | -0.1 to 0.1 % | -0.02383 | -0.0223 | -0.04561 | osc6 | met |
+| drift (own) | -0.2 to 0.2 % | -0.003704 | 0.005205 | -0.01392 | osc6 | met |
+| odd_even (own) | -0.1 to 0.1 % | -0.01783 | -0.01811 | -0.04541 | osc6 | met |
 | tap_kick (own) | at most 0.3 mV | 0.2093 | 0.185 | 0.2779 | vtoi_enable | met |
-| law_spread (own) | at most 0.01, sigma/mean of 10 samples | 0.005017 |  |  | cmpbias | met |
-| first_period (own) | at least 0.95 | 0.9996 | 0.9911 | 0.9904 | cmpbias | met |
+| law_spread (own) | at most 0.01, sigma/mean of 10 samples | 0.01076 |  |  | cmpbias | missed |
+| first_period (own) | at least 0.95 | 0.9995 | 0.9911 | 0.9907 | cmpbias | met |
+| first_period_mismatch (own) | at least 0.95, every one of 10 samples | 0.9936 |  |  | cmpbias | met |
 | phase_noise_tt (own) | at most -96 dBc/Hz | -95.79 |  |  | noise | missed |
-| span_top_mismatch (own) | at least 12 MHz, every one of 10 samples |  | 12.55 |  | spantop | met |
-| disabled_current (own) | at most 1 uA | 0.004654 | 0.002977 | 0.9078 | disabled | met |
-| model_top (own) | at most 2 % | 0.6347 | 0.8698 | 0.03207 | model | met |
-| first_period_mismatch (own) | at least 0.95, every one of 10 samples | 0.9948 |  |  | cmpbias | met |
-| dac_dnl (own) | at most 0.5 LSB | 0.01563 | 0.006189 | 0.07627 | tdac_dc | met |
-| dac_dnl_mismatch (own) | at most 0.5 LSB, every one of 10 samples | 0.3564 |  |  | tdac_dc | met |
-| dac_inl (own) | at most 2 LSB | 0.01539 | 0.006093 | 0.07508 | tdac_dc | met |
-| dac_inl_mismatch (own) | at most 2 LSB, every one of 10 samples | 0.6462 |  |  | tdac_dc | met |
+| span_top_mismatch (own) | at least 12 MHz, every one of 10 samples |  | 12.52 |  | spantop | met |
+| disabled_current (own) | at most 1 uA | 0.008207 | 0.00597 | 0.9378 | disabled | met |
+| model_top (own) | at most 2 % | 0.6403 | 0.8572 | 0.03064 | model | met |
+| dac_dnl (own) | at most 0.5 LSB | 0.006029 | 0.01832 | 0.07104 | tdac_dc | met |
+| dac_dnl_mismatch (own) | at most 0.5 LSB, every one of 10 samples | 0.2845 |  |  | tdac_dc | met |
+| dac_inl (own) | at most 2 LSB | 0.005935 | 0.01803 | 0.06993 | tdac_dc | met |
+| dac_inl_mismatch (own) | at most 2 LSB, every one of 10 samples | 0.5426 |  |  | tdac_dc | met |
 | dac_monotonic (own) | at least 1 | 1 | 1 | 1 | tdac_dc | met |
+| dac_ref_start (own) | at most 0.5 us | 0.6883 | 0.9423 | 0.8791 | tdac_start | missed |
+| dac_dnl_direct (own) | at most 0.5 LSB | 0.05447 | 0.06095 | 0.1085 | tdac_dc | met |
+| dac_dnl_direct_mismatch (own) | at most 0.5 LSB, every one of 10 samples | 0.1678 |  |  | tdac_dc | met |
+| dac_inl_direct (own) | at most 2 LSB | 0.1026 | 0.1564 | 0.1291 | tdac_dc | met |
+| dac_inl_direct_mismatch (own) | at most 2 LSB, every one of 10 samples | 0.5344 |  |  | tdac_dc | met |
+| dac_monotonic_direct (own) | at least 1 | 1 | 1 | 1 | tdac_dc | met |
 | div2_duty (own) | 49.5 to 50.5 % | 50.03 | 50.03 | 50.03 | div2 | met |
 | div2_startup (own) | at most 2 us | 0.6241 | 0.7206 | 0.52 | div2 | met |
 | div2_switch_runt (own) | at least 0 ps | 90 | 188 | 50 | clkdiv_tran | met |
@@ -129,15 +143,18 @@ Every figure below was made by the `signoff run` of one `.ci/run` on a clean clo
 | fdac_cocotb (own) | at most 0 | 0 |  |  | fdac | met |
 | fdac_reset (own) | at most 0 | 0 |  |  | fdac | met |
 | fdac_routed (own) | at most 0 | 0 |  |  | fdac_flow | met |
-| fdac_setup_slow (own) | at least 0 ns | 38.69 |  |  | fdac_flow | met |
-| fdac_hold_slow (own) | at least 0 ns | 0.5963 |  |  | fdac_flow | met |
-| fdac_setup_fast (own) | at least 0 ns | 40.45 |  |  | fdac_flow | met |
-| fdac_hold_fast (own) | at least 0 ns | 0.1442 |  |  | fdac_flow | met |
+| fdac_setup_slow (own) | at least 0 ns | 53.16 |  |  | fdac_flow | met |
+| fdac_hold_slow (own) | at least 0 ns | 0.5776 |  |  | fdac_flow | met |
+| fdac_setup_fast (own) | at least 0 ns | 54.32 |  |  | fdac_flow | met |
+| fdac_hold_fast (own) | at least 0 ns | 0.1374 |  |  | fdac_flow | met |
+| fdac_bench_netlist (own) | at most 0 | 0 |  |  | fdac_flow | met |
+| fdac_power (own) | at most 0.03 mW | 0.02613 |  |  | fdac_flow | met |
 | core_pm | at least 55 deg | 86.37 | 91.04 | 80.19 | core_loop | met |
+| dac_power_mw (own goal) | at most 0.7 mW | 0.6955 |  |  | dac_power + fdac_flow | met |
 
-`signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/hingeramp.toml` ends SIGNOFF OPEN with one row open, phase_noise_tt: the estimate reads −95.79 dBc/Hz at tt against the project's −96 dBc/Hz after three recorded attempts (doc/design_notes.rst, "Noise of the tuning path"). The specification's stretch row phase_noise (−103 dBc/Hz) is printed and gates nothing. signoff/pending also lists sink_spread, the X error under mismatch (2.06 mV at ff, 2.21 mV at tt and 2.66 mV at ss in the ten default samples against 2 mV, after three recorded attempts), fold_margin, the thin current margin of the amplifier's fold at ff that a mismatch sample of the third attempt exposed, the faults found in the first cut of the tuning DAC (dither units 19 % low, the start of its bias line and its steering not yet simulated, no divided clock while DIV2 is low, a dither bank that the modulator leaves undriven, and a DAC-mode power estimate above 0.70 mW), and the parts of the specification not built yet: the DAC placed in the top with DAC mode in the whole oscillator, the model's modes, and the drawing of vtoi. Six planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), a DAC binary cascode wired to the wrong bit (dac_dnl), a modulator clamp that lets code 0 through (fdac_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml).
+`signoff run signoff/core.toml` ends SIGNOFF PASS, and `signoff run signoff/hingeramp.toml` ends SIGNOFF OPEN with three rows open, each in signoff/pending: phase_noise_tt, −95.79 dBc/Hz at tt against the project's −96 dBc/Hz after three recorded attempts (doc/design_notes.rst, "Noise of the tuning path"); dac_ref_start, the DAC's reference within 1 % of its final current 0.69 to 0.94 µs after EN against 0.5 µs, after two recorded attempts (the part's first edge in DAC mode still comes 0.63 to 0.67 µs after EN); and law_spread, σ/mean 0.0108 against 0.010 in ten samples at tt, a new draw of the samples, since the bench's kit cells now come ahead of the oscillator in the netlist, where the previous draw read 0.0050 and `make spread`'s thirty samples 0.0062. The specification's stretch row phase_noise (−103 dBc/Hz) is printed and gates nothing. signoff/pending also lists sink_spread (X error under mismatch, after three recorded attempts), fold_margin, fdac's leakage at ff (about 7.2 µA from the kit's Liberty, outside the IP's own 0.94 µA disabled figure), the settling test's blindness to a slow offset of the tap, the faults of the repairs not yet built (tap kick in the whole oscillator, the noise reference term, measurement checks, stale texts), the CI time, and the parts not built yet: dac_linearity from the model with `make dac-linearity`, the model's modes, and the drawing of vtoi. Six planted faults each fail their check in the sign-off's fault check: a C2 short of one unit, which the fitted model follows (model_gain), a phase logic that re-arms without waiting for CMP low (one_toggle), a controller that takes a stale echo as a result (tmc_cocotb), a DAC binary cascode wired to the wrong bit (dac_dnl), a modulator clamp that lets code 0 through (fdac_cocotb), and rows drawn too close to their taps (drc of signoff/core.toml).
 
-The design-review runs of the same CI (`make review`) meet all their budgets on the extracted core: the X error at a reversal, read where the ground-side switch opens, is 0.52 mV at tt, 0.35 mV at ss and 0.54 mV at ff against 2 mV; the amplifier's DC gain with its real load on OUT is 56.8 dB or more; the vtoi pass device keeps 0.107 V at VTUNE = 1.05 V at ss. `make spread` (30 samples at tt) gives σ/mean = 0.0062 with a 90 % interval of 0.0051 to 0.0079 (doc/spread.rst). `make settle` shows the frequency at the 6 MHz setting 1.5 to 3.5 µs after EN within 0.1 % of its value 20 µs later at every corner. The last clean-clone CI run took 34.9 minutes on 8 cores, over the 30 minutes that the project aims at: the divider adds about a third to every whole-oscillator run, and the modes' benches add their own runs (doc/cpu_time.rst).
+The design-review runs of the same CI (`make review`) meet all their budgets on the extracted core: the X error at a reversal, read where the ground-side switch opens, is 0.52 mV at tt, 0.35 mV at ss and 0.54 mV at ff against 2 mV; the amplifier's DC gain with its real load on OUT is 56.8 dB or more; the vtoi pass device keeps 0.107 V at VTUNE = 1.05 V at ss. `make spread` (30 samples at tt) gives σ/mean = 0.0062 with a 90 % interval of 0.0051 to 0.0079 (doc/spread.rst). `make settle` shows the frequency at the 6 MHz setting 1.5 to 3.5 µs after EN within 0.1 % of its value 20 µs later at every corner. The clean-clone CI run that made these figures took 43.2 minutes on 8 cores and 247 core-minutes of user and system time, against the 30 minutes and 180 core-minutes that the project aims at: the whole-IP runs of DAC mode add about a quarter (doc/cpu_time.rst).
 
 The model rows are tt-only for model_gain: the fitted model reads 11.08 MHz/V at ss and 16.69 MHz/V at ff, where resistors and capacitors are off nominal. The controller's rows are judged once, since its logic is simulated once and its timing corners are the flow's.
 

@@ -594,7 +594,11 @@ top word, where the period is shortest, the odd and even periods differ by
 0.10 % at tt and 0.06 % at ss and ff (``dac_mode``); no row holds them there. The DAC's own start limits the
 first periods in DAC mode: I1 reaches 1 % of its final value 0.69 µs after EN
 at tt and 1.15 µs at ss and 125 °C (``tdac_start``), later than the 0.5 µs
-that the project holds it to.
+that the project holds it to. In the run of ``dac_modulator`` at tt the
+frequency over blocks of eight periods reads 6.126 MHz in the first block
+after EN, 6.0197 MHz 2.1 µs after EN and 6.0229 MHz from 4.8 µs on, so the
+last 0.05 % settles over about 3 µs; the fraction's window before the first
+load still holds part of it, about 0.03 LSB of the −0.030 LSB.
 
 Frequency-word modulator
 ------------------------

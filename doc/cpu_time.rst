@@ -9,7 +9,9 @@ well inside CI's limit of 120 minutes; signoff/pending lists it. The rows of
 ``signoff run signoff/hingeramp.toml`` took 2297 s and its planted faults
 151 s. An earlier clean-clone run of the same circuits, before the last
 changes to the posts and the documents, took 40.5 minutes and 238
-core-minutes. Summed over the run folders of the later run (the time from
+core-minutes. A third, on the commit with this page's first version, took 45.2 minutes
+and 269 core-minutes with the same figures, so the machine's own drift
+moves these totals by about a tenth. Summed over the run folders of the later run (the time from
 each deck's command to its log), the benches took:
 
 .. list-table::

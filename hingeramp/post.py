@@ -60,6 +60,12 @@ def unchecked(hz):
     return float("inf")
 
 
+def odd_even_percent(window):
+    """Mean odd period less mean even period over a window, in percent of the mean period."""
+    mean_period = (window[-1] - window[0]) / (window.size - 1)
+    return 100 * measure.odd_even_difference(window, skip=0) / mean_period
+
+
 def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_periods=8, skip=2, multiple=4):
     """Figures of one oscillator run over its latest window; a frequency only where that window settled.
 
@@ -91,8 +97,7 @@ def oscillation(path, label, extra=(), tolerance=SETTLED, window_s=None, min_per
     result["window"] = window
     # shape figures hold in an unsettled window too; only the frequency is withheld
     result["drift_pct"] = measure.drift_percent(window, skip=0)
-    mean_period = (window[-1] - window[0]) / (window.size - 1)
-    result["odd_even_pct"] = 100 * measure.odd_even_difference(window, skip=0) / mean_period
+    result["odd_even_pct"] = odd_even_percent(window)
     peaks = []
     for begin, end in zip(window[:-1], window[1:]):
         inside = (time >= begin) & (time < end)
@@ -547,12 +552,6 @@ DAC_TOP = measure.margin_tolerance(DAC_TOP_LIMIT_HZ, SPAN_MARGIN_SHARE)
 # periods that the code takes to reach the DAC after FCW_ACK (one DAC cycle, four raw
 # periods) and to settle there
 CODE_SETTLE_PERIODS = 8
-
-
-def odd_even_percent(window):
-    """Mean odd period less mean even period over a window, in percent of the mean period."""
-    mean_period = (window[-1] - window[0]) / (window.size - 1)
-    return 100 * measure.odd_even_difference(window, skip=0) / mean_period
 
 
 def words_taken(time, vectors, start):

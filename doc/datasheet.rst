@@ -177,12 +177,14 @@ capacitors high) and ff (1.98 V, 125 °C, resistors and capacitors low).
 
 .. include:: characteristics.rst
 
-Under mismatch (10 samples at tt), halving ICMP moves the 12 MHz frequency by
-at most 0.0057 %, the frequency at the 12 MHz setting spreads by σ/mean =
-0.76 % (own limit 1.0 %), and at ss and 125 °C the top of the range stays at
-12.52 MHz or more in every sample. Over 30 samples (``make spread``, the same
-bench at tt) the spread is 0.62 %, with a 90 % interval of 0.51 to 0.79 %
-(doc/spread.rst).
+Under mismatch (10 samples at tt, in the same sign-off run as the table),
+halving ICMP moves the 12 MHz frequency by at most 0.0085 %, and at ss and
+125 °C the top of the range stays at 12.52 MHz or more in every sample. The
+frequency at the 12 MHz setting spreads by σ/mean = 1.08 %, so the own row
+law_spread (at most 1.0 %) is not met; signoff/pending lists it. Over 30
+samples of an earlier build, before clkdiv and the tuning DAC were in the
+netlist (``make spread``, doc/spread.rst), the spread was 0.62 %, with a 90 %
+interval of 0.51 to 0.79 %.
 
 .. figure:: law.png
 
@@ -338,12 +340,15 @@ then raises DONE.
      - low until the frame, then count[15] to count[0] and the pass flag
    * - DONE
      - out
-     - high after the frame, until the next TEST rise or RST_N
+     - high after the frame, until a few REF_CLK cycles after the next TEST rise, or RST_N
 
 The frame is 17 bits, one a reference cycle: SDO changes on REF_CLK rising
-edges, and DONE rises on the edge after the pass flag. If you sample SDO on
-REF_CLK rising edges, the frame is the 17 samples that end with the one on
-which DONE is first high. After DONE, SDO holds the pass flag.
+edges, and DONE rises on the edge after the pass flag. If you sample SDO and
+DONE together once a reference cycle, on REF_CLK rising or falling edges, the
+frame is the 17 samples before the one on which DONE is first seen high,
+count[15] first and the pass flag last. After DONE, SDO holds the pass flag.
+TEST passes a two-flop synchroniser and an edge detector, so DONE falls two
+REF_CLK rising edges after the first one that samples TEST high.
 
 The window and a two-bit Gray-coded token enter the oscillator domain through
 two-flop synchronisers as a four-phase request, and the frozen count comes
@@ -390,10 +395,12 @@ frequency in kHz times 1.024, well below saturation at the top of the range.
    15 µs (the 10.5 kHz pole at ss), so a count started right after a step
    reads the gain low, as the controller's benches show with a 50 MHz
    reference and no wait.
-3. Set LIMIT_LO and LIMIT_HI, raise TEST and wait for DONE. Read the count
-   and the pass flag from SDO. Lower TEST.
-4. Step VTUNE to 0.7 V, wait at least 150 µs, raise TEST again and read the
-   second count.
+3. Set LIMIT_LO and LIMIT_HI, raise TEST, wait for DONE to fall and then rise
+   again (after RST_N, DONE is already low). Read the count and the pass flag
+   from SDO. Lower TEST.
+4. Step VTUNE to 0.7 V, wait at least 150 µs, and read the second count as in
+   step 3. DONE stays high from the first reading until a few REF_CLK cycles
+   after TEST rises, so a DONE seen at once is still the first reading's.
 5. The tuning gain is
 
    .. math::
@@ -428,7 +435,10 @@ corner, in the sign-off run of the final CI):
      - 10.8 to 17.1 MHz/V
 
 The limits for a good part are the model's corner readings widened by three
-times the spread under mismatch of the law_spread row (σ/mean = 0.76 %).
+times an earlier release's law_spread figure, σ/mean = 0.76 %. The present
+law_spread figure is 1.08 % (see Characteristics), so the limits are about
+two sigma of the present spread: at ss the readings sit 2.3 to 2.6 % above the
+lower limits, and some good parts can fail.
 The gain under mismatch was not simulated. Within the tuning gain's own row
 (12.6 to 15.4 MHz/V) only the typical corner is judged, because the law of
 about 14 MHz/V is stated for nominal resistors and capacitors.
@@ -796,10 +806,13 @@ Tuning bandwidth
 
 EN
    With EN low every bias is off, the switches are parked, OUT is held at VDD
-   and CLK is low. After EN rises the first CLK edge comes in 0.52 to 0.72 µs at
-   the 6 MHz setting, and no CLK period at the 12 MHz setting is shorter than
-   0.99 of the settled one at the three corners and in ten mismatch samples
-   at tt (``cmpbias``). From 1.5 µs after EN the frequency is within
+   and CLK is low. After EN rises on an IP that has been held disabled, as
+   every bench starts it from an operating point with EN low, the first CLK
+   edge comes in 0.52 to 0.72 µs at the 6 MHz setting, and no CLK period at
+   the 12 MHz setting is shorter than 0.99 of the settled one at the three
+   corners and in ten mismatch samples at tt (``cmpbias``). A short EN-low
+   pulse, such as 50 ns at ss, gives disturbed first periods; no bench of the
+   project runs such a restart. From 1.5 µs after EN the frequency is within
    0.1 % of its value 20 µs later (see Limitations). Apply VTUNE at least 150 µs before
    you rely on the frequency.
 

@@ -399,8 +399,7 @@ frequency in kHz times 1.024, well below saturation at the top of the range.
    again (after RST_N, DONE is already low). Read the count and the pass flag
    from SDO. Lower TEST.
 4. Step VTUNE to 0.7 V, wait at least 150 µs, and read the second count as in
-   step 3. DONE stays high from the first reading until a few REF_CLK cycles
-   after TEST rises, so a DONE seen at once is still the first reading's.
+   step 3.
 5. The tuning gain is
 
    .. math::

@@ -79,6 +79,15 @@ every other bench integrates. dac_modulator, one run of 19 µs, is the
 longest single run and ends the rows' check: signoff starts it after the
 locked rows' benches, about 14 minutes in.
 
+signoff stops a deck's run after 30 minutes unless its bench sets
+``minutes``. In a clean-clone run of the same circuits, dac_modulator
+started 23.9 minutes in and took 27.5 minutes of wall time, while the other
+runs and the flows shared the machine for its first 17 minutes; that whole
+CI took 53.0 minutes and 314 core-minutes. The project's CI of the commit
+before failed the rows' check, and the part of its log on record names no
+row; a machine busier than this one puts dac_modulator past the 30-minute
+stop, where signoff fails the run, so the bench allows 60 minutes.
+
 The release before took 34.9 minutes, and the one before that 23.1 minutes.
 Two changes of that release added the time. clkdiv sits in every
 whole-oscillator run, and osc6 at tt, run side by side with and without it,

@@ -80,13 +80,12 @@ longest single run and ends the rows' check: signoff starts it after the
 locked rows' benches, about 14 minutes in.
 
 signoff stops a deck's run after 30 minutes unless its bench sets
-``minutes``. In a clean-clone run of the same circuits, dac_modulator
-started 23.9 minutes in and took 27.5 minutes of wall time, while the other
-runs and the flows shared the machine for its first 17 minutes; that whole
-CI took 53.0 minutes and 314 core-minutes. The project's CI of the commit
-before failed the rows' check, and the part of its log on record names no
-row; a machine busier than this one puts dac_modulator past the 30-minute
-stop, where signoff fails the run, so the bench allows 60 minutes.
+``minutes``. In two clean-clone CI runs of the same circuits, which passed
+in 53.0 and 53.4 minutes, dac_modulator took 27.5 and 28.1 minutes of wall
+time, sharing the machine with the other runs and the flows for its first
+17 minutes. The project's CI of an earlier commit failed the rows' check
+after 59 minutes, and the part of its log on record names no row; a run
+this close to the stop is the likely cause, so the bench allows 60 minutes.
 
 The release before took 34.9 minutes, and the one before that 23.1 minutes.
 Two changes of that release added the time. clkdiv sits in every
